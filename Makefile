@@ -1,0 +1,41 @@
+# Hybrid incremental-cyclic ADC macro
+
+PYTHON ?= python3
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BUILD := build
+
+.PHONY: all rtl synth test signoff pending convert clean
+
+all: rtl synth
+
+# Controller for d_cosim
+rtl: $(BUILD)/rtl/adc_ctrl_cosim.vvp
+
+$(BUILD)/rtl/adc_ctrl_cosim.vvp: rtl/adc_ctrl.sv rtl/adc_ctrl_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s adc_ctrl_cosim $^
+
+# Controller in kit cells, as SPICE
+synth: $(BUILD)/synth/adc_ctrl.spice
+
+$(BUILD)/synth/adc_ctrl.spice: rtl/adc_ctrl.sv rtl/synth.ys hybrid_adc/netlist.py
+	mkdir -p $(@D)
+	cp $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(BUILD)/synth/cells.lib
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log rtl/synth.ys
+	$(PYTHON) -m hybrid_adc.netlist $(BUILD)/synth/adc_ctrl.json $(KIT)/spice/sg13g2_stdcell.spice $@ --top adc_ctrl --power VDDD --ground VSS
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/hybrid_adc.toml
+
+pending:
+	@cat signoff/pending
+
+# One transistor-level conversion at typical
+convert: all
+	$(PYTHON) -m hybrid_adc.convert --input $(or $(VIN),0.1234)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,55 @@
+* Macro testbench: sources, controller and readout
+
+* Supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* Bench reference, through its output impedance
+vrefp refp_src 0 0.85
+vrefn refn_src 0 0.35
+vcm cm_src 0 0.6
+rrefp refp_src vrefp 20
+rrefn refn_src vrefn 20
+rcm cm_src vcm 20
+
+* Differential input around VCM, 50 ohm a side
+vinp inp_src 0 {0.6 + vin/2}
+vinn inn_src 0 {0.6 - vin/2}
+rinp inp_src vinp 50
+rinn inn_src vinn 50
+
+* Clock with 1 ns edges, held low until tclk
+vclk clk_src 0 pulse(0 {vdd} {tclk} 1n 1n 99n 200n)
+rclk clk_src clk 50
+
+* Control pins: PD high until tpd, RST_N low until trst, START from tstart to tstop
+vpd pd_src 0 pwl(0 {vdd * pd0} {tpd} {vdd * pd0} {tpd + 2n} 0)
+rpd pd_src pd 50
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst + 2n} {vdd})
+rrst rst_src rst_n 50
+vstart start_src 0 pwl(0 0 {tstart} 0 {tstart + 2n} {vdd} {tstop} {vdd} {tstop + 2n} 0)
+rstart start_src start 50
+
+* Trim pins
+vt4 t4 0 {vdd * trim4}
+vt3 t3 0 {vdd * trim3}
+vt2 t2 0 {vdd * trim2}
+vt1 t1 0 {vdd * trim1}
+vt0 t0 0 {vdd * trim0}
+
+* Analog core
+xcore vinp vinn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4
++ rstf integ swap xcf dbl ref tern ff rf cmph cmpl vdda vddd 0 adc_core
+
+* Controller in Icarus, its outputs changing at the rising clock edge
+aclkin [clk rst_n pd start cmph cmpl] [d_clk d_rst_n d_pd d_start d_cmph d_cmpl] tb_in
+.model tb_in adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd})
+actrl [d_clk d_rst_n d_pd d_start d_cmph d_cmpl]
++ [d_rstf d_integ d_swap d_xcf d_dbl d_ref d_tern d_ff d_rf d_drdy
++  d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] tb_ctrl
+.model tb_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl_cosim.vvp"]
+aenables [d_rstf d_integ d_swap d_xcf d_dbl d_ref d_tern d_ff d_rf]
++ [rstf integ swap xcf dbl ref tern ff rf] tb_out
+aread [d_drdy d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0]
++ [drdy dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] tb_out
+.model tb_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)

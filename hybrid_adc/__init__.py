@@ -1,0 +1,1 @@
+"""Model and measurement code of the hybrid incremental-cyclic ADC macro."""

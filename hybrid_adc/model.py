@@ -1,0 +1,107 @@
+"""Conversion equations of the hybrid incremental-cyclic ADC.
+
+The stage follows the first-order incremental conversion with double
+integration and the RSD cyclic conversion of Rossi, Tanner and Farine,
+"Performance Analysis of a Hybrid Incremental and Cyclic A/D Conversion
+Principle", Sections II and III. States are in units of Vrc = g Vref.
+"""
+
+from dataclasses import dataclass, field
+import math
+
+BITS = 12
+INTEGRATIONS = 32
+DOUBLINGS = 5
+FULL_CODE = 2 ** BITS
+
+
+@dataclass
+class Stage:
+    """Parameters of the shared stage, ideal by default.
+
+    alpha, beta: relative errors of the input and reference gains (incremental mode).
+    gamma: relative error of the doubling ratio (1 + Cx/Cf = 2 (1 + gamma)).
+    delta: relative error of the reference gain in the cyclic mode.
+    leak: integrator leakage a step from finite OTA gain (state kept is 1 - leak).
+    offset: OTA offset at the output, in Vrc.
+    comparator_offset: zero-threshold error of the comparators, in Vrc.
+    threshold_high, threshold_low: RSD thresholds, in Vrc.
+    feedforward: gain of the input feed-forward to the zero-threshold comparator.
+    """
+
+    alpha: float = 0.0
+    beta: float = 0.0
+    gamma: float = 0.0
+    delta: float = 0.0
+    leak: float = 0.0
+    offset: float = 0.0
+    comparator_offset: float = 0.0
+    threshold_high: float = 0.25
+    threshold_low: float = -0.25
+    feedforward: float = 1.0
+
+
+@dataclass
+class Conversion:
+    """One conversion: the count N, the RSD digits d0..d5, the final sign and the code."""
+
+    count: int
+    digits: list = field(default_factory=list)
+    final: int = 0
+    residue: float = 0.0
+    code: int = 0
+
+
+def combine(count, digits, final):
+    """DOUT = clamp(2048 + 32 N - 32 d0 - 16 d1 - 8 d2 - 4 d3 - 2 d4 - d5 - [r6 > 0])."""
+    cyclic = sum(digit << (DOUBLINGS - index) for index, digit in enumerate(digits))
+    code = FULL_CODE // 2 + 32 * count - cyclic - final
+    return min(max(code, 0), FULL_CODE - 1)
+
+
+def ideal_code(x):
+    """floor(2048 + 2048 x), clamped to the code range; x = Vin / Vref."""
+    return min(max(math.floor(FULL_CODE / 2 * (1 + x)), 0), FULL_CODE - 1)
+
+
+def convert(x, stage=None, noise=None):
+    """Convert x = Vin / Vref. noise, if given, is a function of no arguments
+    that returns one input-referred noise sample in units of Vref."""
+    stage = stage or Stage()
+    sample = noise or (lambda: 0.0)
+    keep = 1.0 - stage.leak
+    state, count = 0.0, 0
+
+    # Incremental conversion, the residue inverted halfway
+    for half, sign in ((0, 1.0), (1, -1.0)):
+        if half:
+            state = -state
+        for _ in range(INTEGRATIONS):
+            x_now = sign * (x + sample())
+            decision = 1 if state + stage.feedforward * x_now > stage.comparator_offset else -1
+            state = keep * state + (1 + stage.alpha) * x_now - (1 + stage.beta) * decision + stage.offset
+            count += int(sign) * decision
+    residue = state
+
+    # Over-range cycle, then RSD doublings
+    digits = []
+    for cycle in range(DOUBLINGS + 1):
+        digit = 1 if state > stage.threshold_high else (-1 if state < stage.threshold_low else 0)
+        gain = 1.0 if cycle == 0 else 2.0 * (1 + stage.gamma)
+        state = keep * gain * state - (1 + stage.delta) * digit + stage.offset
+        digits.append(digit)
+    final = 1 if state > stage.comparator_offset else 0
+    return Conversion(count, digits, final, residue, combine(count, digits, final))
+
+
+def first_stage_transitions(low=-0.98, high=0.98, step=1.0 / 8192):
+    """Inputs where the ideal count N steps, found by a sweep of x."""
+    found, x = [], low
+    last = convert(x).count
+    while x < high:
+        x += step
+        count = convert(x).count
+        if count != last:
+            found.append(x)
+            last = count
+    return found
