@@ -49,12 +49,15 @@ def average_current_ua(found, name):
     return -one(found, name) * 1e6
 
 
-def measure_lines(reads, high, bits=BITS, delay="50n"):
+def measure_lines(reads, high, delay="50n"):
     """.control lines that print the DOUT bits at each DRDY, as code<read>_<bit>."""
     lines = []
     for read in range(1, reads + 1):
-        lines.append(f"meas tran t_drdy{read} when v(drdy)={high / 2:g} rise={read}")
-        lines.append(f"let t_read{read} = t_drdy{read} + {delay}")
-        for bit in range(bits):
-            lines.append(f"meas tran code{read}_{bit} find v(dout{bit}) at=$&t_read{read}")
+        lines += [
+            f"meas tran t_drdy{read} when v(drdy)={high / 2:g} rise={read}",
+            f"let t_read{read} = t_drdy{read} + {delay}",
+            f"foreach bit {' '.join(map(str, range(BITS)))}",
+            f"  meas tran code{read}_$bit find v(dout$bit) at=$&t_read{read}",
+            "end",
+        ]
     return lines

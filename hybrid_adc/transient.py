@@ -1,0 +1,150 @@
+"""Transistor-level runs of the whole macro and of the kit-cell controller."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import readout
+
+ROOT = Path(__file__).resolve().parent.parent
+VREF = 0.5
+CLOCK = 200e-9
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
+
+# Timing of a run: reset released at 0.3 us, the controller ready two edges later
+RESET = 0.3e-6
+FIRST_START = 0.65e-6
+FIRST_CLOCK0 = 0.8e-6
+
+
+class SimulationError(Exception):
+    pass
+
+
+def settings():
+    """What signoff passes to a command: header, cell netlist, run folder, supply."""
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def trim_params(word):
+    return " ".join(f"trim{bit}={(word >> bit) & 1}" for bit in range(5))
+
+
+def controller_model(folder):
+    """The Icarus image of the controller, linked into the run folder because ngspice lowers the case of sim_args."""
+    image = ROOT / "build/rtl/adc_ctrl_cosim.vvp"
+    if not image.is_file():
+        raise SimulationError(f"{image} is missing: run make first")
+    link = Path(folder) / "adc_ctrl_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    return "./adc_ctrl_cosim.vvp"
+
+
+def macro_deck(title, run, vin, stop, reads, trim=16, start=FIRST_START, start_stop=FIRST_START + 0.4e-6, extra=""):
+    """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses."""
+    cosim = (ROOT / "benches/include/ctrl_cosim.spice").read_text()
+    cosim = cosim.replace("$ROOT/build/rtl/adc_ctrl_cosim.vvp", controller_model(run["folder"]))
+    nodes = " ".join(["drdy", *(f"dout{bit}" for bit in range(readout.BITS)), "vdda#branch", "vddd#branch"])
+    lines = [
+        f"* {title}",
+        f'.include "{run["header"]}"',
+        f'.include "{run["netlist"]}"',
+        f'.include "{ROOT / "circuits/adc_core.spice"}"',
+        f".param vin={vin:.9g} tclk=0 pd0=0 tpd=1n trst={RESET:g} tstart={start:g} tstop={start_stop:g} {trim_params(trim)}",
+        (ROOT / "benches/include/macro.spice").read_text(),
+        cosim,
+        extra,
+        ".control",
+        f"save {nodes}",
+        f"tran 1n {stop:g} 0 2n",
+        *readout.measure_lines(reads, run["vdd"]),
+        *(f"meas tran i_{name} avg i({name}) from={FIRST_CLOCK0:g} to=$&t_drdy1" for name in ("vdda", "vddd")),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(deck, path):
+    """Write the deck, run ngspice on it in its folder, and return the printed values."""
+    path = Path(path)
+    path.write_text(deck)
+    print(f"ngspice {path.name} ...", flush=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    log = path.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+    found = ERRORS.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"ngspice failed on {path.name}: {found[0].strip() if found else f'exit {done.returncode}'}; see {log}")
+    return readout.values(done.stdout)
+
+
+def sequence(seed, count):
+    """Pseudo-random decisions from a 16-bit LFSR, so every run sees the same pattern."""
+    state, bits = seed & 0xFFFF or 1, []
+    for _ in range(count):
+        bit = (state ^ (state >> 2) ^ (state >> 3) ^ (state >> 5)) & 1
+        state = (state >> 1) | (bit << 15)
+        bits.append(state & 1)
+    return bits
+
+
+def controller_deck(run, clocks=5, seed=0xACE1):
+    """The kit-cell controller idle for a clock, then converting for a few clocks, as a current bench.
+
+    Reset is released at 50 ns and START rises at 250 ns, so the controller idles ready
+    from 400 to 600 ns and clock 0 of the conversion begins at 600 ns."""
+    vdd, edge, clock0 = run["vdd"], 1e-9, 3 * CLOCK
+    points = ["0 0"]
+    for index, bit in enumerate(sequence(seed, clocks + 4)):
+        time = index * CLOCK + CLOCK / 2
+        points += [f"{time:g} {points[-1].split()[1]}", f"{time + edge:g} {bit * vdd:g}"]
+    outputs = "rstf integ swap xcf dbl ref_en tern ff rf " + " ".join(f"dout_{bit}" for bit in range(readout.BITS)) + " drdy"
+    stop = clock0 + (clocks + 1) * CLOCK
+    lines = [
+        "* controller in kit cells, current while converting",
+        f'.include "{run["header"]}"',
+        f'.include "{Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}"',
+        f'.include "{ROOT / "build/synth/adc_ctrl.spice"}"',
+        # KLU: about ten times faster than the default solver on 2,800 kit-cell transistors
+        ".option klu",
+        f"vddd vddd 0 {vdd:g}",
+        f"vclk clk_src 0 pulse(0 {vdd:g} 0 1n 1n 99n 200n)",
+        "rclk clk_src clk 50",
+        f"vrst rst_src 0 pwl(0 0 50n 0 {50e-9 + edge:g} {vdd:g})",
+        "rrst rst_src rst_n 50",
+        f"vstart start_src 0 pwl(0 0 250n 0 {250e-9 + edge:g} {vdd:g})",
+        "rstart start_src start 50",
+        "vpd pd 0 0",
+        f"vcmp cmp_src 0 pwl({' '.join(points)})",
+        "rcmph cmp_src cmph 50",
+        "rcmpl cmp_src cmpl 50",
+        f"xctrl clk rst_n pd start cmph cmpl {outputs} vddd 0 adc_ctrl",
+        *(f"xload{index} {name} 0 cparasitic c=5f" for index, name in enumerate(outputs.split())),
+        ".control",
+        "save vddd#branch",
+        f"tran 1n {stop:g} 0 2n",
+        f"meas tran i_idle avg i(vddd) from={clock0 - CLOCK:g} to={clock0:g}",
+        f"meas tran i_busy avg i(vddd) from={clock0 + CLOCK:g} to={stop:g}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def controller_current_ua(run):
+    """Controller supply current over one conversion: 66 busy clocks and 14 clocks counted as idle."""
+    found = simulate(controller_deck(run), run["folder"] / "controller.sp")
+    busy = readout.average_current_ua(found, "i_busy")
+    idle = readout.average_current_ua(found, "i_idle")
+    return (66 * busy + 14 * idle) / 80, busy, idle

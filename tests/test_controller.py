@@ -1,0 +1,30 @@
+"""Controller RTL against the conversion equations, in Icarus."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hybrid_adc import model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_bench(tmp_path, inputs):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    (tmp_path / "inputs.txt").write_text("".join(f"{x:.6f}\n" for x in inputs))
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/adc_ctrl.sv"), str(ROOT / "tests/rtl/tb_adc_ctrl.sv")],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True, text=True)
+    return [(float(words[1]), int(words[2])) for words in (line.split() for line in done.stdout.splitlines()) if words[:1] == ["code"]]
+
+
+def test_codes_match_the_ideal_transfer(tmp_path):
+    inputs = [float(line) for line in (ROOT / "tests/cases/controller_inputs.txt").read_text().split()]
+    codes = run_bench(tmp_path, inputs)
+    assert len(codes) == len(inputs)
+    for x, code in codes:
+        assert code == model.ideal_code(round(x, 6)), x
