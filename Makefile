@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BUILD := build
 
-.PHONY: all rtl synth test signoff pending convert clean
+.PHONY: all setup rtl synth test signoff pending convert clean
 
 all: rtl synth
 
@@ -24,7 +24,11 @@ $(BUILD)/synth/adc_ctrl.spice: rtl/adc_ctrl.sv rtl/synth.ys hybrid_adc/netlist.p
 	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log rtl/synth.ys
 	$(PYTHON) -m hybrid_adc.netlist $(BUILD)/synth/adc_ctrl.json $(KIT)/spice/sg13g2_stdcell.spice $@ --top adc_ctrl --power VDDD --ground VSS
 
-test: all
+# Python packages the tests and benches import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -34,8 +38,8 @@ pending:
 	@cat signoff/pending
 
 # One transistor-level conversion at typical
-convert: all
-	$(PYTHON) -m hybrid_adc.convert --input $(or $(VIN),0.1234)
+convert: setup all
+	signoff sim signoff/hybrid_adc.toml conversion --corner tt
 
 clean:
 	rm -rf $(BUILD)

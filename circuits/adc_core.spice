@@ -1,0 +1,41 @@
+* Analog core of the hybrid ADC
+.subckt adc_core VINP VINN VREFP VREFN VCM CLK PD T0 T1 T2 T3 T4
++ RSTF INT SWAP XCF DBL REF TERN FF RF CMPH CMPL VDDA VDDD VSS
+
+* Bias and integrator
+* SP feeds the OTA's inverting input and its Cf goes to OUTP in the straight state
+xbias PD VBP VBPC VBN VBNC VCMI VDDA VSS bias
+xota SN SP OUTP OUTN VCM VBP VBPC VBN VBNC P1 P1B P2 P2B PD VDDA VSS ota
+xcap VINP VINN VREFP VREFN VCM VCMI SP SN OUTP OUTN VSP VSN T0 T1 T2 T3 T4 P1E P2
++ INX INXB SMP SMPB DPOS DPOSB DNEG DNEGB DZERO DZEROB XSMP XSMPB XTOP CFAS CFAX CFBS CFBSB
++ CFBX CFBXB CFRST CFRSTB VDDA VSS capnet
+
+* Comparators
+* CMPL has its reference pins swapped, so it decides at -Vrc/4 where CMPH decides at +Vrc/4
+xcmph OUTP OUTN VSP VSN VREFP VREFN VCM P1 P1B P2 P2B P2E P2EB STB JFF JRF CMPH QHB VDDA VSS comparator
+xcmpl OUTP OUTN VSP VSN VREFN VREFP VCM P1 P1B P2 P2B P2E P2EB STB JFF JRF CMPL QLB VDDA VSS comparator
+
+* Phases and switch drive
+xclk CLK PD VBN P1 P1B P1E P1EB P2 P2B P2E P2EB STB VDDD VSS clkgen
+xdrv RSTF INT SWAP XCF DBL REF TERN FF RF P1 P1B P1E P1EB P2 P2B P2E P2EB CMPH QHB CMPL QLB
++ JFF JRF INX INXB SMP SMPB DPOS DPOSB DNEG DNEGB DZERO DZEROB XSMP XSMPB XTOP CFAS CFAX CFBS CFBSB
++ CFBX CFBXB CFRST CFRSTB VDDD VSS swdrv
+
+* Estimated wire loads between blocks
+* Phase lines run about 300 um across the core at 0.1 fF/um; the OTA outputs and the
+* comparator decision lines about 150 um.
+xwp1 P1 VSS cparasitic c=30f
+xwp1b P1B VSS cparasitic c=30f
+xwp1e P1E VSS cparasitic c=30f
+xwp2 P2 VSS cparasitic c=30f
+xwp2b P2B VSS cparasitic c=30f
+xwp2e P2E VSS cparasitic c=20f
+xwp2eb P2EB VSS cparasitic c=20f
+xwstb STB VSS cparasitic c=20f
+xwoutp OUTP VSS cparasitic c=15f
+xwoutn OUTN VSS cparasitic c=15f
+xwqh CMPH VSS cparasitic c=15f
+xwql CMPL VSS cparasitic c=15f
+xwvsp VSP VSS cparasitic c=15f
+xwvsn VSN VSS cparasitic c=15f
+.ends adc_core
