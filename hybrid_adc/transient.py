@@ -99,7 +99,7 @@ def sequence(seed, count):
     return bits
 
 
-def controller_deck(run, clocks=5, seed=0xACE1):
+def controller_deck(run, clocks=2, seed=0xACE1):
     """The kit-cell controller idle for a clock, then converting for a few clocks, as a current bench.
 
     Reset is released at 50 ns and START rises at 250 ns, so the controller idles ready
@@ -120,7 +120,9 @@ def controller_deck(run, clocks=5, seed=0xACE1):
         ".option klu",
         f"vddd vddd 0 {vdd:g}",
         f"vclk clk_src 0 pulse(0 {vdd:g} 0 1n 1n 99n 200n)",
-        "rclk clk_src clk 50",
+        # The unbuffered clock net of the synthesized netlist stalls the time step behind a
+        # 50 ohm source at its first busy edge; 500 ohm is about the kit's smallest clock buffer.
+        "rclk clk_src clk 500",
         f"vrst rst_src 0 pwl(0 0 50n 0 {50e-9 + edge:g} {vdd:g})",
         "rrst rst_src rst_n 50",
         f"vstart start_src 0 pwl(0 0 250n 0 {250e-9 + edge:g} {vdd:g})",

@@ -2,7 +2,8 @@
 
 * Outputs change at the rising clock edge
 aclkin [clk rst_n pd start cmph cmpl] [d_clk d_rst_n d_pd d_start d_cmph d_cmpl] tb_in
-.model tb_in adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd})
+* One threshold, because a band between in_low and in_high gives X, and 0-X-1 is two edges to Verilog
+.model tb_in adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd})
 actrl [d_clk d_rst_n d_pd d_start d_cmph d_cmpl]
 + [d_rstf d_integ d_swap d_xcf d_dbl d_ref d_tern d_ff d_rf d_drdy
 +  d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] tb_ctrl
