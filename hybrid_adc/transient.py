@@ -12,10 +12,12 @@ VREF = 0.5
 CLOCK = 200e-9
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
 
-# Timing of a run: reset released at 0.3 us, the controller ready two edges later
+# Timing of a run: the operating point in power-down, PD released at 0.1 us, and clock 0
+# 5.1 us later, because CLK must run and START stay low for 5 us after release
+PD_RELEASE = 0.1e-6
 RESET = 0.3e-6
-FIRST_START = 0.65e-6
-FIRST_CLOCK0 = 0.8e-6
+FIRST_START = 5.15e-6
+FIRST_CLOCK0 = 5.2e-6
 
 
 class SimulationError(Exception):
@@ -60,7 +62,7 @@ def macro_deck(title, run, vin, stop, reads, trim=16, start=FIRST_START, start_s
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
         f'.include "{ROOT / "circuits/adc_core.spice"}"',
-        f".param vin={vin:.9g} tclk=0 pd0=0 tpd=1n trst={RESET:g} tstart={start:g} tstop={start_stop:g} {trim_params(trim)}",
+        f".param vin={vin:.9g} tclk=0 pd0=1 tpd={PD_RELEASE:g} trst={RESET:g} tstart={start:g} tstop={start_stop:g} {trim_params(trim)}",
         (ROOT / "benches/include/macro.spice").read_text(),
         cosim,
         extra,

@@ -1,0 +1,105 @@
+# Hybrid incremental-cyclic ADC macro on IHP SG13G2
+
+This is a 12-bit ADC hard macro for a multi-channel industrial sensor interface. It converts a
+1.0 Vppd differential input at 62.5 kS/s from 1.2 V, with one fully differential
+switched-capacitor integrator that first converts incrementally over 64 steps and then resolves
+its own residue as an RSD cyclic converter. A conversion takes 80 clocks of a 5 MHz clock. The
+converter follows the hybrid principle of Rossi, Tanner and Farine, "Performance Analysis of a
+Hybrid Incremental and Cyclic A/D Conversion Principle" (Sections II and IV).
+
+Two techniques set the design apart. The cyclic doubling integrates the stage's own output once
+more through a capacitor Cx equal to Cf, so no charge leaves Cf between the two modes and one
+reference capacitor serves both. The zero-threshold comparator of the incremental mode sees the
+state plus the present input sample through the injection capacitors that set the RSD
+thresholds in the cyclic mode, which keeps the state within +/-Vrc and gives the over-range
+cycle a full Vrc of slack.
+
+```
+            VINP VINN                 VREFP VREFN VCM
+               |                           |
+        +------v------+  SP/SN   +-----+   |
+        |   capnet    |--------->| ota |---+---> OUTP/OUTN ---+
+        | Cin Cr Cf Cx|<---------|     |                      |
+        | trim, chop  |  OUTP/N  +--^--+                      v
+        +--^-------^--+             |              +----------------+
+           |       |             +--+---+          | comparator x2  |
+   switch  |       | VSP/VSN     | bias |          | CMPH +Vrc/4    |
+   lines   |       +-----------> +------+          | CMPL -Vrc/4    |
+        +--+------------+                          +--------+-------+
+        |     swdrv     |<----- CMPH, CMPL -----------------+
+        +--^---------^--+                                   |
+   enables |         | P1 P2 P1E P2E STB                    |
+        +--+----+  +-+------+                               |
+        |adc_ctrl| | clkgen |<-- CLK                        |
+        +--+----+  +--------+                               |
+           +-----> DOUT[11:0], DRDY <-----------------------+
+```
+
+Every analog block is a hand-written SPICE subcircuit in circuits/, one block a file, on
+sg13_lv devices, cap_cmim and rppd. circuits/adc_core.spice connects them. The controller is
+synthesizable SystemVerilog in rtl/adc_ctrl.sv; in every transient it runs in ngspice's
+d_cosim with Icarus, and Yosys maps it to the kit's cells for the power-down bench and for its
+share of the supply current.
+
+## Results
+
+Every figure below names the run that made it. "CI" is one `signoff run
+signoff/hybrid_adc.toml` inside `.ci/run`; "schematic" means the schematic netlists with
+estimated wire loads, since no block is drawn yet.
+
+RESULTS_TABLE
+
+Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
+at the end of every run.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | analog in | input, 1.0 Vppd differential full scale around VCM |
+| VREFP, VREFN, VCM | analog in | bench reference: 0.85 V, 0.35 V and 0.6 V |
+| CLK | in | 5 MHz conversion clock |
+| RST_N | in | asynchronous reset, active low |
+| PD | in | power-down, active high: bias, OTA and clock phases off |
+| START | in | a conversion begins at the first rising CLK edge with START high; conversions follow back to back while it stays high |
+| TRIM[4:0] | in | cyclic doubling-ratio trim, 0.1 % a step, code 16 nominal |
+| DOUT[11:0] | out | offset-binary code |
+| DRDY | out | high for one clock when DOUT holds a new code |
+| VDDA, VDDD, VSS | supply | 1.2 V analog, 1.2 V logic, ground |
+
+After PD is released, CLK must run and START must stay low for 5 us, so that the bias, the
+OTA and its switched-capacitor common-mode feedback settle before the first conversion. DOUT
+and DRDY change at clock 73 of the conversion that made the code. A conversion stopped by PD or
+RST_N never raises DRDY.
+
+## Using the project
+
+You need the tools of the chip machine image (ngspice 45 with d_cosim and Icarus, Yosys with
+read_slang, the IHP SG13G2 kit under PDK_ROOT) and the sign-off command `signoff`, which judges
+every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+Two commands do all the set-up on a fresh machine. This one builds the controller, installs the
+Python packages and converts two DC inputs at typical at transistor level, printing each code
+against the ideal one:
+
+    make convert
+
+This one builds everything and passes the tests:
+
+    make test
+
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: the tests, `signoff run`
+on each configuration in signoff/, and the list of open items.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and the core that connects them |
+| rtl/ | the controller, its d_cosim wrapper and the Yosys script |
+| benches/ | ngspice decks of the sign-off benches and of the block benches |
+| hybrid_adc/ | the conversion equations, the command benches and their measurement code |
+| signoff/ | the sign-off configuration, the specification's limits and the open items |
+| tests/ | pytest tests; tests/cases holds the inputs that the project writes |
+| doc/ | the design review table and the notes on each design failure |
