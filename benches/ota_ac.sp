@@ -1,55 +1,100 @@
-* OTA gain and loop stability
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15
+* OTA gain and loop stability in the cyclic transfer state
 
-* supply the OTA and the bias on their own sources
+* tighten the voltage tolerance for the gain derivative
+* With the comparators in place, reltol below 1e-4 or abstol below its
+* default stops the operating point at some corners. Without them, reltol
+* of 1e-4 and 1e-6 give gains within 0.02 dB of each other.
+.options reltol=1e-4 vntol=1e-10
+
+* supply the OTA, the bias and the load blocks on their own sources
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
+vddl vddl 0 {vdd}
 
-* drive references and controls through source impedances
+* drive references, input and controls through source impedances
 vcmsrc vcmsrc 0 0.6
 rvcm vcmsrc vcm 50
-vpd pdsrc 0 0
-rpd pdsrc pd 1k
+vrefpsrc vrefpsrc 0 0.85
+rrefp vrefpsrc vrefp 20
+vrefnsrc vrefnsrc 0 0.35
+rrefn vrefnsrc vrefn 20
+vinpsrc vinpsrc 0 0.6
+rinp vinpsrc vinp 500
+vinnsrc vinnsrc 0 0.6
+rinn vinnsrc vinn 500
+vlow low 0 0
+vhigh high 0 {vdd}
+rpd low pd 1k
 
 * hold the transfer phase
 * With P2 held high, the sampled CMFB capacitors sit in parallel with the
 * fixed ones, which is the connection that the common-mode loop sees in AC.
-vp1 p1src 0 0
-rp1 p1src p1 1k
-vp1b p1bsrc 0 {vdd}
-rp1b p1bsrc p1b 1k
-vp2 p2src 0 {vdd}
-rp2 p2src p2 1k
-vp2b p2bsrc 0 0
-rp2b p2bsrc p2b 1k
+rp1 low p1 1k
+rp1b high p1b 1k
+rp1e low p1e 1k
+rp2 high p2 1k
+rp2b low p2b 1k
+rp2e high p2e 1k
+rp2eb low p2eb 1k
+rstb low stb 1k
+rjff low jff 1k
+rjrf low jrf 1k
+
+* hold capnet in a cyclic transfer with d = 0 and no doubling sample
+rinx low inx 1k
+rinxb high inxb 1k
+rsmp low smp 1k
+rsmpb high smpb 1k
+rdpos low dpos 1k
+rdposb high dposb 1k
+rdneg low dneg 1k
+rdnegb high dnegb 1k
+rdzero high dzero 1k
+rdzerob low dzerob 1k
+rxsmp low xsmp 1k
+rxsmpb high xsmpb 1k
+rxtop high xtop 1k
+rcfas high cfas 1k
+rcfax low cfax 1k
+rcfbs high cfbs 1k
+rcfbsb low cfbsb 1k
+rcfbx low cfbx 1k
+rcfbxb high cfbxb 1k
+rcfrst low cfrst 1k
+rcfrstb high cfrstb 1k
+
+* set the trim word to code 16
+rt0 low t0 1k
+rt1 low t1 1k
+rt2 low t2 1k
+rt3 low t3 1k
+rt4 high t4 1k
 
 * bias and amplifier
+* SN feeds the non-inverting input and SP the inverting one, as in the core.
 xbias pd vbp vbpc vbn vbnc vcmi vddb 0 bias
 xota gp gn outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd vdda 0 ota
 
-* load with the cyclic transfer network
-* Kit capacitors stand in for capnet in its cyclic transfer state: Cf across
-* the amplifier, Cr and Cx from the summing node to VCM, 60 fF of wiring.
-xcfp sp outn cap_cmim w=28.28u l=28.28u
-xcfn sn outp cap_cmim w=28.28u l=28.28u
-xcrp sp vcm cap_cmim w=20u l=20u
-xcrn sn vcm cap_cmim w=20u l=20u
-xcxp sp vcm cap_cmim w=28.28u l=28.28u
-xcxn sn vcm cap_cmim w=28.28u l=28.28u
-xwsp sp 0 cparasitic c=60f
-xwsn sn 0 cparasitic c=60f
+* load with the feedback network
+xcap vinp vinn vrefp vrefn vcm vcmi sp sn outp outn vsp vsn t0 t1 t2 t3 t4 p1e p2
++ inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb
++ cfbx cfbxb cfrst cfrstb vddl 0 capnet
 
-* load with two comparator inputs a side
-xcmp1p outp vcm cap_cmim w=8.16u l=8.16u
-xcmp2p outp vcm cap_cmim w=8.16u l=8.16u
-xcmp1n outn vcm cap_cmim w=8.16u l=8.16u
-xcmp2n outn vcm cap_cmim w=8.16u l=8.16u
-xwop outp 0 cparasitic c=100f
-xwon outn 0 cparasitic c=100f
+* load with both comparators tracking the outputs
+xcmph outp outn vsp vsn vrefp vrefn vcm p1 p1b p2 p2b p2e p2eb stb jff jrf cmph qhb vddl 0 comparator
+xcmpl outp outn vsp vsn vrefn vrefp vcm p1 p1b p2 p2b p2e p2eb stb jff jrf cmpl qlb vddl 0 comparator
+
+* add the core wiring between the blocks
+xwoutp outp 0 cparasitic c=15f
+xwoutn outn 0 cparasitic c=15f
+xwvsp vsp 0 cparasitic c=15f
+xwvsn vsn 0 cparasitic c=15f
+xwqh cmph 0 cparasitic c=15f
+xwql cmpl 0 cparasitic c=15f
 
 * probe the differential loop at the amplifier inputs
-vinjp gp sp dc 0 ac 0
-vinjn gn sn dc 0 ac 0
+vinjp gp sn dc 0 ac 0
+vinjn gn sp dc 0 ac 0
 iinjp 0 gp dc 0 ac 0
 iinjn 0 gn dc 0 ac 0
 
@@ -65,10 +110,10 @@ icmn 0 outn dc 0 ac 0
 * The common-mode servo holds OUT_CM - CMFB at VCM - VBP, the charge that
 * both CMFB capacitor pairs keep in steady state.
 vtarget target 0 0
-eservp servp 0 vol='v(vcmi) + 0.5*(v(target) - v(outp) + v(outn))'
-eservn servn 0 vol='v(vcmi) - 0.5*(v(target) - v(outp) + v(outn))'
-lservp servp sp 1g
-lservn servn sn 1g
+eservinp servinp 0 vol='v(vcmi) + 0.5*(v(target) - v(outp) + v(outn))'
+eservinn servinn 0 vol='v(vcmi) - 0.5*(v(target) - v(outp) + v(outn))'
+lservinp servinp sn 1g
+lservinn servinn sp 1g
 eservcm servcm 0 vol='0.5*(v(outp) + v(outn)) - v(vcm) + v(vbp)'
 lservcm servcm xota.cmfb 1g
 
@@ -105,7 +150,7 @@ alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 alter @vinjn[acphase] = 180
 ac dec 40 1k 10g
-let tv = -(v(sp) - v(sn)) / (v(gp) - v(gn))
+let tv = -(v(sn) - v(sp)) / (v(gp) - v(gn))
 let aol = (v(outp) - v(outn)) / (v(gp) - v(gn))
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
@@ -140,6 +185,12 @@ if fc > 0
   echo "pm_deg = $&pm_deg"
   echo "loop crossing $&fc_mhz MHz"
 end
+
+* read the feedback factor at 1 MHz
+* The loop gain over the loaded gain keeps the amplifier's input
+* capacitance in the divider, which the return voltage alone would miss.
+let betavec = mag(tloop / ac1.aol)
+meas ac feedback_factor find betavec at = 1e6
 
 * inject current at the CMFB gate node
 alter @icm[acmag] = 1

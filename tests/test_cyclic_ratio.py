@@ -1,0 +1,167 @@
+"""Cyclic doubling-ratio bench: header, word search, ratio reading and deck."""
+
+import re
+
+import pytest
+
+from hybrid_adc import cyclic_ratio, readout
+
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def header(mos, res, cap, hbt, dio, temp, vdd, seed=7):
+    return "\n".join([
+        f"* corner sample {seed}",
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}",
+        f".lib {MODELS}/cornerDIO.lib {dio}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".option seed={seed} reltol=1e-3 chgtol=1e-15",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        "",
+    ])
+
+
+def sections(text):
+    return re.findall(r"(?m)^\.lib \S+ (\S+)$", text)
+
+
+# Header at typical
+
+def test_slow_cold_header_moves_to_typical():
+    text = header("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs_mismatch", "dio_ss", -40, 1.08)
+    typical = cyclic_ratio.typical_header(text)
+    assert sections(typical) == ["mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch",
+                                 "hbt_typ_mismatch", "dio_tt"]
+    assert re.search(r"(?m)^\.temp 27$", typical)
+    assert re.search(r"(?m)^\.param vdd=1\.2$", typical)
+    assert ".option seed=7 reltol=1e-3 chgtol=1e-15" in typical
+
+
+def test_fast_hot_header_moves_to_typical():
+    text = header("mos_ff_mismatch", "res_bcs", "cap_bcs_mismatch", "hbt_bcs", "dio_ff", 105, 1.32, seed=23)
+    typical = cyclic_ratio.typical_header(text)
+    assert sections(typical) == ["mos_tt_mismatch", "mos_tt_mismatch", "res_typ", "cap_typ_mismatch", "hbt_typ", "dio_tt"]
+    assert "105" not in typical and "1.32" not in typical
+    assert ".option seed=23 " in typical
+
+
+def test_typical_header_is_left_as_it_is():
+    text = header("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt", 27, 1.2)
+    assert cyclic_ratio.typical_header(text) == text
+
+
+def test_header_without_models_fails():
+    text = "* no models\n.option seed=3\n.temp 105\n.param vdd=1.32\n"
+    with pytest.raises(readout.ReadError, match="no model section"):
+        cyclic_ratio.typical_header(text)
+
+
+def test_header_without_temperature_fails():
+    text = header("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", -40, 1.08).replace(".temp -40\n", "")
+    with pytest.raises(readout.ReadError, match="temperature"):
+        cyclic_ratio.typical_header(text)
+
+
+# Word search
+
+def linear(offset, step=0.001):
+    calls = []
+
+    def ratio_of(word):
+        calls.append(word)
+        return offset + step * word
+    return ratio_of, calls
+
+
+def test_search_finds_the_word_below_target():
+    # R(16) = 1.9996, R(17) = 2.0006, so 16 is nearer
+    ratio_of, calls = linear(1.9836)
+    word, ratios = cyclic_ratio.search_word(ratio_of)
+    assert word == 16
+    assert calls == [16, 24, 20, 18, 17]
+    assert ratios[16] == pytest.approx(1.9996)
+
+
+def test_search_takes_the_last_step_the_other_way():
+    # R(22) = 1.9994 and R(23) = 2.0004: bit 0 is rejected by the rule but 23 is nearer
+    ratio_of, calls = linear(1.9774)
+    word, _ = cyclic_ratio.search_word(ratio_of)
+    assert word == 23
+    assert len(calls) == len(set(calls)) == 5
+
+
+def test_search_steps_up_past_a_row_of_kept_bits():
+    # R(7) = 1.9993 and R(8) = 2.0003, where 8 was the rejected trial of bit 3
+    ratio_of, calls = linear(1.9923)
+    word, _ = cyclic_ratio.search_word(ratio_of)
+    assert word == 8
+    assert len(calls) == 5
+
+
+def test_search_ends_at_the_range_limits():
+    assert cyclic_ratio.search_word(lambda word: 1.95 + 0.001 * word)[0] == 31
+    assert cyclic_ratio.search_word(lambda word: 2.05 + 0.001 * word)[0] == 0
+
+
+# Ratio reading
+
+def printed(before_pos, after_pos, before_neg, after_neg):
+    return readout.values(
+        f"out_before_pos      =  {before_pos:.7e}\nout_after_pos       =  {after_pos:.7e}\n"
+        f"out_before_neg      =  {before_neg:.7e}\nout_after_neg       =  {after_neg:.7e}\n")
+
+
+def test_ratio_known_answer():
+    # an offset of 4 mV on both signs cancels
+    found = printed(0.104, 2.0008 * 0.1 + 0.004, -0.096, -2.0008 * 0.1 + 0.004)
+    assert cyclic_ratio.ratio(found) == pytest.approx(2.0008, abs=1e-6)
+
+
+def test_ratio_catches_a_factor_of_two():
+    with pytest.raises(readout.ReadError, match="far outside"):
+        cyclic_ratio.ratio(printed(0.1, 0.1, -0.1, -0.1))
+    with pytest.raises(readout.ReadError, match="far outside"):
+        cyclic_ratio.ratio(printed(0.1, 0.4, -0.1, -0.4))
+
+
+def test_ratio_catches_swapped_signs():
+    with pytest.raises(readout.ReadError):
+        cyclic_ratio.ratio(printed(0.1, -0.2, -0.1, 0.2))
+
+
+def test_ratio_without_an_integrated_step_fails():
+    with pytest.raises(readout.ReadError, match="never reached Cf"):
+        cyclic_ratio.ratio(printed(0.001, 0.002, 0.0005, 0.001))
+
+
+def test_ratio_with_a_missing_value_fails():
+    found = printed(0.1, 0.2, -0.1, -0.2)
+    del found["out_after_neg"]
+    with pytest.raises(readout.ReadError, match="out_after_neg"):
+        cyclic_ratio.ratio(found)
+
+
+# Deck
+
+def pwl_times(deck):
+    for match in re.finditer(r"(?m)^(v\w+) \S+ 0 pwl\(([^)]*)\)", deck):
+        yield match[1], [float(time) for time in match[2].split()[::2]]
+
+
+def test_deck_sources_step_forward_in_time():
+    deck = cyclic_ratio.deck("header.spice", "cells.spice", cyclic_ratio.WORDS)
+    sources = dict(pwl_times(deck))
+    assert {"vrst", "vrstb", "vsmp", "vsmpb", "vxsmp", "vxsmpb", "vxtop", "vvinp", "vvinn"} <= set(sources)
+    for name, times in sources.items():
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+
+
+def test_deck_reads_each_block_before_it_pauses():
+    for index in range(cyclic_ratio.WORDS):
+        reads = [float(value) for value in re.findall(r"at=(\S+)", "\n".join(cyclic_ratio.measure_lines(index)))]
+        assert cyclic_ratio.pause_time(index) < min(reads) < max(reads) < cyclic_ratio.pause_time(index + 1)
