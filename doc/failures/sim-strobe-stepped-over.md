@@ -1,0 +1,16 @@
+# Comparator decisions lost to the time step
+
+With `.option xtrtol=7` the whole-macro transient ran twice as fast, but the comparator decided
+against its input in about half the clocks, even with 150 mV on its latch inputs. The
+wrong codes looked like a circuit fault.
+
+The strobe edge comes from clkgen, so ngspice has no breakpoint at it. XSPICE devices make
+ngspice cut trtol from 7 to 1, and xtrtol=7 put it back. With the looser truncation test a
+single 0.85 ns step swallowed the strobe edge and the first half of the regeneration, the
+latch nodes rang, and the decision fell out of the integration error. KLU with xtrtol=2 and
+Gear with xtrtol=7 lost decisions the same way; trtol 1 with the default solver (and xtrtol=2)
+decided every clock of a 3.4 us run correctly, as did reltol 1e-4 with xtrtol=7 at 1.7 times
+the cost.
+
+The sign-off configuration keeps ngspice's trtol of 1 and reltol 1e-3, which costs about 49
+CPU-seconds a simulated microsecond for the whole macro at tt.
