@@ -30,6 +30,37 @@ xcfn inn outp cap_cmim w=28.28u l=28.28u
 xcop outp vcm cap_cmim w=14.14u l=14.14u
 xcon outn vcm cap_cmim w=14.14u l=14.14u
 
+* clock a second bias and OTA on steady supplies
+* This copy gets its own PD, VCM and supply, so the bias figures above see
+* exactly the first copy. Its phases are those of the macro (1 ns edges, 5 ns
+* and 7 ns of non-overlap), held low while PD is high as clkgen does.
+vddc vddc 0 {vdd}
+vpdc pdcsrc 0 pwl(0 0 6u 0 6.002u {vdd} 16u {vdd} 16.002u 0)
+rpdc pdcsrc pd_clk 1k
+vcmcsrc vcmcsrc 0 0.6
+rvcmc vcmcsrc vcm_clk 50
+vclk1 clk1 0 pulse(0 1 3n 1n 1n 92n 200n)
+vclk2 clk2 0 pulse(0 1 103n 1n 1n 92n 200n)
+vrun run 0 pwl(0 1 6u 1 6.001u 0 16u 0 16.001u 1)
+ep1 p1csrc 0 vol='{vdd} * v(clk1) * v(run)'
+ep1b p1bcsrc 0 vol='{vdd} * (1 - v(clk1) * v(run))'
+ep2 p2csrc 0 vol='{vdd} * v(clk2) * v(run)'
+ep2b p2bcsrc 0 vol='{vdd} * (1 - v(clk2) * v(run))'
+rp1c p1csrc p1c 200
+rp1bc p1bcsrc p1bc 200
+rp2c p2csrc p2c 200
+rp2bc p2bcsrc p2bc 200
+
+* load the clocked copy like the first
+xbiasc pd_clk vbp_clk vbpc_clk vbn_clk vbnc_clk vcmi_clk vddc 0 bias
+xotac inp_clk inn_clk outp_clk outn_clk vcm_clk vbp_clk vbpc_clk vbn_clk vbnc_clk p1c p1bc p2c p2bc pd_clk vddc 0 ota
+rinpc vcmi_clk inp_clk 1k
+rinnc vcmi_clk inn_clk 1k
+xcfpc inp_clk outn_clk cap_cmim w=28.28u l=28.28u
+xcfnc inn_clk outp_clk cap_cmim w=28.28u l=28.28u
+xcopc outp_clk vcm_clk cap_cmim w=14.14u l=14.14u
+xconc outn_clk vcm_clk cap_cmim w=14.14u l=14.14u
+
 .control
 set num_threads=1
 tran 2n 26u uic
@@ -73,6 +104,40 @@ if (t_ramp > 0.9u) & (t_pd > 16u)
     let settle_us = settle_pd_us
   end
   echo "settle_us = $&settle_us"
+end
+* find the last exit of the clocked common mode from its 5 mV band
+* The figure is printed only if the common mode ends inside the band.
+let cmerr = abs(0.5 * (v(outp_clk) + v(outn_clk)) - v(vcm_clk))
+let inrun = time gt 16u
+let cmerr_run = inrun * cmerr
+let inend = time gt 25u
+let cm_end = vecmax(inend * cmerr)
+let cmdev = 0.5 * (v(outp_clk) + v(outn_clk)) - v(vcm_clk)
+meas tran cm_offset avg cmdev from=25u to=26u
+let t_cm = 0
+meas tran t_cm when cmerr_run = 0.005 cross = last
+let cm_offset_mv = 1e3 * cm_offset
+let cm_end_mv = 1e3 * cm_end
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "cm_end_mv = $&cm_end_mv"
+if (cm_end < 0.005) & (t_cm > 16u)
+  let cm_settle_us = (t_cm - 16u) * 1e6
+  echo "cm_settle_us = $&cm_settle_us"
+end
+
+* restart from an operating point with PD low
+* The ramped copy has no supply at time zero and stays off in this run.
+tran 2n 6u
+let cmerr2 = abs(0.5 * (v(outp_clk) + v(outn_clk)) - v(vcm_clk))
+let cm_start_end = vecmax((time gt 5u) * cmerr2)
+let cm_op = cmerr2[0]
+let t_cm2 = 0
+meas tran t_cm2 when cmerr2 = 0.005 cross = last
+let cm_op_mv = 1e3 * cm_op
+echo "cm_op_mv = $&cm_op_mv"
+if (cm_start_end < 0.005) & (t_cm2 > 0)
+  let cm_start_us = t_cm2 * 1e6
+  echo "cm_start_us = $&cm_start_us"
 end
 .endc
 .end

@@ -37,8 +37,7 @@ def main():
             raise ValueError(f"case {case} is not 1 to {CASES}")
         x = inputs()[case - 1]
         vin = x * transient.VREF
-        stop = transient.FIRST_CLOCK0 + 73 * transient.CLOCK + 0.15e-6
-        found = transient.simulate(transient.macro_deck(f"agreement case {case}", run, vin, stop, reads=1),
+        found = transient.simulate(transient.macro_deck(f"agreement case {case}", run, vin, reads=1),
                                    run["folder"] / f"agreement{case}.sp")
         code = readout.code(found, "code1_", run["vdd"])
         predicted = model.convert(x)

@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import readout
@@ -12,12 +14,36 @@ VREF = 0.5
 CLOCK = 200e-9
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
 
-# Timing of a run: the operating point in power-down, PD released at 0.1 us, and clock 0
-# 5.1 us later, because CLK must run and START stay low for 5 us after release
-PD_RELEASE = 0.1e-6
-RESET = 0.3e-6
-FIRST_START = 5.15e-6
-FIRST_CLOCK0 = 5.2e-6
+
+
+@dataclass(frozen=True)
+class Timing:
+    """When PD falls, CLK starts, RST_N rises and START is high, and where clock 0 of the first conversion falls."""
+
+    powered_down: int
+    pd_release: float
+    clock_start: float
+    reset: float
+    start: float
+    start_stop: float
+    clock0: float
+
+    def params(self):
+        return (f"pd0={self.powered_down} tpd={self.pd_release:g} tclk={self.clock_start:g} trst={self.reset:g} "
+                f"tstart={self.start:g} tstop={self.start_stop:g}")
+
+    def drdy(self, conversion=1):
+        """Time of the rising CLK edge that raises DRDY of the given conversion."""
+        return self.clock0 + ((conversion - 1) * 80 + 73) * CLOCK
+
+
+# A powered macro: the operating point with PD low, then idle clocks until the OTA's output
+# common mode has settled from wherever the operating point left the CMFB capacitors
+SETTLED = Timing(powered_down=0, pd_release=1e-9, clock_start=0, reset=0.3e-6, start=1.55e-6, start_stop=1.95e-6, clock0=1.6e-6)
+
+# Wake-up: the operating point in power-down with CLK stopped, PD released and CLK started at
+# 1 us, START high from 5 us after the release, so the woken and a settled conversion run back to back
+WAKEUP = Timing(powered_down=1, pd_release=1e-6, clock_start=1e-6, reset=0.1e-6, start=5.95e-6, start_stop=40e-6, clock0=6e-6)
 
 
 class SimulationError(Exception):
@@ -52,8 +78,9 @@ def controller_model(folder):
     return "./adc_ctrl_cosim.vvp"
 
 
-def macro_deck(title, run, vin, stop, reads, trim=16, start=FIRST_START, start_stop=FIRST_START + 0.4e-6, extra=""):
-    """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses."""
+def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16):
+    """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses,
+    and the average supply currents over the first conversion."""
     cosim = (ROOT / "benches/include/ctrl_cosim.spice").read_text()
     cosim = cosim.replace("$ROOT/build/rtl/adc_ctrl_cosim.vvp", controller_model(run["folder"]))
     nodes = " ".join(["drdy", *(f"dout{bit}" for bit in range(readout.BITS)), "vdda#branch", "vddd#branch"])
@@ -62,15 +89,14 @@ def macro_deck(title, run, vin, stop, reads, trim=16, start=FIRST_START, start_s
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
         f'.include "{ROOT / "circuits/adc_core.spice"}"',
-        f".param vin={vin:.9g} tclk=0 pd0=1 tpd={PD_RELEASE:g} trst={RESET:g} tstart={start:g} tstop={start_stop:g} {trim_params(trim)}",
+        f".param vin={vin:.9g} {timing.params()} {trim_params(trim)}",
         (ROOT / "benches/include/macro.spice").read_text(),
         cosim,
-        extra,
         ".control",
         f"save {nodes}",
-        f"tran 1n {stop:g} 0 2n",
+        f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 2n",
         *readout.measure_lines(reads, run["vdd"]),
-        *(f"meas tran i_{name} avg i({name}) from={FIRST_CLOCK0:g} to=$&t_drdy1" for name in ("vdda", "vddd")),
+        *(f"meas tran i_{name} avg i({name}) from={timing.clock0:g} to=$&t_drdy1" for name in ("vdda", "vddd")),
         ".endc",
         ".end",
     ]
@@ -89,6 +115,13 @@ def simulate(deck, path):
     if done.returncode != 0 or found:
         raise SimulationError(f"ngspice failed on {path.name}: {found[0].strip() if found else f'exit {done.returncode}'}; see {log}")
     return readout.values(done.stdout)
+
+
+def simulate_all(jobs):
+    """simulate() for each (deck, path), side by side, one ngspice process and thread each."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(simulate, deck, path) for deck, path in jobs]
+    return [future.result() for future in futures]
 
 
 def sequence(seed, count):
@@ -146,9 +179,9 @@ def controller_deck(run, clocks=2, seed=0xACE1):
     return "\n".join(lines) + "\n"
 
 
-def controller_current_ua(run):
-    """Controller supply current over one conversion: 66 busy clocks and 14 clocks counted as idle."""
-    found = simulate(controller_deck(run), run["folder"] / "controller.sp")
+def controller_current_ua(found):
+    """Controller supply current over one conversion, from the printed values of controller_deck:
+    66 busy clocks and 14 clocks counted as idle."""
     busy = readout.average_current_ua(found, "i_busy")
     idle = readout.average_current_ua(found, "i_idle")
     return (66 * busy + 14 * idle) / 80, busy, idle

@@ -1,23 +1,22 @@
-"""Wake-up bench figures, from the DOUT bits that benches/wakeup.sp printed."""
+"""Wake-up bench: a conversion 5 us after power-down release against the settled conversion after it."""
 
-import os
 import sys
-from pathlib import Path
 
-from . import model, readout
+from . import model, readout, transient
 
-CASES = ("full", "zero")
-VREF = 0.5
+# Near full scale, and near zero where the transfers alternate between +Vrc and -Vrc
+CASES = (("full", 0.49), ("zero", 0.0011))
 
 
-def figures(found, high):
-    """Wake error (woken against settled) and settled code error, the larger of the cases, with each case's codes."""
+def figures(results, high):
+    """Wake error (woken against settled) and settled code error, the larger of the cases, with each case's codes.
+
+    results holds (case, vin, printed values) for each case."""
     wake, settled_error, rows = 0, 0, []
-    for case in CASES:
-        vin = readout.one(found, f"{case}_vin")
-        woken = readout.code(found, f"{case}_woken_", high)
-        settled = readout.code(found, f"{case}_settled_", high)
-        ideal = model.ideal_code(vin / VREF)
+    for case, vin, found in results:
+        woken = readout.code(found, "code1_", high)
+        settled = readout.code(found, "code2_", high)
+        ideal = model.ideal_code(vin / transient.VREF)
         wake = max(wake, abs(woken - settled))
         settled_error = max(settled_error, abs(settled - ideal))
         rows.append((case, vin, woken, settled, ideal))
@@ -26,14 +25,12 @@ def figures(found, high):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        high = float(os.environ["SIGNOFF_VDD"])
-        found = readout.values((folder / "run.log").read_text())
-        wake, settled_error, rows = figures(found, high)
-    except KeyError as missing:
-        print(f"wakeup: {missing} is not set: run this through signoff", file=sys.stderr)
-        return 1
-    except (OSError, readout.ReadError) as error:
+        run = transient.settings()
+        jobs = [(transient.macro_deck(f"wake-up, {case} scale", run, vin, reads=2, timing=transient.WAKEUP),
+                 run["folder"] / f"wakeup_{case}.sp") for case, vin in CASES]
+        printed = transient.simulate_all(jobs)
+        wake, settled_error, rows = figures([(case, vin, found) for (case, vin), found in zip(CASES, printed)], run["vdd"])
+    except (transient.SimulationError, readout.ReadError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
     for case, vin, woken, settled, ideal in rows:

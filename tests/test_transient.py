@@ -1,0 +1,39 @@
+"""Timing, trim and current arithmetic of the transistor-level runs."""
+
+import pytest
+
+from hybrid_adc import transient
+
+
+def test_drdy_edges_follow_the_schedule():
+    assert transient.SETTLED.drdy(1) == pytest.approx(1.6e-6 + 73 * 200e-9)
+    assert transient.WAKEUP.drdy(2) == pytest.approx(6.0e-6 + 153 * 200e-9)
+
+
+def test_wake_up_keeps_start_low_for_five_microseconds():
+    timing = transient.WAKEUP
+    assert timing.start - timing.pd_release >= 4.9e-6
+    assert timing.clock_start == timing.pd_release
+
+
+def test_trim_word_bits():
+    assert transient.trim_params(16) == "trim0=0 trim1=0 trim2=0 trim3=0 trim4=1"
+    assert transient.trim_params(1) == "trim0=1 trim1=0 trim2=0 trim3=0 trim4=0"
+
+
+def test_controller_current_weights_busy_and_idle_clocks():
+    total, busy, idle = transient.controller_current_ua({"i_busy": [-10e-6], "i_idle": [-2e-6]})
+    assert (busy, idle) == pytest.approx((10.0, 2.0))
+    assert total == pytest.approx((66 * 10 + 14 * 2) / 80)
+
+
+def test_decision_pattern_is_fixed_and_mixed():
+    first = transient.sequence(0xACE1, 32)
+    assert first == transient.sequence(0xACE1, 32)
+    assert 8 < sum(first) < 24
+
+
+def test_settings_need_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(transient.SimulationError, match="SIGNOFF_HEADER"):
+        transient.settings()
