@@ -21,6 +21,7 @@ def main():
             print(f"case {case}: vin {vin:+.4f} V, code {code}, ideal {ideal}")
             print(f"code_case{case} = {code}")
             print(f"code_error_lsb = {abs(code - ideal)}")
+            print(f"cpu_s_case{case} = {readout.one(found, 'cpu_s'):.0f}")
             currents.append(readout.average_current_ua(found, "i_vdda") + readout.average_current_ua(found, "i_vddd"))
         logic, busy, idle = transient.controller_current_ua(logic_run)
     except (transient.SimulationError, readout.ReadError) as error:

@@ -104,17 +104,24 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16):
 
 
 def simulate(deck, path):
-    """Write the deck, run ngspice on it in its folder, and return the printed values."""
+    """Write the deck, run ngspice on it in its folder, and return the printed values,
+    with the run's CPU seconds under cpu_s."""
     path = Path(path)
     path.write_text(deck)
     print(f"ngspice {path.name} ...", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
     log = path.with_suffix(".log")
-    log.write_text(done.stdout + done.stderr)
-    found = ERRORS.search(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"ngspice failed on {path.name}: {found[0].strip() if found else f'exit {done.returncode}'}; see {log}")
-    return readout.values(done.stdout)
+    log.write_text(output)
+    found = ERRORS.search(output)
+    if returncode != 0 or found:
+        raise SimulationError(f"ngspice failed on {path.name}: {found[0].strip() if found else f'exit {returncode}'}; see {log}")
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"ngspice {path.name}: {cpu:.0f} CPU seconds", flush=True)
+    return readout.values(output) | {"cpu_s": [cpu]}
 
 
 def simulate_all(jobs):
