@@ -37,3 +37,21 @@ def test_settings_need_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(transient.SimulationError, match="SIGNOFF_HEADER"):
         transient.settings()
+
+
+def test_simulate_reads_a_known_answer(tmp_path):
+    deck = "* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n"
+    found = transient.simulate(deck, tmp_path / "divider.sp")
+    assert found["vb"] == [pytest.approx(0.9)]
+    assert found["cpu_s"][0] >= 0
+
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(transient.SimulationError, match="nokit"):
+        transient.simulate("* broken\nv1 a 0 1\nx1 a 0 nokit\n.control\nop\n.endc\n.end\n", tmp_path / "broken.sp")
+
+
+def test_simulate_fails_on_a_failed_measure(tmp_path):
+    deck = "* no crossing\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\nmeas tran t1 when v(a)=2 rise=1\n.endc\n.end\n"
+    with pytest.raises(transient.SimulationError):
+        transient.simulate(deck, tmp_path / "nomeas.sp")
