@@ -107,14 +107,15 @@ icmn 0 outn dc 0 ac 0
 * The summing nodes and the CMFB gate node hold charge in the real circuit.
 * Each gets its operating point from a servo through 1 GH, which is a short
 * at DC and open above a few hertz, so the AC loops see only capacitors.
-* The common-mode servo holds OUT_CM - CMFB at VCM - VBP, the charge that
-* both CMFB capacitor pairs keep in steady state.
+* The common-mode servo holds OUT_CM - CMFB at VCM - CMREF, the charge that
+* both CMFB capacitor pairs keep in steady state (CMREF is the gate of the
+* OTA's common-mode replica, which the sampled pair charges against VCM).
 vtarget target 0 0
 eservinp servinp 0 vol='v(vcmi) + 0.5*(v(target) - v(outp) + v(outn))'
 eservinn servinn 0 vol='v(vcmi) - 0.5*(v(target) - v(outp) + v(outn))'
 lservinp servinp sn 1g
 lservinn servinn sp 1g
-eservcm servcm 0 vol='0.5*(v(outp) + v(outn)) - v(vcm) + v(vbp)'
+eservcm servcm 0 vol='0.5*(v(outp) + v(outn)) - v(vcm) + v(xota.cmref)'
 lservcm servcm xota.cmfb 1g
 
 .control

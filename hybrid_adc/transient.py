@@ -39,7 +39,7 @@ class Timing:
 
 # A powered macro: the operating point with PD low, then idle clocks until the OTA's output
 # common mode has settled from wherever the operating point left the CMFB capacitors
-SETTLED = Timing(powered_down=0, pd_release=1e-9, clock_start=0, reset=0.3e-6, start=1.55e-6, start_stop=1.95e-6, clock0=1.6e-6)
+SETTLED = Timing(powered_down=0, pd_release=1e-9, clock_start=0, reset=0.3e-6, start=2.35e-6, start_stop=2.75e-6, clock0=2.4e-6)
 
 # Wake-up: the operating point in power-down with CLK stopped, PD released and CLK started at
 # 1 us, START high from 5 us after the release, so the woken and a settled conversion run back to back

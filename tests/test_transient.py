@@ -6,7 +6,7 @@ from hybrid_adc import transient
 
 
 def test_drdy_edges_follow_the_schedule():
-    assert transient.SETTLED.drdy(1) == pytest.approx(1.6e-6 + 73 * 200e-9)
+    assert transient.SETTLED.drdy(1) == pytest.approx(2.4e-6 + 73 * 200e-9)
     assert transient.WAKEUP.drdy(2) == pytest.approx(6.0e-6 + 153 * 200e-9)
 
 
