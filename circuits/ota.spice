@@ -23,27 +23,58 @@ xbloadp boostp VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
 xbloadn boostn VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
 
 * PMOS load sources and cascodes
-* The sources run at the current density of the VBP reference, so the
-* CMFB node settles at V(VBP) when the outputs sit at VCM.
+* The sources run near the current density of the VBP reference, so the
+* CMFB node settles within about 20 mV of V(VBP).
 xsrcp topp cmfb VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 xsrcn topn cmfb VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 xpcasp OUTP VBPC topp VDD sg13_lv_pmos w=64u l=0.6u ng=8
 xpcasn OUTN VBPC topn VDD sg13_lv_pmos w=64u l=0.6u ng=8
 
+* common-mode reference replica
+* One sixth of a half circuit with its load source diode-connected through
+* the cascode. Its gate sits where the real load sources carry exactly the
+* folded current, so the CMFB samples VCM against this node instead of VBP.
+* Against VBP the output common mode sat 17 mV low at ss_cold and 19 mV high
+* at ff_hot, because the load sources, the sinks and the tail do not track.
+* The sink keeps the 8 um finger of the real ones, because a 6 um NMOS
+* finger carries 6 to 9% less current per micron, which the folded
+* difference turns into a 20 mV error.
+xrtail rtail VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
+xrinp rfold INP rtail rtail sg13_lv_pmos w=3.33u l=0.3u ng=1
+xrinn rfold INN rtail rtail sg13_lv_pmos w=3.33u l=0.3u ng=1
+xrsink rfold VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=1
+xrncas cmref rboost rfold VSS sg13_lv_nmos w=2u l=0.6u ng=1
+xrboost rboost rfold VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+xrbload rboost VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
+xrpcas cmref VBPC rtop VDD sg13_lv_pmos w=10.67u l=0.6u ng=1
+xrsrc rtop cmref VDD VDD sg13_lv_pmos w=10.67u l=1u ng=1
+
 * fixed CMFB capacitors
-xccp OUTP cmfb cap_cmim w=8u l=8u
-xccn OUTN cmfb cap_cmim w=8u l=8u
+* Both pairs are 63 fF. With the P2 gates conducting, 96 fF pairs load the
+* outputs enough to pull the tt UGBW down to 68 MHz.
+xccp OUTP cmfb cap_cmim w=6.5u l=6.5u
+xccn OUTN cmfb cap_cmim w=6.5u l=6.5u
 
 * switched CMFB capacitors
-* P1 charges them to VCM - VBP and P2 puts them across the fixed pair.
-xcsp sampp sambp cap_cmim w=8u l=8u
-xcsn sampn sambn cap_cmim w=8u l=8u
+* P1 charges them to VCM - V(cmref) and P2 puts them across the fixed pair.
+xcsp sampp sambp cap_cmim w=6.5u l=6.5u
+xcsn sampn sambn cap_cmim w=6.5u l=6.5u
+
+* mid-rail transmission gates
+* At ss_cold VCM, cmref and the CMFB node all sit near 0.6 V, where a 1 um
+* NMOS alone is about 3 Mohm. The PMOS carries the current there.
 xs1p sampp P1 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs1n sampn P1 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs2p sambp P1 VBP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs2n sambn P1 VBP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs1pp sampp P1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs1pn sampn P1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs2p sambp P1 cmref VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2n sambn P1 cmref VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2pp sambp P1B cmref VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs2pn sambn P1B cmref VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xs4p sambp P2 cmfb VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs4n sambn P2 cmfb VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs4pp sambp P2B cmfb VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs4pn sambn P2B cmfb VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * output-side transmission gates
 xs3p sampp P2 OUTP VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -51,11 +82,20 @@ xs3n sampn P2 OUTN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs3pp sampp P2B OUTP VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xs3pn sampn P2B OUTN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
+* power-down inverter
+xpdinvp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xpdinvn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * power-down clamps
-* In power-down the bias lines cut every branch. The outputs and the CMFB
-* node are parked at VCM so that the fixed capacitors start near their
-* working charge on release.
+* In power-down the bias lines cut every branch, and the outputs and the
+* CMFB node are parked at VCM. The clamps are transmission gates because an
+* NMOS alone takes microseconds to pull the outputs to VCM at ss_cold.
+* Note that the CMFB node works near V(cmref), up to 0.36 V above VCM, so
+* the outputs start high on release and need 1.5 to 2 us to come back.
 xpdp OUTP PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpdn OUTN PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpdc cmfb PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpdpp OUTP pdb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xpdpn OUTN pdb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xpdpc cmfb pdb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends ota
