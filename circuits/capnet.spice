@@ -5,17 +5,18 @@
 + CFBX CFBXB CFRST CFRSTB VDD VSS
 
 * Chop the input
-* Mid-rail transmission gates are nearly off at ss_cold, 1.08 V and -40 C. The PMOS n-well
-* is tied to the low-impedance side to remove its body effect, which quadruples the worst
-* conductance.
-xminsp VINP INXB VSP VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ 3 kohm worst at ss_cold
-xmipsp VINP INX VSP VINP sg13_lv_pmos w=16u l=0.13u ng=4
-xminsn VINN INXB VSN VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmipsn VINN INX VSN VINN sg13_lv_pmos w=16u l=0.13u ng=4
-xmixsp VINN INX VSP VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmpxsp VINN INXB VSP VINN sg13_lv_pmos w=16u l=0.13u ng=4
-xmixsn VINP INX VSN VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmpxsn VINP INXB VSN VINP sg13_lv_pmos w=16u l=0.13u ng=4
+* Every PMOS n-well in this cell is on VDD. A well tied to one side of a gate is
+* forward-biased while the gate is off and the other side sits higher, which loads
+* the outputs and inputs at 105 C. The width makes up for the body effect, because
+* a mid-rail gate passes only about 5 uS per micron at ss_cold (0.55 V).
+xminsp VINP INXB VSP VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ 4.6 kohm worst at ss_cold
+xmipsp VINP INX VSP VDD sg13_lv_pmos w=40u l=0.13u ng=10
+xminsn VINN INXB VSN VSS sg13_lv_nmos w=40u l=0.13u ng=10
+xmipsn VINN INX VSN VDD sg13_lv_pmos w=40u l=0.13u ng=10
+xmixsp VINN INX VSP VSS sg13_lv_nmos w=40u l=0.13u ng=10
+xmpxsp VINN INXB VSP VDD sg13_lv_pmos w=40u l=0.13u ng=10
+xmixsn VINP INX VSN VSS sg13_lv_nmos w=40u l=0.13u ng=10
+xmpxsn VINP INXB VSN VDD sg13_lv_pmos w=40u l=0.13u ng=10
 
 * Share the Cin and Cr top plates
 * The top-plate switches are kept small, because the part of their channel charge that stays on
@@ -28,14 +29,14 @@ xmtsn TOPN P2 SN VSS sg13_lv_nmos w=3u l=0.13u ng=1
 * Sample the input on Cin
 xcinp TOPP CINBP cap_cmim w=19.945u l=19.945u
 xcinn TOPN CINBN cap_cmim w=19.945u l=19.945u
-xmsnp VSP SMP CINBP VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmspp VSP SMPB CINBP VSP sg13_lv_pmos w=16u l=0.13u ng=4
-xmcnp VCM SMPB CINBP VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xmcpp VCM SMP CINBP VCM sg13_lv_pmos w=8u l=0.13u ng=2
-xmsnn VSN SMP CINBN VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmspn VSN SMPB CINBN VSN sg13_lv_pmos w=16u l=0.13u ng=4
-xmcnn VCM SMPB CINBN VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xmcpn VCM SMP CINBN VCM sg13_lv_pmos w=8u l=0.13u ng=2
+xmsnp VSP SMP CINBP VSS sg13_lv_nmos w=40u l=0.13u ng=10
+xmspp VSP SMPB CINBP VDD sg13_lv_pmos w=40u l=0.13u ng=10
+xmcnp VCM SMPB CINBP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xmcpp VCM SMP CINBP VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xmsnn VSN SMP CINBN VSS sg13_lv_nmos w=40u l=0.13u ng=10
+xmspn VSN SMPB CINBN VDD sg13_lv_pmos w=40u l=0.13u ng=10
+xmcnn VCM SMPB CINBN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xmcpn VCM SMP CINBN VDD sg13_lv_pmos w=16u l=0.13u ng=4
 
 * Switch Cr between VCM and the references
 * The reference gates keep their n-wells on VDD, because VREFN would forward-bias a well
@@ -46,14 +47,14 @@ xmrpnp VREFP DPOS CRBP VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ PMOS carries 0.85 V
 xmrppp VREFP DPOSB CRBP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 xmrnnp VREFN DNEG CRBP VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ NMOS carries 0.35 V
 xmrnpp VREFN DNEGB CRBP VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xmrznp VCM DZERO CRBP VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xmrzpp VCM DZEROB CRBP VCM sg13_lv_pmos w=8u l=0.13u ng=2
+xmrznp VCM DZERO CRBP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xmrzpp VCM DZEROB CRBP VDD sg13_lv_pmos w=16u l=0.13u ng=4
 xmrpnn VREFN DPOS CRBN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xmrppn VREFN DPOSB CRBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmrnnn VREFP DNEG CRBN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xmrnpn VREFP DNEGB CRBN VDD sg13_lv_pmos w=8u l=0.13u ng=2
-xmrznn VCM DZERO CRBN VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xmrzpn VCM DZEROB CRBN VCM sg13_lv_pmos w=8u l=0.13u ng=2
+xmrznn VCM DZERO CRBN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xmrzpn VCM DZEROB CRBN VDD sg13_lv_pmos w=16u l=0.13u ng=4
 
 * Place Cf, two units a side
 xcfp1 CFAP CFBP cap_cmim w=19.945u l=19.945u
@@ -68,22 +69,22 @@ xmfasn CFAN CFAS SN VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xmfaxn CFAN CFAX SP VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * Connect Cf to the outputs
-* These gates sit inside the OTA loop, so they are wide to keep the pole with Cf above
-* 100 MHz at ss_cold.
-xmfbsnp OUTP CFBS CFBP VSS sg13_lv_nmos w=30u l=0.13u ng=6 $ 1.5 kohm worst at ss_cold
-xmfbspp OUTP CFBSB CFBP OUTP sg13_lv_pmos w=30u l=0.13u ng=6
+* These gates sit inside the OTA loop. They are kept at 30 um, because at 60 um their
+* junction load cost 10% of UGBW at tt, more than their resistance costs at ss_cold.
+xmfbsnp OUTP CFBS CFBP VSS sg13_lv_nmos w=30u l=0.13u ng=6 $ 2.5 kohm at VCM, 6.2 kohm worst at ss_cold
+xmfbspp OUTP CFBSB CFBP VDD sg13_lv_pmos w=30u l=0.13u ng=6
 xmfbxnp OUTN CFBX CFBP VSS sg13_lv_nmos w=30u l=0.13u ng=6
-xmfbxpp OUTN CFBXB CFBP OUTN sg13_lv_pmos w=30u l=0.13u ng=6
+xmfbxpp OUTN CFBXB CFBP VDD sg13_lv_pmos w=30u l=0.13u ng=6
 xmfbsnn OUTN CFBS CFBN VSS sg13_lv_nmos w=30u l=0.13u ng=6
-xmfbspn OUTN CFBSB CFBN OUTN sg13_lv_pmos w=30u l=0.13u ng=6
+xmfbspn OUTN CFBSB CFBN VDD sg13_lv_pmos w=30u l=0.13u ng=6
 xmfbxnn OUTP CFBX CFBN VSS sg13_lv_nmos w=30u l=0.13u ng=6
-xmfbxpn OUTP CFBXB CFBN OUTP sg13_lv_pmos w=30u l=0.13u ng=6
+xmfbxpn OUTP CFBXB CFBN VDD sg13_lv_pmos w=30u l=0.13u ng=6
 
 * Reset Cf
 xmrstp SP CFRST VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xmrstn SN CFRST VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xmrsto OUTP CFRST OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xmrstq OUTP CFRSTB OUTN OUTP sg13_lv_pmos w=4u l=0.13u ng=1
+xmrsto OUTP CFRST OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xmrstq OUTP CFRSTB OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=2
 
 * Place Cx, two shortened units a side
 * Each half is 19.2 fF below a unit, so that Cx plus the 38.4 fF trim bit equals Cf.
@@ -99,14 +100,14 @@ xmxvn CXTN P1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xmxsn CXTN XTOP SN VSS sg13_lv_nmos w=3u l=0.13u ng=1
 
 * Switch the Cx bottom plates
-xmxonp OUTP XSMP CXBP VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ with the top switch, 15 tau in P1 at ss_cold
-xmxopp OUTP XSMPB CXBP OUTP sg13_lv_pmos w=16u l=0.13u ng=4
-xmxcnp VCM XSMPB CXBP VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xmxcpp VCM XSMP CXBP VCM sg13_lv_pmos w=8u l=0.13u ng=2
-xmxonn OUTN XSMP CXBN VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xmxopn OUTN XSMPB CXBN OUTN sg13_lv_pmos w=16u l=0.13u ng=4
-xmxcnn VCM XSMPB CXBN VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xmxcpn VCM XSMP CXBN VCM sg13_lv_pmos w=8u l=0.13u ng=2
+xmxonp OUTP XSMP CXBP VSS sg13_lv_nmos w=32u l=0.13u ng=8 $ with the top switch, 9 tau in P1 at ss_cold
+xmxopp OUTP XSMPB CXBP VDD sg13_lv_pmos w=32u l=0.13u ng=8
+xmxcnp VCM XSMPB CXBP VSS sg13_lv_nmos w=24u l=0.13u ng=6
+xmxcpp VCM XSMP CXBP VDD sg13_lv_pmos w=24u l=0.13u ng=6
+xmxonn OUTN XSMP CXBN VSS sg13_lv_nmos w=32u l=0.13u ng=8
+xmxopn OUTN XSMPB CXBN VDD sg13_lv_pmos w=32u l=0.13u ng=8
+xmxcnn VCM XSMPB CXBN VSS sg13_lv_nmos w=24u l=0.13u ng=6
+xmxcpn VCM XSMP CXBN VDD sg13_lv_pmos w=24u l=0.13u ng=6
 
 * Trim Cx by 2.4 to 38.4 fF
 * A trim capacitor that is off floats on its top plate. A weak PMOS keeper parks that plate
