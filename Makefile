@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BUILD := build
 
-.PHONY: all setup rtl synth test signoff pending convert clean
+.PHONY: all setup rtl synth test signoff pending convert plots clean
 
 all: rtl synth
 
@@ -40,6 +40,11 @@ pending:
 # One transistor-level conversion at typical
 convert: setup all
 	signoff sim signoff/hybrid_adc.toml conversion --corner tt
+
+# Datasheet curves in doc/plots, from a transistor-level run at typical
+plots: setup all
+	$(PYTHON) -m pip install -q matplotlib
+	signoff sim signoff/hybrid_adc.toml datasheet --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -78,12 +78,12 @@ def controller_model(folder):
     return "./adc_ctrl_cosim.vvp"
 
 
-def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16):
+def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=()):
     """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses,
-    and the average supply currents over the first conversion."""
+    and the average supply currents over the first conversion. waves names vectors to write to waves.txt."""
     cosim = (ROOT / "benches/include/ctrl_cosim.spice").read_text()
     cosim = cosim.replace("$ROOT/build/rtl/adc_ctrl_cosim.vvp", controller_model(run["folder"]))
-    nodes = " ".join(["drdy", *(f"dout{bit}" for bit in range(readout.BITS)), "vdda#branch", "vddd#branch"])
+    nodes = " ".join(["drdy", *(f"dout{bit}" for bit in range(readout.BITS)), "vdda#branch", "vddd#branch", *waves])
     lines = [
         f"* {title}",
         f'.include "{run["header"]}"',
@@ -97,6 +97,7 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16):
         f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 2n",
         *readout.measure_lines(reads, run["vdd"]),
         *(f"meas tran i_{name} avg i({name}) from={timing.clock0:g} to=$&t_drdy1" for name in ("vdda", "vddd")),
+        *([f"wrdata waves.txt {' '.join(f'v({name})' for name in waves)}"] if waves else []),
         ".endc",
         ".end",
     ]
