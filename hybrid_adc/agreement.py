@@ -51,6 +51,7 @@ def main():
     print(f"code = {code}")
     print(f"model_code = {predicted.code}")
     print(f"error_lsb = {abs(code - predicted.code)}")
+    print(f"cpu_s = {readout.one(found, 'cpu_s'):.0f}")
     return 0
 
 

@@ -33,8 +33,9 @@ def main():
     except (transient.SimulationError, readout.ReadError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
-    for case, vin, woken, settled, ideal in rows:
+    for (case, vin, woken, settled, ideal), found in zip(rows, printed):
         print(f"case {case}: vin {vin:+.4f} V, woken code {woken}, settled code {settled}, ideal {ideal}")
+        print(f"cpu_s_{case} = {readout.one(found, 'cpu_s'):.0f}")
     print(f"wake_error_lsb = {wake}")
     print(f"code_error_lsb = {settled_error}")
     return 0
