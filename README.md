@@ -43,11 +43,31 @@ share of the supply current.
 
 ## Results
 
-Every figure below names the run that made it. "CI" is one `signoff run
-signoff/hybrid_adc.toml` inside `.ci/run`; "schematic" means the schematic netlists with
-estimated wire loads, since no block is drawn yet.
+All figures are on the schematic netlists with estimated wire loads, since no block is drawn
+yet. Each one comes from the `signoff sim` run named beside it, on the commit named there, and
+the same benches run in CI on every landing.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Result | Corners | Run |
+|---|---|---|---|---|
+| conversion code error, DC inputs | <= 4 LSB | 0 LSB at +0.1234 V (code 2553) | tt | hand run of the conversion deck on f2d9762 |
+| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | `signoff sim ... conversion` on 5755474, before the OTA and capnet fixes |
+| supply current while converting | <= 500 uA | 209.7 uA (201.3 core, 8.4 controller) | tt | `signoff sim ... conversion` on 5755474; the OTA has drawn 14 uA more since 5b562a6 |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 68.5 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | `signoff sim ... ota_ac startup` on 8f999a8 with the servo of 69adb82 |
+| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | same |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | same |
+| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | same |
+| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | same |
+| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | same |
+| power-down current, clock stopped | <= 5 uA | 5.48 uA, missed (controller 4.2 uA) | ff_hot | `signoff sim ... powerdown` on 93799e7 |
+| wake-up and settled code error | <= 2 and <= 4 LSB | run in CI only | all | the CI run of each landing |
+| model against transistors | <= 2 LSB | run in CI only | tt | the CI run of each landing |
+| cyclic-ratio error after trim | <= 0.1 % | 0.009 to 0.038 % at tt, up to 0.120 % at ff_hot, 3 samples | four | `signoff sim` of the cyclic_ratio bench with 3 samples, before the OTA and capnet fixes |
+| SNDR, noise, logic, flow | | not built yet | | signoff/pending |
+
+One transistor-level conversion at tt (17.2 us simulated, 435 MOSFETs, the controller in
+d_cosim) took 14.6 CPU-minutes on one thread in the hand run on f2d9762, over the 10-minute
+budget; doc/failures/sim-conversion-cpu-time.md gives what was tried. The whole CI took
+CI_WALL on this machine's 8 cores.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.

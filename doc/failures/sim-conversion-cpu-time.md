@@ -1,0 +1,21 @@
+# Conversion over its CPU budget
+
+One whole-macro conversion at tt is budgeted at 10 CPU-minutes on one thread. The measured cost
+is 14.6 CPU-minutes for 17.2 us of simulated time (2.4 us of settling after the operating point,
+then clocks 0 to 73), on the 435-MOSFET core with the controller in d_cosim.
+
+What was tried, each on the same first 2.4 to 3.4 us of a conversion at tt:
+
+| Setting | Cost | Decisions |
+|---|---|---|
+| trtol 1 (ngspice's XSPICE default), reltol 1e-3 | 49 s a simulated us | all correct |
+| xtrtol 7 | 25 s a simulated us | half of them wrong |
+| xtrtol 3 | 1.2 times faster than trtol 1 | 6 of 12 wrong |
+| xtrtol 2 | 1.1 times faster | all correct, but 4 of 12 wrong with KLU |
+| KLU, trtol 1 | 15 % faster | not kept, see above |
+| chgtol 1e-15 | 1.3 times slower | not needed once rshunt is set |
+| maximum step 5 ns instead of 2 ns | no change | |
+
+The time goes to the phase edges: about 360 time points a clock with trtol 1. The next steps
+are fewer devices in swdrv (122 MOSFETs) and clkgen (53), and a strobe edge that the solver
+can follow with fewer points.
