@@ -1,10 +1,10 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before any circuit was simulated. Each reviewer worked concrete
-cases by hand and reported only the faults that a case could show. This table keeps every
-finding, what was done about it and which test or run covers it now. A run named as pending
-is on the list that CI prints (signoff/pending) until it exists.
+Two reviews of the plan found the cases below by working them through the plan, before any
+circuit was simulated. This table keeps every finding, what was done about it and which test
+or run covers it now. A run named as pending is on the list that CI prints (signoff/pending)
+until it exists. The rows R2.1 to R2.3 come from the second review.
 
 .. list-table::
    :header-rows: 1

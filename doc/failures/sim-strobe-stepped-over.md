@@ -14,3 +14,14 @@ the cost.
 
 The sign-off configuration keeps ngspice's trtol of 1 and reltol 1e-3, which costs about 49
 CPU-seconds a simulated microsecond for the whole macro at tt.
+
+Two later failures were the solver's too. An operating point with PD high and CLK stopped
+leaves the capacitor plates without a DC path, and the power-down operating point failed at
+ss_cold and tt; `rshunt=1e12` (a 1 Tohm shunt on every node, 1 pA a volt, 0.1 s with a 100 fF
+plate) fixed it. Then the first whole CI run lost two of three conversions at tt to "timestep
+too small" at a strobe edge (7.84 us in the conversion of -0.49 V, 6.84 us in agreement case
+2). `chgtol=1e-15`, the kit's remedy for its MOS models, carried the same conversion to its end
+with the ideal code (40) in 21 CPU-minutes on a loaded machine, where the failed runs had taken
+about 15; `method=gear` did too in 20, but Gear had lost decisions before, so chgtol was kept.
+The same CI run also lost the near-full-scale wake-up runs at tt and ss_hot the same way; those
+have not been rerun with chgtol.
