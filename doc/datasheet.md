@@ -27,7 +27,19 @@ part keeps it within +/-1 Vrc.
 
 ## Electrical characteristics
 
-DATASHEET_TABLE
+| Parameter | Value |
+|---|---|
+| Resolution | 12 bits, offset binary |
+| Conversion rate | 62.5 kS/s with a 5 MHz clock, 80 clocks a conversion |
+| Full scale | 1.0 Vppd differential around VCM = 0.6 V, from VREFP = 0.85 V and VREFN = 0.35 V |
+| Supplies | VDDA and VDDD, 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Capacitor unit | 0.6 pF (Cin = Cr = 1 unit, Cf = Cx = 2 units a side) |
+| Analog core | 435 MOSFETs: OTA 48, comparators 2 x 55, capnet 80, swdrv 122, clkgen 53, bias 22 |
+| Controller | 313 kit cells after Yosys mapping |
+
+The measured rows of the specification, each with the run that made it, are in the results
+table of the README, and the rows still open are in signoff/pending.
 
 ## Trim
 
