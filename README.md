@@ -49,25 +49,35 @@ the same benches run in CI on every landing.
 
 | Row of the specification | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| conversion code error, DC inputs | <= 4 LSB | 0 LSB at +0.1234 V (code 2553) | tt | hand run of the conversion deck on f2d9762 |
-| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | `signoff sim ... conversion` on 5755474, before the OTA and capnet fixes |
-| supply current while converting | <= 500 uA | 209.7 uA (201.3 core, 8.4 controller) | tt | `signoff sim ... conversion` on 5755474; the OTA has drawn 14 uA more since 5b562a6 |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 68.5 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | `signoff sim ... ota_ac startup` on 8f999a8 with the servo of 69adb82 |
-| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | same |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | same |
-| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | same |
-| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | same |
-| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | same |
-| power-down current, clock stopped | <= 5 uA | 5.48 uA, missed (controller 4.2 uA) | ff_hot | `signoff sim ... powerdown` on 93799e7 |
-| wake-up and settled code error | <= 2 and <= 4 LSB | run in CI only | all | the CI run of each landing |
-| model against transistors | <= 2 LSB | run in CI only | tt | the CI run of each landing |
-| cyclic-ratio error after trim | <= 0.1 % | 0.009 to 0.038 % at tt, up to 0.120 % at ff_hot, 3 samples | four | `signoff sim` of the cyclic_ratio bench with 3 samples, before the OTA and capnet fixes |
+| conversion code error, DC inputs | <= 4 LSB | 0 LSB at +0.1234 V (code 2553) | tt | CI run A |
+| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V (code 40) | tt | hand run B |
+| supply current while converting | <= 500 uA | 214.6 uA: core 205.2 (194.8 analog, 10.4 clkgen and swdrv) in hand run B, controller 9.4 in CI run A | tt | hand run B, CI run A |
+| model against transistors, DC inputs at residue transitions | <= 2 LSB | 0 LSB in cases 1 and 3 to 6; case 2 stopped on the solver (see below) | tt | CI run A |
+| wake-up against settled, and settled code error | <= 2 and <= 4 LSB | 0 and 1 LSB at ff_hot; tt, ss_cold and ss_hot stopped on the solver | all | CI run A |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 68.4 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | CI run A |
+| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | CI run A |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | CI run A |
+| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | CI run A |
+| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run A |
+| OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run A |
+| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run A |
+| power-down current, clock stopped | <= 5 uA | 5.41 uA, missed (logic supply 4.61 uA, analog 0.80 uA) | ff_hot | CI run A |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run A |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
+CI run A is the first whole `.ci/run` on a clean clone of commit bac2f5e. It ran without
+`chgtol`, and "timestep too small" at a strobe edge stopped one conversion, one agreement case
+and three wake-up corners; the configuration has carried `chgtol=1e-15` since (see
+doc/failures/sim-strobe-stepped-over.md). Hand run B is the conversion deck of run A for
+-0.49 V, rerun with `chgtol=1e-15`.
+
 One transistor-level conversion at tt (17.2 us simulated, 435 MOSFETs, the controller in
-d_cosim) took 14.6 CPU-minutes on one thread in the hand run on f2d9762, over the 10-minute
-budget; doc/failures/sim-conversion-cpu-time.md gives what was tried. The whole CI took
-CI_WALL on this machine's 8 cores.
+d_cosim) took 14.6 CPU-minutes on one thread in a hand run on f2d9762 and 15.4 CPU-minutes in
+CI run A, and 21 CPU-minutes with chgtol in hand run B on a loaded machine. That is over the
+10-minute budget; doc/failures/sim-conversion-cpu-time.md gives what was tried. The
+cyclic_ratio bench took 60 to 99 CPU-seconds a sample, so its 120 samples cost about 3
+CPU-hours of each CI run. CI run A took CI_WALL on this machine's 8 cores; with chgtol a whole
+run is expected to take about a third longer, over the 60-minute aim.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.
