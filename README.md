@@ -75,9 +75,10 @@ One transistor-level conversion at tt (17.2 us simulated, 435 MOSFETs, the contr
 d_cosim) took 14.6 CPU-minutes on one thread in a hand run on f2d9762 and 15.4 CPU-minutes in
 CI run A, and 21 CPU-minutes with chgtol in hand run B on a loaded machine. That is over the
 10-minute budget; doc/failures/sim-conversion-cpu-time.md gives what was tried. The
-cyclic_ratio bench took 60 to 99 CPU-seconds a sample, so its 120 samples cost about 3
-CPU-hours of each CI run. CI run A took 65 minutes of wall time (431 CPU-minutes) on this machine's 8 cores; with chgtol a whole
-run is expected to take about a third longer, over the 60-minute aim.
+cyclic_ratio bench took 60 to 99 CPU-seconds a sample, so its 120 samples cost about 2.5
+CPU-hours of each CI run. CI run A took 65 minutes of wall time (431 CPU-minutes) on this
+machine's 8 cores; with chgtol a whole run is expected to take about a third longer, over the
+60-minute aim.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.
