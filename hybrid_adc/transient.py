@@ -15,7 +15,6 @@ CLOCK = 200e-9
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
 
 
-
 @dataclass(frozen=True)
 class Timing:
     """When PD falls, CLK starts, RST_N rises and START is high, and where clock 0 of the first conversion falls."""
