@@ -103,9 +103,19 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=()):
     return "\n".join(lines) + "\n"
 
 
-def simulate(deck, path):
+def with_gear(deck):
+    """The deck with Gear integration, set right after its first line."""
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.option method=gear\n{rest}"
+
+
+def simulate(deck, path, retry=True):
     """Write the deck, run ngspice on it in its folder, and return the printed values,
-    with the run's CPU seconds under cpu_s."""
+    with the run's CPU seconds under cpu_s.
+
+    A run that stops on "timestep too small" is run once more with Gear integration, because
+    the kit's MOS models stall the trapezoidal step at a few strobe edges; the retry is printed,
+    and a second failure fails."""
     path = Path(path)
     path.write_text(deck)
     print(f"ngspice {path.name} ...", flush=True)
@@ -117,6 +127,9 @@ def simulate(deck, path):
     log = path.with_suffix(".log")
     log.write_text(output)
     found = ERRORS.search(output)
+    if retry and found and "Timestep too small" in found[0]:
+        print(f"ngspice {path.name}: {found[0].strip()}; running it again with method=gear", flush=True)
+        return simulate(with_gear(deck), path.with_name(f"{path.stem}_gear{path.suffix}"), retry=False)
     if returncode != 0 or found:
         raise SimulationError(f"ngspice failed on {path.name}: {found[0].strip() if found else f'exit {returncode}'}; see {log}")
     cpu = usage.ru_utime + usage.ru_stime

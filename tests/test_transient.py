@@ -55,3 +55,13 @@ def test_simulate_fails_on_a_failed_measure(tmp_path):
     deck = "* no crossing\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\nmeas tran t1 when v(a)=2 rise=1\n.endc\n.end\n"
     with pytest.raises(transient.SimulationError):
         transient.simulate(deck, tmp_path / "nomeas.sp")
+
+
+def test_gear_goes_after_the_title_line():
+    assert transient.with_gear("* title\n.include x\n").split("\n")[:3] == ["* title", ".option method=gear", ".include x"]
+
+
+def test_other_failures_are_not_run_again(tmp_path):
+    with pytest.raises(transient.SimulationError):
+        transient.simulate("* broken\nv1 a 0 1\nx1 a 0 nokit\n.control\nop\n.endc\n.end\n", tmp_path / "broken.sp")
+    assert not (tmp_path / "broken_gear.sp").exists()

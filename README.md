@@ -67,8 +67,8 @@ the same benches run in CI on every landing.
 
 CI run A is the first whole `.ci/run` on a clean clone of commit bac2f5e. It ran without
 `chgtol`, and "timestep too small" at a strobe edge stopped one conversion, one agreement case
-and three wake-up corners; the configuration has carried `chgtol=1e-15` since (see
-doc/failures/sim-strobe-stepped-over.md). Hand run B is the conversion deck of run A for
+and three wake-up corners; the configuration has carried `chgtol=1e-15` since, and a run that
+still stalls is run once more with Gear integration (see doc/failures/sim-strobe-stepped-over.md). Hand run B is the conversion deck of run A for
 -0.49 V, rerun with `chgtol=1e-15`.
 
 One transistor-level conversion at tt (17.2 us simulated, 435 MOSFETs, the controller in
