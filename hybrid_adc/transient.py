@@ -171,8 +171,9 @@ def controller_deck(run, clocks=2, seed=0xACE1):
         f'.include "{run["header"]}"',
         f'.include "{Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}"',
         f'.include "{ROOT / "build/synth/adc_ctrl.spice"}"',
-        # KLU: about ten times faster than the default solver on 2,800 kit-cell transistors
-        ".option klu",
+        # KLU: about ten times faster than the default solver on 2,800 kit-cell transistors. The
+        # default chgtol, because the sign-off's 1e-15 stalls this netlist at its first busy clock edge.
+        ".option klu chgtol=1e-14",
         f"vddd vddd 0 {vdd:g}",
         f"vclk clk_src 0 pulse(0 {vdd:g} 0 1n 1n 99n 200n)",
         # The unbuffered clock net of the synthesized netlist stalls the time step behind a

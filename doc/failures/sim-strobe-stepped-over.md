@@ -27,3 +27,8 @@ chgtol was not enough everywhere: the near-full-scale wake-up run at tt stalled 
 at 13.24 us (a strobe edge in clock 36 of the woken conversion). A run that stalls is now run
 once more with Gear integration (hybrid_adc/transient.py), which prints that it did so, and a
 second stall fails the bench. No whole CI run has been made with the retry yet.
+
+chgtol=1e-15 in turn stalled the kit-cell controller run of the conversion bench at its first
+busy clock edge (1.0003 us, node clk), as KLU with the kit cells had before the 500 ohm clock
+source. That deck sets the default chgtol of 1e-14 after the header again, and gives the same
+currents as before (9.89 uA busy, 6.84 uA idle at tt).
