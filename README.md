@@ -69,8 +69,9 @@ CI run A is the first whole `.ci/run` on a clean clone of commit bac2f5e. It ran
 and three wake-up corners; the configuration has carried `chgtol=1e-15` since, and a run that
 still stalls is run once more with Gear integration (see doc/failures/sim-strobe-stepped-over.md). Hand run B is the conversion deck of run A for
 -0.49 V, rerun with `chgtol=1e-15`. Run C is `signoff sim` of the conversion bench and of
-agreement case 2 on a clean clone of 80903ea, with chgtol; its conversions took 21.8
-CPU-minutes each on a loaded machine.
+agreement case 2 on a clean clone of 80903ea, with chgtol. Its two conversion decks took 21.8
+CPU-minutes each on a loaded machine, and their codes were read from their logs, because the
+bench itself then stopped on its kit-cell controller run, which keeps the default chgtol since.
 
 One transistor-level conversion at tt (17.2 us simulated, 435 MOSFETs, the controller in
 d_cosim) took 14.6 CPU-minutes on one thread in a hand run on f2d9762 and 15.4 CPU-minutes in
