@@ -44,8 +44,8 @@ share of the supply current.
 ## Results
 
 All figures are on the schematic netlists with estimated wire loads, since no block is drawn
-yet. Each one comes from the `signoff sim` run named beside it, on the commit named there, and
-the same benches run in CI on every landing.
+yet. Each one comes from the run named beside it, and the runs are described below the table.
+The same benches run in CI on every landing.
 
 | Row of the specification | Limit | Result | Corners | Run |
 |---|---|---|---|---|
@@ -67,8 +67,8 @@ the same benches run in CI on every landing.
 CI run A is the first whole `.ci/run` on a clean clone of commit bac2f5e. It ran without
 `chgtol`, and "timestep too small" at a strobe edge stopped one conversion, one agreement case
 and three wake-up corners; the configuration has carried `chgtol=1e-15` since, and a run that
-still stalls is run once more with Gear integration (see doc/failures/sim-strobe-stepped-over.md). Hand run B is the conversion deck of run A for
--0.49 V, rerun with `chgtol=1e-15`. Run C is `signoff sim` of the conversion bench and of
+still stalls is run once more with Gear integration (doc/failures/sim-strobe-stepped-over.md).
+Hand run B is the conversion deck of run A for -0.49 V, rerun with `chgtol=1e-15`. Run C is `signoff sim` of the conversion bench and of
 agreement case 2 on a clean clone of 80903ea, with chgtol. Its two conversion decks took 21.8
 CPU-minutes each on a loaded machine, and their codes were read from their logs, because the
 bench itself then stopped on its kit-cell controller run, which keeps the default chgtol since.
