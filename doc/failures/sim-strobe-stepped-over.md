@@ -23,8 +23,10 @@ too small" at a strobe edge (7.84 us in the conversion of -0.49 V, 6.84 us in ag
 2). `chgtol=1e-15`, the kit's remedy for its MOS models, carried the same conversion to its end
 with the ideal code (40) in 21 CPU-minutes on a loaded machine, where the failed runs had taken
 about 15; `method=gear` did too in 20, but Gear had lost decisions before, so chgtol was kept.
-chgtol was not enough everywhere: the near-full-scale wake-up run at tt stalled again with it,
-at 13.24 us (a strobe edge in clock 36 of the woken conversion). A run that stalls is now run
+chgtol was not enough everywhere: the near-full-scale wake-up runs stalled again with it, at
+tt at 13.24 us (a strobe edge in clock 36 of the woken conversion) and at ss_cold at 35.26 us,
+while both ss_hot cases and the near-zero case at ss_cold finished (ss_hot: woken and settled
+codes equal, settled code 1 LSB from ideal). A run that stalls is now run
 once more with Gear integration (hybrid_adc/transient.py), which prints that it did so, and a
 second stall fails the bench. No whole CI run has been made with the retry yet.
 
