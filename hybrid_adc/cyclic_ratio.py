@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import readout
-from .transient import SimulationError
+from .transient import ERRORS, SimulationError
 
 BITS = 5
 TARGET = 2.0
@@ -25,7 +25,6 @@ RELTOL = 1e-4
 COMMON_LIMIT = 0.1
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
 LIB_LINE = re.compile(r"(?im)^(\s*\.lib\s+\S+\s+)(mos|res|cap|hbt|dio)_([a-z]+)(_mismatch|_stat)?(\s*)$")
-ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
 DONE = "cyclic_ratio_done"
 
 # Phase edges within a clock: P1 3 to 94 ns, P1E 3 to 92 ns, P2 100 to 196 ns
