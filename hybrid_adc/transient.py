@@ -12,6 +12,11 @@ from . import readout
 ROOT = Path(__file__).resolve().parent.parent
 VREF = 0.5
 CLOCK = 200e-9
+# Longest time step of a macro transient. The kit's MOS models are compiled Verilog-A, which
+# ngspice evaluates at the last Newton iterate; an iterate that runs off to NaN on a long step
+# into a strobe edge is never left again, and the run stops on "timestep too small". Steps of
+# at most 1 ns keep the iterates near the solution (doc/failures/sim-strobe-stepped-over.md).
+MAX_STEP = 1e-9
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
 
 
@@ -93,7 +98,7 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=()):
         cosim,
         ".control",
         f"save {nodes}",
-        f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 2n",
+        f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 {MAX_STEP:g}",
         *readout.measure_lines(reads, run["vdd"]),
         *(f"meas tran i_{name} avg i({name}) from={timing.clock0:g} to=$&t_drdy1" for name in ("vdda", "vddd")),
         *([f"wrdata waves.txt {' '.join(f'v({name})' for name in waves)}"] if waves else []),
@@ -103,19 +108,9 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=()):
     return "\n".join(lines) + "\n"
 
 
-def with_gear(deck):
-    """The deck with Gear integration, set right after its first line."""
-    title, _, rest = deck.partition("\n")
-    return f"{title}\n.option method=gear\n{rest}"
-
-
-def simulate(deck, path, retry=True):
+def simulate(deck, path):
     """Write the deck, run ngspice on it in its folder, and return the printed values,
-    with the run's CPU seconds under cpu_s.
-
-    A run that stops on "timestep too small" is run once more with Gear integration, because
-    the kit's MOS models stall the trapezoidal step at a few strobe edges; the retry is printed,
-    and a second failure fails."""
+    with the run's CPU seconds under cpu_s. Any ngspice error fails."""
     path = Path(path)
     path.write_text(deck)
     print(f"ngspice {path.name} ...", flush=True)
@@ -127,9 +122,6 @@ def simulate(deck, path, retry=True):
     log = path.with_suffix(".log")
     log.write_text(output)
     found = ERRORS.search(output)
-    if retry and found and "Timestep too small" in found[0]:
-        print(f"ngspice {path.name}: {found[0].strip()}; running it again with method=gear", flush=True)
-        return simulate(with_gear(deck), path.with_name(f"{path.stem}_gear{path.suffix}"), retry=False)
     if returncode != 0 or found:
         raise SimulationError(f"ngspice failed on {path.name}: {found[0].strip() if found else f'exit {returncode}'}; see {log}")
     cpu = usage.ru_utime + usage.ru_stime
@@ -171,9 +163,8 @@ def controller_deck(run, clocks=2, seed=0xACE1):
         f'.include "{run["header"]}"',
         f'.include "{Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}"',
         f'.include "{ROOT / "build/synth/adc_ctrl.spice"}"',
-        # KLU: about ten times faster than the default solver on 2,800 kit-cell transistors. The
-        # default chgtol, because the sign-off's 1e-15 stalls this netlist at its first busy clock edge.
-        ".option klu chgtol=1e-14",
+        # KLU: about ten times faster than the default solver on 2,800 kit-cell transistors
+        ".option klu",
         f"vddd vddd 0 {vdd:g}",
         f"vclk clk_src 0 pulse(0 {vdd:g} 0 1n 1n 99n 200n)",
         # The unbuffered clock net of the synthesized netlist stalls the time step behind a

@@ -57,11 +57,17 @@ def test_simulate_fails_on_a_failed_measure(tmp_path):
         transient.simulate(deck, tmp_path / "nomeas.sp")
 
 
-def test_gear_goes_after_the_title_line():
-    assert transient.with_gear("* title\n.include x\n").split("\n")[:3] == ["* title", ".option method=gear", ".include x"]
+def test_a_stalled_run_fails_and_is_not_run_again(tmp_path):
+    deck = "* stall\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"doAnalyses: TRAN:  Timestep too small; time = 1e-06\"\n.endc\n.end\n"
+    with pytest.raises(transient.SimulationError, match="Timestep too small"):
+        transient.simulate(deck, tmp_path / "stall.sp")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["stall.log", "stall.sp"]
 
 
-def test_other_failures_are_not_run_again(tmp_path):
-    with pytest.raises(transient.SimulationError):
-        transient.simulate("* broken\nv1 a 0 1\nx1 a 0 nokit\n.control\nop\n.endc\n.end\n", tmp_path / "broken.sp")
-    assert not (tmp_path / "broken_gear.sp").exists()
+def test_macro_deck_limits_the_step_and_reads_both_conversions(tmp_path):
+    run = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "folder": tmp_path, "vdd": 1.2}
+    deck = transient.macro_deck("wake-up", run, 0.49, reads=2, timing=transient.WAKEUP)
+    tran = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert tran == [f"tran 1n {transient.WAKEUP.drdy(2) + 0.15e-6:g} 0 1e-09"]
+    assert ".param vin=0.49 pd0=1 tpd=1e-06" in deck
+    assert (tmp_path / "adc_ctrl_cosim.vvp").is_symlink()

@@ -26,11 +26,26 @@ about 15; `method=gear` did too in 20, but Gear had lost decisions before, so ch
 chgtol was not enough everywhere: the near-full-scale wake-up runs stalled again with it, at
 tt at 13.24 us (a strobe edge in clock 36 of the woken conversion) and at ss_cold at 35.26 us,
 while both ss_hot cases and the near-zero case at ss_cold finished (ss_hot: woken and settled
-codes equal, settled code 1 LSB from ideal). A run that stalls is now run
-once more with Gear integration (hybrid_adc/transient.py), which prints that it did so, and a
-second stall fails the bench. No whole CI run has been made with the retry yet.
+codes equal, settled code 1 LSB from ideal). A run that stalled was then run
+once more with Gear integration, and the next whole CI run failed anyway: ngspice's "Timestep
+too small" in a command's output voids the run for the sign-off, retry or not, and the wake-up
+bench at tt did not finish within its 90 minutes.
 
-chgtol=1e-15 in turn stalled the kit-cell controller run of the conversion bench at its first
-busy clock edge (1.0003 us, node clk), as KLU with the kit cells had before the 500 ohm clock
-source. That deck sets the default chgtol of 1e-14 after the header again, and gives the same
-currents as before (9.89 uA busy, 6.84 uA idle at tt).
+The stall itself was found by rerunning agreement case 5, which stopped at 12.64 us in CI, by
+hand with `set ngdebug`: from the failing step on, every node of the solution is NaN. The last
+accepted points are 2 ns steps on the quiet part of the strobe ramp, then a 0.77 ns step in
+which the ramp inverter, the strobe buffers and both comparators all switch, and Newton runs off
+to NaN. ngspice evaluates the kit's MOS models (compiled Verilog-A) at the last Newton iterate,
+and after a failed step it starts the shorter step from that iterate again, so once it is NaN
+every step down to 2.5e-21 s fails ("cause unrecorded"). chgtol only moves where this happens;
+Gear with the default chgtol stalled the same way at 1.04 us of a wake-up run, inside the first
+comparator decision after the release.
+
+Fix: no retry, and a longest step of 1 ns in every macro transient (hybrid_adc/transient.py),
+so that no step jumps from the quiet ramp into a whole strobe edge. With it, and with the default
+chgtol, agreement case 2 (stalled at 6.84 us with the default chgtol and 2 ns) and agreement case 5
+(stalled at 12.64 us with chgtol and 2 ns) ran to their ends by hand with the model's codes 672
+and 2336, and the conversion of -0.49 V (stalled at 7.84 us, reproduced by hand with 2 ns) ran
+past 11 us before it was stopped to free the machine. The 1 ns step costs 3 %
+more Newton iterations than 2 ns; chgtol=1e-15 had cost 37 % and is no longer set. The stalls
+are not understood well enough to say that they cannot come back.
