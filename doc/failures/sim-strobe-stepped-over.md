@@ -41,11 +41,25 @@ every step down to 2.5e-21 s fails ("cause unrecorded"). chgtol only moves where
 Gear with the default chgtol stalled the same way at 1.04 us of a wake-up run, inside the first
 comparator decision after the release.
 
-Fix: no retry, and a longest step of 1 ns in every macro transient (hybrid_adc/transient.py),
-so that no step jumps from the quiet ramp into a whole strobe edge. With it, and with the default
-chgtol, agreement case 2 (stalled at 6.84 us with the default chgtol and 2 ns) and agreement case 5
-(stalled at 12.64 us with chgtol and 2 ns) ran to their ends by hand with the model's codes 672
-and 2336, and the conversion of -0.49 V (stalled at 7.84 us, reproduced by hand with 2 ns) ran
-past 11 us before it was stopped to free the machine. The 1 ns step costs 3 %
-more Newton iterations than 2 ns; chgtol=1e-15 had cost 37 % and is no longer set. The stalls
-are not understood well enough to say that they cannot come back.
+What was done: no retry, the default chgtol again (chgtol=1e-15 had cost 37 % more Newton
+iterations and only moved the stalls), and a longest step of 1 ns in every macro transient
+(hybrid_adc/transient.py; 3 % more iterations than 2 ns). By hand, agreement case 2 (stalled at
+6.84 us with 2 ns) and agreement case 5 (stalled at 12.64 us with chgtol and 2 ns) then ran to
+their ends with the model's codes 672 and 2336.
+
+It is not fixed. The whole CI run on 9604c48 (CI run E) stopped the same way in 7 of its 18
+macro transients: agreement cases 4, 5 and 6 (at 10.04, 6.04 and 13.64 us), both wake-up cases
+at ss_hot, and the near-zero wake-up case at ss_cold and at ff_hot. Case 5 at 6.04 us was rerun
+by hand with every node saved: 1 ns steps along the strobe ramp, the ramp inverter half-way
+through its switch at the last accepted point, and the failing step is the one in which the
+NOR, the strobe buffers and both comparators would switch; the comparator inputs were 68 mV
+apart, so this one was not a metastable decision. Every other edge of the clock comes from a
+source breakpoint, after which ngspice restarts with short steps, and no stall was seen at
+those; the strobe is the one edge that grows out of a slow RC ramp, where the step has grown to
+its longest. ngspice's voltage-based truncation (`newtrunc`) changed nothing on these models.
+
+Next: a strobe that the solver reaches with short steps, either timed by a clock edge through a
+short gate delay, or a ramp threshold that is not followed by three gain stages in one step; or
+a longest step short enough for the whole strobe cascade, which costs about 16 % at 0.5 ns.
+The rows that lost runs to it (model_agreement, wakeup, conversion_corners) are in
+signoff/pending with the figures of the runs that finished.
