@@ -53,10 +53,12 @@ at ss_hot, and the near-zero wake-up case at ss_cold and at ff_hot. Case 5 at 6.
 by hand with every node saved: 1 ns steps along the strobe ramp, the ramp inverter half-way
 through its switch at the last accepted point, and the failing step is the one in which the
 NOR, the strobe buffers and both comparators would switch; the comparator inputs were 68 mV
-apart, so this one was not a metastable decision. Every other edge of the clock comes from a
+apart, so this one was not a metastable decision. All seven stop times fall at the strobe of
+their corner: 42 ns into the clock at tt, 33 ns at ff_hot, 56 to 58 ns at ss_hot and ss_cold.
+Every other edge of the clock comes from a
 source breakpoint, after which ngspice restarts with short steps, and no stall was seen at
 those; the strobe is the one edge that grows out of a slow RC ramp, where the step has grown to
-its longest. ngspice's voltage-based truncation (`newtrunc`) changed nothing on these models.
+its longest. ngspice's voltage-based truncation (`newtrunc`) gave the same time points on a 3 us run.
 
 Next: a strobe that the solver reaches with short steps, either timed by a clock edge through a
 short gate delay, or a ramp threshold that is not followed by three gain stages in one step; or
