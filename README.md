@@ -49,38 +49,36 @@ The same benches run in CI on every landing.
 
 | Row of the specification | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | run C |
-| supply current while converting | <= 500 uA | 214.6 uA: core 205.2 (194.8 analog, 10.4 clkgen and swdrv) in hand run B, controller 9.4 in CI run A | tt | hand run B, CI run A |
-| model against transistors, DC inputs at residue transitions | <= 2 LSB | 0 LSB in all eight cases | tt | CI run A (cases 1 and 3 to 8), run C (case 2) |
-| wake-up against settled, and settled code error | <= 2 and <= 4 LSB | 0 and 1 LSB at ff_hot; tt, ss_cold and ss_hot stopped on the solver | all | CI run A |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 68.4 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | CI run A |
-| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | CI run A |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | CI run A |
-| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | CI run A |
-| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run A |
-| OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run A |
-| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run A |
-| power-down current, clock stopped | <= 5 uA | 5.41 uA, missed (logic supply 4.61 uA, analog 0.80 uA) | ff_hot | CI run A |
-| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run A |
+| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | CI run E |
+| supply current while converting | <= 500 uA | 214.6 uA: core 205.2 uA, controller 9.4 uA (kit-cell run weighted to one conversion) | tt | CI run E |
+| model against transistors, DC inputs at residue transitions | <= 2 LSB | 0 LSB in cases 1 to 3, 7 and 8; cases 4 to 6 stopped on the solver | tt | CI run E |
+| wake-up against settled | <= 2 LSB | 0 LSB at tt (both cases) and near full scale at ss_cold and ff_hot; the other runs stopped on the solver | all | CI run E |
+| settled code error | <= 4 LSB | 1 LSB at tt (near zero; 0 near full scale), 1 LSB near full scale at ss_cold and ff_hot | all | CI run E |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 68.4 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | CI run E |
+| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | CI run E |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | CI run E |
+| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | CI run E |
+| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run E |
+| OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run E |
+| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run E |
+| power-down current, clock stopped | <= 5 uA | 5.41 uA, missed | ff_hot | CI run E |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run E |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
-CI run A is the first whole `.ci/run` on a clean clone of commit bac2f5e. It ran without
-`chgtol`, and "timestep too small" at a strobe edge stopped one conversion, one agreement case
-and three wake-up corners; the configuration has carried `chgtol=1e-15` since, and a run that
-still stalls is run once more with Gear integration (doc/failures/sim-strobe-stepped-over.md).
-Hand run B is the conversion deck of run A for -0.49 V, rerun with `chgtol=1e-15`. Run C is `signoff sim` of the conversion bench and of
-agreement case 2 on a clean clone of 80903ea, with chgtol. Its two conversion decks took 21.8
-CPU-minutes each on a loaded machine, and their codes were read from their logs, because the
-bench itself then stopped on its kit-cell controller run, which keeps the default chgtol since.
+CI run E is a whole `.ci/run` on a clean clone of commit 9604c48, with an empty HOME, on this
+machine's 8 cores. It took 66 minutes of wall time and failed: ngspice stopped with "timestep
+too small" (every node NaN) at a comparator strobe edge in 7 of its 18 whole-macro transients,
+so the wake-up rows have no figure at ss_hot, ss_cold and ff_hot and three agreement cases gave
+no code (doc/failures/sim-strobe-stepped-over.md). Those three rows are in signoff/pending since,
+with the figures above. CI run F is the same on a clean clone of 39575e0, which differs from
+9604c48 only in that list and in the failure note; RUN_F_RESULT
 
 One transistor-level conversion at tt (17.2 us simulated, 435 MOSFETs, the controller in
-d_cosim) took 14.6 CPU-minutes on one thread in a hand run on f2d9762 and 15.4 CPU-minutes in
-CI run A, and 21 CPU-minutes with chgtol in hand run B on a loaded machine. That is over the
-10-minute budget; doc/failures/sim-conversion-cpu-time.md gives what was tried. The
-cyclic_ratio bench took 60 to 99 CPU-seconds a sample, so its 120 samples cost about 2.5
-CPU-hours of each CI run. CI run A took 65 minutes of wall time (431 CPU-minutes) on this
-machine's 8 cores; with chgtol a whole run is expected to take about a third longer, over the
-60-minute aim.
+d_cosim) took 981 and 955 CPU-seconds (16.4 and 15.9 CPU-minutes) in CI run E, on one thread
+while about 13 ngspice runs shared the 8 cores. That is over the 10-minute budget;
+doc/failures/sim-conversion-cpu-time.md gives what was tried. The cyclic_ratio bench took 59
+CPU-seconds a sample on average in CI run E, 118 CPU-minutes for its 120 samples. The whole CI
+took 66 minutes in CI run E, over the 60-minute aim.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.
