@@ -31,15 +31,16 @@ once more with Gear integration, and the next whole CI run failed anyway: ngspic
 too small" in a command's output voids the run for the sign-off, retry or not, and the wake-up
 bench at tt did not finish within its 90 minutes.
 
-The stall itself was found by rerunning agreement case 5, which stopped at 12.64 us in CI, by
-hand with `set ngdebug`: from the failing step on, every node of the solution is NaN. The last
-accepted points are 2 ns steps on the quiet part of the strobe ramp, then a 0.77 ns step in
-which the ramp inverter, the strobe buffers and both comparators all switch, and Newton runs off
-to NaN. ngspice evaluates the kit's MOS models (compiled Verilog-A) at the last Newton iterate,
-and after a failed step it starts the shorter step from that iterate again, so once it is NaN
-every step down to 2.5e-21 s fails ("cause unrecorded"). chgtol only moves where this happens;
-Gear with the default chgtol stalled the same way at 1.04 us of a wake-up run, inside the first
-comparator decision after the release.
+Two stalls were rerun by hand to see them. Agreement case 5 (12.64 us in CI, with chgtol),
+with every node saved: 2 ns steps on the quiet part of the strobe ramp, then a 0.77 ns step
+accepted with the ramp inverter part-way through its switch, and the next step, in which the
+strobe NOR, the strobe buffers and both comparators would switch, never converges. A wake-up run
+with Gear and the default chgtol, which stopped at 1.04 us inside the first comparator decision
+after the release, with `set ngdebug`: it reports every node of the solution as NaN. ngspice's
+OSDI loader evaluates the kit's MOS models (compiled Verilog-A) at the last Newton iterate, and
+the transient loop, as read in ngspice's source, starts each shorter retry from there, so once
+an iterate is NaN every step down to 2.5e-21 s fails ("cause unrecorded"). chgtol only moved
+where this happens.
 
 What was done: no retry, the default chgtol again (chgtol=1e-15 had cost 37 % more Newton
 iterations and only moved the stalls), and a longest step of 1 ns in every macro transient
@@ -51,14 +52,14 @@ It is not fixed. The whole CI run on 9604c48 (CI run E) stopped the same way in 
 macro transients: agreement cases 4, 5 and 6 (at 10.04, 6.04 and 13.64 us), both wake-up cases
 at ss_hot, and the near-zero wake-up case at ss_cold and at ff_hot. Case 5 at 6.04 us was rerun
 by hand with every node saved: 1 ns steps along the strobe ramp, the ramp inverter half-way
-through its switch at the last accepted point, and the failing step is the one in which the
-NOR, the strobe buffers and both comparators would switch; the comparator inputs were 68 mV
-apart, so this one was not a metastable decision. All seven stop times fall at the strobe of
-their corner: 42 ns into the clock at tt, 33 ns at ff_hot, 56 to 58 ns at ss_hot and ss_cold.
-Every other edge of the clock comes from a
-source breakpoint, after which ngspice restarts with short steps, and no stall was seen at
-those; the strobe is the one edge that grows out of a slow RC ramp, where the step has grown to
-its longest. ngspice's voltage-based truncation (`newtrunc`) gave the same time points on a 3 us run.
+through its switch at the last accepted point, and the failing step is the one in which the NOR,
+the strobe buffers and both comparators would switch; the comparator inputs were 68 mV apart, so
+this one was not a metastable decision. All seven stop times fall at the strobe of their corner:
+42 ns into the clock at tt, 33 ns at ff_hot, 56 to 58 ns at ss_hot and ss_cold. Every other edge
+of the clock follows a source breakpoint, after which ngspice restarts with short steps, and no
+stall was seen at those; the strobe is the one edge that grows out of a slow RC ramp, where the
+step has grown to its longest. ngspice's voltage-based truncation (`newtrunc`) gave the same
+time points on a 3 us run.
 
 Next: a strobe that the solver reaches with short steps, either timed by a clock edge through a
 short gate delay, or a ramp threshold that is not followed by three gain stages in one step; or
