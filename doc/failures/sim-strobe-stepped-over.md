@@ -63,6 +63,9 @@ time points on a 3 us run.
 
 Next: a strobe that the solver reaches with short steps, either timed by a clock edge through a
 short gate delay, or a ramp threshold that is not followed by three gain stages in one step; or
-a longest step short enough for the whole strobe cascade, which costs about 16 % at 0.5 ns.
+a longest step short enough for the whole strobe cascade: 0.5 ns costs 16 % more Newton
+iterations than 1 ns on a 3 us run, and with it agreement cases 4, 5 and 6 ran by hand past
+their stops of CI run E (to 10.3, 6.3 and 13.9 us), which shows no more than that those three
+points moved.
 The rows that lost runs to it (model_agreement, wakeup, conversion_corners) are in
 signoff/pending with the figures of the runs that finished.
