@@ -71,14 +71,16 @@ too small" (every node NaN) at a comparator strobe edge in 7 of its 18 whole-mac
 so the wake-up rows have no figure at ss_hot, ss_cold and ff_hot and three agreement cases gave
 no code (doc/failures/sim-strobe-stepped-over.md). Those three rows are in signoff/pending since,
 with the figures above. CI run F is the same on a clean clone of 39575e0, which differs from
-9604c48 only in that list and in the failure note; RUN_F_RESULT
+9604c48 only in that list and in the failure note; it stopped at the same seven strobe edges and
+ended in SIGNOFF OPEN with exit code 0, after 79 minutes of wall time, while two hand runs
+shared the machine for part of it.
 
 One transistor-level conversion at tt (17.2 us simulated, 435 MOSFETs, the controller in
 d_cosim) took 981 and 955 CPU-seconds (16.4 and 15.9 CPU-minutes) in CI run E, on one thread
 while about 13 ngspice runs shared the 8 cores. That is over the 10-minute budget;
 doc/failures/sim-conversion-cpu-time.md gives what was tried. The cyclic_ratio bench took 59
 CPU-seconds a sample on average in CI run E, 118 CPU-minutes for its 120 samples. The whole CI
-took 66 minutes in CI run E, over the 60-minute aim.
+took 66 minutes in CI run E and 79 in CI run F, over the 60-minute aim.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.
