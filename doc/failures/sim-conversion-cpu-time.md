@@ -2,9 +2,11 @@
 
 One whole-macro conversion at tt is budgeted at 10 CPU-minutes on one thread. The measured cost
 is 14.6 CPU-minutes for 17.2 us of simulated time (2.4 us of settling after the operating point,
-then clocks 0 to 73), on the 435-MOSFET core with the controller in d_cosim.
+then clocks 0 to 73), on the 435-MOSFET core with the controller in d_cosim, in a hand run on
+f2d9762 on an idle machine; CI run E (9604c48, 1 ns longest step, default chgtol) measured 16.4
+and 15.9 CPU-minutes for its two conversions while about 13 ngspice runs shared the 8 cores.
 
-What was tried, each on the same first 2.4 to 3.4 us of a conversion at tt:
+What was tried, each in hand runs on the same first 2.4 to 3.4 us of a conversion at tt:
 
 | Setting | Cost | Decisions |
 |---|---|---|

@@ -44,7 +44,8 @@ where this happens.
 
 What was done: no retry, the default chgtol again (chgtol=1e-15 had cost 37 % more Newton
 iterations and only moved the stalls), and a longest step of 1 ns in every macro transient
-(hybrid_adc/transient.py; 3 % more iterations than 2 ns). By hand, agreement case 2 (stalled at
+(hybrid_adc/transient.py; 3 % more iterations than 2 ns). The iteration counts are from hand
+runs of the first 3 us of the +0.1234 V conversion at tt on 9604c48's decks. By hand, agreement case 2 (stalled at
 6.84 us with 2 ns) and agreement case 5 (stalled at 12.64 us with chgtol and 2 ns) then ran to
 their ends with the model's codes 672 and 2336.
 
