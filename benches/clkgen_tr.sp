@@ -52,6 +52,7 @@ xl9 stb vss cap_cmim w=11.5u l=11.5u
 .meas tran p1b_rise TRIG v(p1b) VAL=v10 RISE=1 TD=610n TARG v(p1b) VAL=v90 RISE=1 TD=610n
 .meas tran p2b_rise TRIG v(p2b) VAL=v10 RISE=1 TD=610n TARG v(p2b) VAL=v90 RISE=1 TD=610n
 .meas tran stb_rise TRIG v(stb) VAL=v10 RISE=1 TD=610n TARG v(stb) VAL=v90 RISE=1 TD=610n
+.meas tran stb_fall TRIG v(stb) VAL=v90 FALL=1 TD=610n TARG v(stb) VAL=v10 FALL=1 TD=610n
 
 * Report the timing figures
 .meas tran nonoverlap_ns PARAM='min(tp1r-tp2f, tp2r-tp1f)*1e9'
@@ -59,10 +60,11 @@ xl9 stb vss cap_cmim w=11.5u l=11.5u
 .meas tran early_ns PARAM='min(tp1f-tp1ef, tp2f-tp2ef)*1e9'
 .meas tran early_rise_skew_ns PARAM='max(abs(tp1r-tp1er), abs(tp2r-tp2er))*1e9'
 .meas tran p1_after_clk_ns PARAM='(tp1r-tclk)*1e9'
-.meas tran stb_after_p1_ns PARAM='(tstbr-tp1r)*1e9'
+.meas tran stb_after_p1e_ns PARAM='(tstbr-tp1er)*1e9'
 .meas tran stb_before_p1_end_ns PARAM='(tp1f-tstbr)*1e9'
-.meas tran stb_fall_lead_ns PARAM='(tp1f-tstbf)*1e9'
-.meas tran edge_max_ns PARAM='max(max(max(p1_rise, p1_fall), max(p2_rise, p2_fall)), max(max(p1b_rise, p2b_rise), stb_rise))*1e9'
+.meas tran stb_fall_after_p1_ns PARAM='(tstbf-tp1f)*1e9'
+.meas tran stb_fall_before_p1e_ns PARAM='(tp1er+200n-tstbf)*1e9'
+.meas tran edge_max_ns PARAM='max(max(max(p1_rise, p1_fall), max(p2_rise, p2_fall)), max(max(p1b_rise, p2b_rise), max(stb_rise, stb_fall)))*1e9'
 
 * Average the supply current over two whole clocks
 .meas tran iavg AVG i(vdd) FROM=610n TO=1010n

@@ -48,7 +48,8 @@ vp2e p2es 0 PULSE(0 {vdd} 104n 1n 1n 89n {tclk})
 rp2e p2es p2e 100
 vp2eb p2ebs 0 PULSE({vdd} 0 104n 1n 1n 89n {tclk})
 rp2eb p2ebs p2eb 100
-vstb stbs 0 PULSE(0 {vdd} 50n 1n 1n 44n {tclk})
+* The strobe rises 13 ns after P1 and falls 13 ns after it, as clkgen gives it at tt
+vstb stbs 0 PULSE(0 {vdd} 17n 0.5n 0.5n 92n {tclk})
 rstb stbs stb 100
 
 * Drive the swdrv mode levels, high inside P1 of their own segment
@@ -82,8 +83,8 @@ xlqb qb vss cap_cmim w=3.63u l=3.63u
 .meas tran ff_gain PARAM='(thr_zero_mv-thr_ff_mv)/(1000*vdiff)'
 
 * Time the decision at the first strobe of the reference segment, where Q falls
-.meas tran tstb_rise WHEN v(stb)=vhalf RISE=1 TD={tseg+20n}
-.meas tran tq_fall WHEN v(q)=vhalf FALL=1 TD={tseg+20n}
+.meas tran tstb_rise WHEN v(stb)=vhalf RISE=1 TD={tseg+10n}
+.meas tran tq_fall WHEN v(q)=vhalf FALL=1 TD={tseg+10n}
 .meas tran q_delay_ns PARAM='(tq_fall-tstb_rise)*1e9'
 
 * Average the supply current over the whole run

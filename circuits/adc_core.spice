@@ -38,4 +38,29 @@ xwqh CMPH VSS cparasitic c=15f
 xwql CMPL VSS cparasitic c=15f
 xwvsp VSP VSS cparasitic c=15f
 xwvsn VSN VSS cparasitic c=15f
+
+* Switch lines from swdrv to capnet run about 100 um, and the comparator mode lines 150 um
+xwinx INX VSS cparasitic c=10f
+xwinxb INXB VSS cparasitic c=10f
+xwsmp SMP VSS cparasitic c=10f
+xwsmpb SMPB VSS cparasitic c=10f
+xwdpos DPOS VSS cparasitic c=10f
+xwdposb DPOSB VSS cparasitic c=10f
+xwdneg DNEG VSS cparasitic c=10f
+xwdnegb DNEGB VSS cparasitic c=10f
+xwdzero DZERO VSS cparasitic c=10f
+xwdzerob DZEROB VSS cparasitic c=10f
+xwxsmp XSMP VSS cparasitic c=10f
+xwxsmpb XSMPB VSS cparasitic c=10f
+xwxtop XTOP VSS cparasitic c=10f
+xwcfas CFAS VSS cparasitic c=10f
+xwcfax CFAX VSS cparasitic c=10f
+xwcfbs CFBS VSS cparasitic c=10f
+xwcfbsb CFBSB VSS cparasitic c=10f
+xwcfbx CFBX VSS cparasitic c=10f
+xwcfbxb CFBXB VSS cparasitic c=10f
+xwcfrst CFRST VSS cparasitic c=10f
+xwcfrstb CFRSTB VSS cparasitic c=10f
+xwjff JFF VSS cparasitic c=15f
+xwjrf JRF VSS cparasitic c=15f
 .ends adc_core

@@ -22,7 +22,7 @@ xm13 s2b CLK s2a VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 xm14 e2 gap1 s2b VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * Buffer the early sampling phase
-xm15 e1b e1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; drives a driver, the NAND, the RC and the strobe
+xm15 e1b e1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; drives a driver, the NAND and the RC
 xm16 e1b e1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xm17 P1E e1b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; 200 fF of switch gates under 1 ns
 xm18 P1E e1b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
@@ -69,21 +69,46 @@ xm42 P2 P2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xr4 P2 gap2 VSS rppd w=0.5u l=70u b=0
 xc4 gap2 VSS cap_cmim w=8.1u l=8.1u
 
-* Delay the strobe into the sampling phase
-* The RC node is cleared by its own NMOS while P1E is low, so that every clock starts from zero.
-xr5 e1 ramp VSS rppd w=0.5u l=282u b=0  ; 145k with 0.4 pF, about 40 ns to mid-rail
-xc5 ramp VSS cap_cmim w=16.3u l=16.3u
-xm43 ramp e1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm44 rampb ramp VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1  ; long channel limits crowbar current on the slow ramp
-xm45 rampb ramp VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
+* Delay the strobe from the sampling phase
+* Four inverters, each into an rppd and a MIM, set the delay. An RC delay holds its ratio to
+* the supply, so it spreads less over corners than a loaded inverter. Each edge stays a few
+* nanoseconds long, so the solver follows it, and the strobe falls after P1.
+xm43 dly1a P1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm44 dly1a P1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xr5 dly1a dly1 VSS rppd w=0.5u l=66u b=0  ; 34k with 100 fF, about 2.3 ns a stage at tt
+xc5 dly1 VSS cap_cmim w=8.1u l=8.1u
+xm45 dly2a dly1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm46 dly2a dly1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xr6 dly2a dly2 VSS rppd w=0.5u l=66u b=0
+xc6 dly2 VSS cap_cmim w=8.1u l=8.1u
+xm47 dly3a dly2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm48 dly3a dly2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xr7 dly3a dly3 VSS rppd w=0.5u l=66u b=0
+xc7 dly3 VSS cap_cmim w=8.1u l=8.1u
+xm49 dly4a dly3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm50 dly4a dly3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xr8 dly4a dly4 VSS rppd w=0.5u l=66u b=0
+xc8 dly4 VSS cap_cmim w=8.1u l=8.1u
 
-* Combine and drive the strobe
-xm46 stb1 e1b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm47 stb1 rampb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm48 stb1a e1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xm49 stb1 rampb stb1a VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xm50 stb2 stb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm51 stb2 stb1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xm52 STB stb2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xm53 STB stb2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* Sharpen and drive the strobe
+xm51 stb1 dly4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm52 stb1 dly4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xm53 STB stb1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; both comparator tails and 20 fF of line under 1 ns
+xm54 STB stb1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+
+* Estimated wire loads
+* Local gate-to-gate wires of about 20 um at 0.1 fF/um. They also keep every switching
+* node off zero capacitance, which the kit's MOS models need to converge.
+xwclkb clkb VSS cparasitic c=2f
+xwe1 e1 VSS cparasitic c=2f
+xwe2 e2 VSS cparasitic c=2f
+xwe1b e1b VSS cparasitic c=2f
+xwe2b e2b VSS cparasitic c=2f
+xwhold1 hold1 VSS cparasitic c=2f
+xwhold2 hold2 VSS cparasitic c=2f
+xwdly1a dly1a VSS cparasitic c=2f
+xwdly2a dly2a VSS cparasitic c=2f
+xwdly3a dly3a VSS cparasitic c=2f
+xwdly4a dly4a VSS cparasitic c=2f
+xwstb1 stb1 VSS cparasitic c=2f
 .ends clkgen

@@ -92,4 +92,17 @@ xm52 QB setq VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm53 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm54 holdn setq VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xm55 QB Q holdn VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* Estimated wire loads
+* The latch and drain nodes carry 5 fF. With 2 fF there, ngspice ran into NaN iterates at
+* the strobe edge and stopped.
+xwjffb jffb VSS cparasitic c=2f
+xwjrfb jrfb VSS cparasitic c=2f
+xwtail tail VSS cparasitic c=2f
+xwdrainp drainp VSS cparasitic c=5f
+xwdrainn drainn VSS cparasitic c=5f
+xwlatchp latchp VSS cparasitic c=5f
+xwlatchn latchn VSS cparasitic c=5f
+xwsetq setq VSS cparasitic c=2f
+xwsetqb setqb VSS cparasitic c=2f
 .ends comparator

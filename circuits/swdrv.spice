@@ -156,4 +156,18 @@ xmpjrf1 jrfb RF VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmnjrf2 JRF jrfb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmpjrf2 JRF jrfb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
+* Estimated wire loads
+xwdblh DBLH VSS cparasitic c=2f
+xwdblhb DBLHB VSS cparasitic c=2f
+xwrefh REFH VSS cparasitic c=2f
+xwrefhb REFHB VSS cparasitic c=2f
+xwternh TERNH VSS cparasitic c=2f
+xwternhb TERNHB VSS cparasitic c=2f
+xwxcfh XCFH VSS cparasitic c=2f
+xwxcfhb XCFHB VSS cparasitic c=2f
+xwxtpb xtpb VSS cparasitic c=2f
+xwrefon refon VSS cparasitic c=2f
+xwtern0 tern0 VSS cparasitic c=2f
+xwjffb jffb VSS cparasitic c=2f
+xwjrfb jrfb VSS cparasitic c=2f
 .ends swdrv

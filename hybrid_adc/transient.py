@@ -14,8 +14,7 @@ VREF = 0.5
 CLOCK = 200e-9
 # Longest time step of a macro transient. The kit's MOS models are compiled Verilog-A, which
 # ngspice evaluates at the last Newton iterate; an iterate that runs off to NaN on a long step
-# into a strobe edge is never left again, and the run stops on "timestep too small". With at
-# most 1 ns, the runs that had stalled so ran to their ends; that does not prove that none can
+# into a strobe edge is never left again, and the run stops on "timestep too small"
 # (doc/failures/sim-strobe-stepped-over.md).
 MAX_STEP = 1e-9
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")

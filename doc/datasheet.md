@@ -35,7 +35,7 @@ part keeps it within +/-1 Vrc.
 | Supplies | VDDA and VDDD, 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
 | Capacitor unit | 0.6 pF (Cin = Cr = 1 unit, Cf = Cx = 2 units a side) |
-| Analog core | 435 MOSFETs: OTA 48, comparators 2 x 55, capnet 80, swdrv 122, clkgen 53, bias 22 |
+| Analog core | 436 MOSFETs: OTA 48, comparators 2 x 55, capnet 80, swdrv 122, clkgen 54, bias 22 |
 | Controller | 313 kit cells after Yosys mapping |
 
 The measured rows of the specification, each with the run that made it, are in the results
