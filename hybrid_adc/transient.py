@@ -16,7 +16,7 @@ CLOCK = 200e-9
 # ngspice evaluates at the last Newton iterate; an iterate that runs off to NaN on a long step
 # into a strobe edge is never left again, and the run stops on "timestep too small"
 # (doc/failures/sim-strobe-stepped-over.md).
-MAX_STEP = 1e-9
+MAX_STEP = 0.5e-9
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
 
 
