@@ -107,3 +107,64 @@ until it exists. The rows R2.1 to R2.3 come from the second review.
      - A second wake-up case near 0 V (1.1 mV) at every corner; both rows report the larger
        error of the two cases.
      - wakeup bench (every corner).
+
+Review of the first circuit
+===========================
+
+A later review read the first circuit that landed, its benches and its recorded figures, and
+reran some of them. Its findings are kept here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 11
+     - The comparator strobe grew from a 58 ns RC ramp into a weak inverter, and ngspice
+       stopped with every node NaN at that edge in 7 of the 18 macro transients of a whole CI
+       run, so the wake-up, settled-conversion and agreement rows had no figure.
+     - serious
+     - The strobe follows P1 through four RC-loaded gate stages (10.3 to 19.4 ns after the
+       early sampling edge over the four corners) and falls after P1. Every switching net of
+       clkgen, swdrv and the comparator latch carries an estimated wire load, 5 fF on the latch
+       and drain nodes, and the macro transients take at most 0.5 ns a step
+       (doc/failures/sim-strobe-stepped-over.md). comparator_dc strobes where clkgen does at tt.
+     - Every macro transient of CI run G ran to its end. The recorded sweep of DC inputs over
+       the corners is not built yet.
+   * - 12
+     - The resistor-lifted PMOS cascode bias gives 56.8 dB at ss_cold and 53.3 dB at ss_hot
+       over +/-0.4 V, and the doubling ratio drifts -0.075 % from tt to ss_cold.
+     - serious
+     - Not fixed yet. A wide-swing cascode bias from a replica of the load source is the fix.
+     - ota_ac at every corner and cyclic_ratio at four corners; both rows are in
+       signoff/pending.
+   * - 13
+     - Power-down current is 5.41 uA at ff_hot, 4.2 uA of it from the kit-cell controller.
+     - serious
+     - Not fixed yet. A long-channel header switches the controller's supply off in
+       power-down, with clamps on swdrv's side.
+     - powerdown bench at ff_hot; the row is in signoff/pending.
+   * - 14
+     - The CMFB node is parked at VCM in power-down and takes 1.8 us to return at tt.
+     - moderate
+     - Not fixed yet. The node will be tied to the replica's gate for a fixed time after
+       release.
+     - wakeup bench at every corner.
+   * - 15
+     - comparator_dc strobed at a fixed 50 ns, cyclic_ratio drives its phases from PWL
+       sources, the start-up window opens before the ramp ends, and the power-down bench
+       leaves out the pin currents.
+     - moderate
+     - comparator_dc now strobes 13 ns after P1 and falls 13 ns after it, as clkgen does at
+       tt. The other benches are not changed yet.
+     - comparator_dc (run by hand); startup, powerdown and cyclic_ratio as they stand.
+   * - 16
+     - One conversion cost 16 CPU-minutes at tt against a budget of 10.
+     - serious
+     - Not met yet. The 0.5 ns longest step of finding 11 costs time, and fewer devices in
+       swdrv and clkgen are the next lever.
+     - The README records the CPU time of one conversion and the CI wall time of CI run G.

@@ -17,6 +17,7 @@ What was tried, each in hand runs on the same first 2.4 to 3.4 us of a conversio
 | KLU, trtol 1 | 15 % faster | not kept, see above |
 | chgtol 1e-15 | 1.3 times slower | not needed once rshunt is set |
 | maximum step 5 ns instead of 2 ns | no change | |
+| KLU, maximum step 0.5 ns | about the wall time of the default solver at 1 ns, run side by side | stopped at the first strobe of agreement case 6, which the default solver passed |
 
 The time goes to the phase edges: about 360 time points a clock with trtol 1. The next steps
 are fewer devices in swdrv (122 MOSFETs) and clkgen (53), and a strobe edge that the solver

@@ -49,7 +49,7 @@ runs of the first 3 us of the +0.1234 V conversion at tt on 9604c48's decks. By 
 6.84 us with 2 ns) and agreement case 5 (stalled at 12.64 us with chgtol and 2 ns) then ran to
 their ends with the model's codes 672 and 2336.
 
-It is not fixed. The whole CI run on 9604c48 (CI run E) stopped the same way in 7 of its 18
+That did not fix it. The whole CI run on 9604c48 (CI run E) stopped the same way in 7 of its 18
 macro transients: agreement cases 4, 5 and 6 (at 10.04, 6.04 and 13.64 us), both wake-up cases
 at ss_hot, and the near-zero wake-up case at ss_cold and at ff_hot. Case 5 at 6.04 us was rerun
 by hand with every node saved: 1 ns steps along the strobe ramp, the ramp inverter half-way
@@ -59,14 +59,38 @@ this one was not a metastable decision. All seven stop times fall at the strobe 
 42 ns into the clock at tt, 33 ns at ff_hot, 56 to 58 ns at ss_hot and ss_cold. Every other edge
 of the clock follows a source breakpoint, after which ngspice restarts with short steps, and no
 stall was seen at those; the strobe is the one edge that grows out of a slow RC ramp, where the
-step has grown to its longest. ngspice's voltage-based truncation (`newtrunc`) gave the same
-time points on a 3 us run.
+step has grown to its longest.
 
-Next: a strobe that the solver reaches with short steps, either timed by a clock edge through a
-short gate delay, or a ramp threshold that is not followed by three gain stages in one step; or
-a longest step short enough for the whole strobe cascade: 0.5 ns costs 16 % more Newton
-iterations than 1 ns on a 3 us run, and with it agreement cases 4, 5 and 6 ran by hand past
-their stops of CI run E (to 10.3, 6.3 and 13.9 us), which shows no more than that those three
-points moved.
-The rows that lost runs to it (model_agreement, wakeup, conversion_corners) are in
-signoff/pending with the figures of the runs that finished.
+## Fix
+
+The strobe now follows P1 through four inverters, each driving a MIM through an rppd (about
+2.3 ns a stage), a sharpening inverter and the driver, and it falls after P1
+(doc/failures/clkgen-strobe-spread.md). Every switching net of clkgen, swdrv and the comparator
+latch carries an estimated wire load, and the switch lines between swdrv and capnet carry their
+routes.
+
+That alone was not enough. With 2 fF on the latch nodes and a 1 ns longest step, hand runs of
+the circuit that became commit 5cd2109 (which has 5 fF there) still stopped in agreement cases 4
+and 6 (5.018 and 5.018 us, tt) and in the near-zero wake-up case at ff_hot (1.817 us), each just
+as the new strobe rose, while agreement case 5 gave the model's code and the wake-up runs at
+ss_hot and ss_cold ran to their ends (woken code equal to the settled one, settled code 1 LSB
+from ideal). Saved waveforms of case 4 show steps of 0.88 and 0.30 ns on the sharpening
+inverter's edge, after which the step that holds the strobe driver and both latches never
+converges. Each stop was then rerun to just past its time with one change at a time:
+
+| Change | Agreement case 4 | Agreement case 6 | Wake-up near zero, ff_hot |
+|---|---|---|---|
+| none | stops at 5.018 us | stops at 5.018 us | stops at 1.817 us |
+| itl4 = 30 | stops at 5.018 us | | |
+| longest step 0.5 ns | passes | passes | passes |
+| longest step 0.5 ns with KLU | passes | stops at 19 ns, the first strobe | passes |
+| Gear | passes | | passes |
+| strobe driver at half width (edge over 1 ns at ss) | passes | | passes |
+| 10 fF on the latch and drain nodes | passes | | passes |
+| 5 fF on the latch and drain nodes | passes | passes | passes |
+
+Each of these runs went only a few tens of nanoseconds past the stop, so a pass shows that this
+point moved and no more. The circuit keeps 5 fF on the four latch and drain nodes of each
+comparator, which is about what their wires and contacts add, and the macro transients take at
+most 0.5 ns a step (hybrid_adc/transient.py), both together for margin. KLU stays out, because it
+stopped a run that the default solver finished.
