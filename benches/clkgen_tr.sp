@@ -26,7 +26,8 @@ xl5 p2 vss cap_cmim w=11.5u l=11.5u
 xl6 p2b vss cap_cmim w=11.5u l=11.5u
 xl7 p2e vss cap_cmim w=11.5u l=11.5u
 xl8 p2eb vss cap_cmim w=11.5u l=11.5u
-xl9 stb vss cap_cmim w=11.5u l=11.5u
+* The strobe drives the two comparator tails and their precharge gates, about 15 fF, and 20 fF of line
+xl9 stb vss cap_cmim w=4.8u l=4.8u
 
 .option chgtol=1e-15
 .tran 0.1n 1.6u

@@ -75,26 +75,26 @@ xc4 gap2 VSS cap_cmim w=8.1u l=8.1u
 * nanoseconds long, so the solver follows it, and the strobe falls after P1.
 xm43 dly1a P1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm44 dly1a P1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xr5 dly1a dly1 VSS rppd w=0.5u l=66u b=0  ; 34k with 100 fF, about 2.3 ns a stage at tt
+xr5 dly1a dly1 VSS rppd w=0.5u l=68u b=0  ; 35k with 100 fF, about 2.4 ns a stage at tt
 xc5 dly1 VSS cap_cmim w=8.1u l=8.1u
 xm45 dly2a dly1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm46 dly2a dly1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xr6 dly2a dly2 VSS rppd w=0.5u l=66u b=0
+xr6 dly2a dly2 VSS rppd w=0.5u l=68u b=0
 xc6 dly2 VSS cap_cmim w=8.1u l=8.1u
 xm47 dly3a dly2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm48 dly3a dly2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xr7 dly3a dly3 VSS rppd w=0.5u l=66u b=0
+xr7 dly3a dly3 VSS rppd w=0.5u l=68u b=0
 xc7 dly3 VSS cap_cmim w=8.1u l=8.1u
 xm49 dly4a dly3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm50 dly4a dly3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xr8 dly4a dly4 VSS rppd w=0.5u l=66u b=0
+xr8 dly4a dly4 VSS rppd w=0.5u l=68u b=0
 xc8 dly4 VSS cap_cmim w=8.1u l=8.1u
 
 * Sharpen and drive the strobe
 xm51 stb1 dly4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm52 stb1 dly4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xm53 STB stb1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; both comparator tails and 20 fF of line under 1 ns
-xm54 STB stb1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xm53 STB stb1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; both comparator tails and 20 fF of line in 0.3 to 0.5 ns
+xm54 STB stb1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Estimated wire loads
 * Local gate-to-gate wires of about 20 um at 0.1 fF/um. They also keep every switching

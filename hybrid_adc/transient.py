@@ -96,6 +96,8 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=()):
         f".param vin={vin:.9g} {timing.params()} {trim_params(trim)}",
         (ROOT / "benches/include/macro.spice").read_text(),
         cosim,
+        # Gear integration, because trapezoidal runs still stopped at strobe edges
+        ".option method=gear",
         ".control",
         f"save {nodes}",
         f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 {MAX_STEP:g}",

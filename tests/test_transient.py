@@ -69,5 +69,6 @@ def test_macro_deck_limits_the_step_and_reads_both_conversions(tmp_path):
     deck = transient.macro_deck("wake-up", run, 0.49, reads=2, timing=transient.WAKEUP)
     tran = [line for line in deck.splitlines() if line.startswith("tran ")]
     assert tran == [f"tran 1n {transient.WAKEUP.drdy(2) + 0.15e-6:g} 0 5e-10"]
+    assert deck.index(".option method=gear") < deck.index(".control")
     assert ".param vin=0.49 pd0=1 tpd=1e-06" in deck
     assert (tmp_path / "adc_ctrl_cosim.vvp").is_symlink()
