@@ -94,3 +94,25 @@ point moved and no more. The circuit keeps 5 fF on the four latch and drain node
 comparator, which is about what their wires and contacts add, and the macro transients take at
 most 0.5 ns a step (hybrid_adc/transient.py), both together for margin. KLU stays out, because it
 stopped a run that the default solver finished.
+
+That was not enough either. CI run G, a whole `.ci/run` on a clean clone of c208d48 (the circuit
+above, trapezoidal integration, 0.5 ns), ran 17 of its 18 macro transients to their ends, with
+every agreement code equal to the model's and both conversion codes ideal, and stopped the
+near-zero wake-up case at ff_hot at 15.81 us, again as the strobe rose. That run was repeated to
+15.83 us with one change at a time:
+
+| Change | Wake-up near zero, ff_hot, 15.81 us |
+|---|---|
+| none | stops at 15.81 us |
+| itl4 = 5 | stops at 15.81 us |
+| longest step 0.25 ns | passes, 24 % more wall time |
+| 10 fF on the latch and drain nodes | passes |
+| strobe driver at half width | passes |
+| Gear, longest step 1 ns | passes, 7 % more wall time |
+| Gear, longest step 0.5 ns | passes, 19 % more wall time |
+
+The wall times are of runs side by side on the same machine. The strobe driver had been sized
+for the 200 fF stand-in load of benches/clkgen_tr.sp, while its real load, two comparator tails
+and their line, is about 35 fF. It is now half as wide, and with 35 fF in the bench the strobe
+rises in 0.3 to 0.5 ns over the four corners. The macro transients use Gear integration with the
+0.5 ns step, which together cost about a fifth more time than the trapezoidal runs of CI run G.
