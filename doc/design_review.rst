@@ -128,12 +128,13 @@ reran some of them. Its findings are kept here in the same form.
        stopped with every node NaN at that edge in 7 of the 18 macro transients of a whole CI
        run, so the wake-up, settled-conversion and agreement rows had no figure.
      - serious
-     - The strobe follows P1 through four RC-loaded gate stages (10.3 to 19.4 ns after the
-       early sampling edge over the four corners) and falls after P1. Every switching net of
-       clkgen, swdrv and the comparator latch carries an estimated wire load, 5 fF on the latch
-       and drain nodes, and the macro transients take at most 0.5 ns a step
-       (doc/failures/sim-strobe-stepped-over.md). comparator_dc strobes where clkgen does at tt.
-     - Every macro transient of CI run G ran to its end. The recorded sweep of DC inputs over
+     - The strobe follows P1 through four RC-loaded gate stages (10.3 to 19.3 ns after the
+       early sampling edge over the four corners), rises in 0.3 to 0.5 ns at its real load and
+       falls after P1. Every switching net of clkgen, swdrv and the comparator latch carries an
+       estimated wire load, 5 fF on the latch and drain nodes, and the macro transients use
+       Gear integration with at most 0.5 ns a step (doc/failures/sim-strobe-stepped-over.md).
+       comparator_dc strobes where clkgen does at tt.
+     - Every macro transient of CI run H ran to its end. The recorded sweep of DC inputs over
        the corners is not built yet.
    * - 12
      - The resistor-lifted PMOS cascode bias gives 56.8 dB at ss_cold and 53.3 dB at ss_hot
@@ -165,6 +166,6 @@ reran some of them. Its findings are kept here in the same form.
    * - 16
      - One conversion cost 16 CPU-minutes at tt against a budget of 10.
      - serious
-     - Not met yet. The 0.5 ns longest step of finding 11 costs time, and fewer devices in
-       swdrv and clkgen are the next lever.
-     - The README records the CPU time of one conversion and the CI wall time of CI run G.
+     - Not met yet. Gear and the 0.5 ns longest step of finding 11 cost time, and fewer
+       devices in swdrv and clkgen are the next lever.
+     - The README records the CPU time of one conversion and the CI wall time of CI run H.

@@ -34,6 +34,7 @@ part keeps it within +/-1 Vrc.
 | Full scale | 1.0 Vppd differential around VCM = 0.6 V, from VREFP = 0.85 V and VREFN = 0.35 V |
 | Supplies | VDDA and VDDD, 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
+| Comparator strobe | 10.3 to 19.3 ns after the early sampling phase rises, over the four corners (hand runs of benches/clkgen_tr.sp at commit 1e64655) |
 | Capacitor unit | 0.6 pF (Cin = Cr = 1 unit, Cf = Cx = 2 units a side) |
 | Analog core | 436 MOSFETs: OTA 48, comparators 2 x 55, capnet 80, swdrv 122, clkgen 54, bias 22 |
 | Controller | 313 kit cells after Yosys mapping |
