@@ -48,7 +48,7 @@ vp2e p2es 0 PULSE(0 {vdd} 104n 1n 1n 89n {tclk})
 rp2e p2es p2e 100
 vp2eb p2ebs 0 PULSE({vdd} 0 104n 1n 1n 89n {tclk})
 rp2eb p2ebs p2eb 100
-* The strobe rises 13 ns after P1 and falls 13 ns after it, as clkgen gives it at tt
+* The strobe rises 13 ns after P1 rises and falls 13 ns after P1 falls, as clkgen gives it at tt
 vstb stbs 0 PULSE(0 {vdd} 17n 0.5n 0.5n 92n {tclk})
 rstb stbs stb 100
 

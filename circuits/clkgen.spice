@@ -97,8 +97,8 @@ xm53 STB stb1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; both comparator tails an
 xm54 STB stb1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Estimated wire loads
-* Local gate-to-gate wires of about 20 um at 0.1 fF/um. They also keep every switching
-* node off zero capacitance, which the kit's MOS models need to converge.
+* Local gate-to-gate wires of about 20 um at 0.1 fF/um. The kit's maintainers advise such loads
+* on every digital net against time-step stops.
 xwclkb clkb VSS cparasitic c=2f
 xwe1 e1 VSS cparasitic c=2f
 xwe2 e2 VSS cparasitic c=2f

@@ -49,38 +49,40 @@ The same benches run in CI on every landing.
 
 | Row of the specification | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | CI run E |
-| supply current while converting | <= 500 uA | 214.6 uA: core 205.2 uA, controller 9.4 uA (kit-cell run weighted to one conversion) | tt | CI run E |
-| model against transistors, DC inputs at residue transitions | <= 2 LSB | 0 LSB in cases 1 to 3, 7 and 8; cases 4 to 6 stopped on the solver | tt | CI run E |
-| wake-up against settled | <= 2 LSB | 0 LSB at tt (both cases) and near full scale at ss_cold and ff_hot; the other runs stopped on the solver | all | CI run E |
-| settled code error | <= 4 LSB | 1 LSB at tt (near zero; 0 near full scale), 1 LSB near full scale at ss_cold and ff_hot | all | CI run E |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 68.4 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | CI run E |
-| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | CI run E |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | CI run E |
-| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | CI run E |
-| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run E |
-| OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run E |
-| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run E |
-| power-down current, clock stopped | <= 5 uA | 5.41 uA, missed | ff_hot | CI run E |
-| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run E |
+| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | CI run H |
+| supply current while converting | <= 500 uA | 216.5 uA: core 207.2 uA, controller 9.4 uA (kit-cell run weighted to one conversion) | tt | CI run H |
+| model against transistors, DC inputs at residue transitions | <= 2 LSB | 0 LSB in all eight cases, every code equal to the model's | tt | CI run H |
+| wake-up against settled | <= 2 LSB | 0 LSB in both cases at tt, ss_hot and ff_hot, and near zero at ss_cold; the near-full-scale run at ss_cold stopped on the solver | all | CI run H |
+| settled code error | <= 4 LSB | 1 LSB at tt, ss_hot and ff_hot, 0 LSB near zero at ss_cold; no figure near full scale at ss_cold | all | CI run H |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 68.4 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | CI run H |
+| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | CI run H |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | CI run H |
+| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | CI run H |
+| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run H |
+| OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run H |
+| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run H |
+| power-down current, clock stopped | <= 5 uA | 5.42 uA, missed | ff_hot | CI run H |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run H |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
-CI run E is a whole `.ci/run` on a clean clone of commit 9604c48, with an empty HOME, on this
-machine's 8 cores. It took 66 minutes of wall time and failed: ngspice stopped with "timestep
-too small" (every node NaN) at a comparator strobe edge in 7 of its 18 whole-macro transients,
-so the wake-up rows have no figure at ss_hot, ss_cold and ff_hot and three agreement cases gave
-no code (doc/failures/sim-strobe-stepped-over.md). Those three rows are in signoff/pending since,
-with the figures above. CI run F is the same on a clean clone of 39575e0, which differs from
-9604c48 only in that list and in the failure note; it stopped at the same seven strobe edges and
-ended in SIGNOFF OPEN with exit code 0, after 79 minutes of wall time, while two hand runs
-shared the machine for part of it.
+CI run H is a whole `.ci/run` on a clean clone of commit 1e64655, with an empty HOME, on this
+machine's 8 cores. It took 84 minutes of wall time. ngspice stopped one of its 18 whole-macro
+transients, the near-full-scale wake-up case at ss_cold, at a comparator strobe 3.03 us into the
+run, while the macro idled after PD release with both comparators on exactly balanced inputs
+(doc/failures/sim-strobe-stepped-over.md). The run ended in SIGNOFF FAIL because the wakeup and
+conversion_corners rows lost that figure and were not on signoff/pending, where they stand since
+with the figures above. A hand rerun of that deck stopped at the same time point, so the stop is
+expected again on the same circuit. The run before it, CI run G on c208d48, took 65 minutes and
+stopped the near-zero wake-up case at ff_hot instead, which led to the Gear integration and the
+smaller strobe driver of 1e64655.
 
-One transistor-level conversion at tt (17.2 us simulated, 435 MOSFETs, the controller in
-d_cosim) took 981 and 955 CPU-seconds (16.4 and 15.9 CPU-minutes) in CI run E, on one thread
-while about 13 ngspice runs shared the 8 cores. That is over the 10-minute budget;
-doc/failures/sim-conversion-cpu-time.md gives what was tried. The cyclic_ratio bench took 59
-CPU-seconds a sample on average in CI run E, 118 CPU-minutes for its 120 samples. The whole CI
-took 66 minutes in CI run E and 79 in CI run F, over the 60-minute aim.
+One transistor-level conversion at tt (17.2 us simulated, 436 MOSFETs, the controller in
+d_cosim) took 1113 and 1089 CPU-seconds (18.6 and 18.2 CPU-minutes) in CI run H, on one
+thread while about 11 ngspice runs shared the 8 cores. That is over the 10-minute budget. The
+same conversions took 848 and 806 CPU-seconds in CI run G with trapezoidal integration, so Gear
+costs about 33 %; doc/failures/sim-conversion-cpu-time.md gives what was tried. The
+cyclic_ratio bench took 46 CPU-seconds a sample on average in CI run H. The whole CI took
+84 minutes, over the 60-minute aim.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.

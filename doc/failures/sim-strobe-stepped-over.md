@@ -115,4 +115,25 @@ The wall times are of runs side by side on the same machine. The strobe driver h
 for the 200 fF stand-in load of benches/clkgen_tr.sp, while its real load, two comparator tails
 and their line, is about 35 fF. It is now half as wide, and with 35 fF in the bench the strobe
 rises in 0.3 to 0.5 ns over the four corners. The macro transients use Gear integration with the
-0.5 ns step, which together cost about a fifth more time than the trapezoidal runs of CI run G.
+0.5 ns step. In CI run H below, Gear took 1113 and 1089 CPU-seconds for the two conversions at
+tt, against 848 and 806 with the trapezoidal rule in CI run G, about a third more.
+
+It is still not fixed. CI run H, a whole `.ci/run` on a clean clone of 1e64655 (Gear, 0.5 ns,
+the smaller strobe driver), ran 17 of its 18 macro transients to their ends and stopped the
+near-full-scale wake-up case at ss_cold at 3.03 us, at the strobe of the tenth clock after PD
+release. That run was repeated to 3.04 us with its waveforms saved. It stops again as it did,
+and it passes with a longest step of 0.25 ns or with 10 fF on the latch and drain nodes. The
+saved waveforms show the cause of this stop: the macro idles with Cf in reset until START, so
+both OTA outputs sit at 0.599 V, both comparators see exactly the same voltage on both inputs,
+and both latches hang at their balanced point (0.488 V on both sides) for about a nanosecond
+before numerical noise tips them. A schematic comparator without mismatch is exactly symmetric,
+so its Jacobian is singular there, and the Newton step from that point can run off. The
+ff_hot stop at 1.817 us above fell in the same idle stretch after the release.
+
+The next step is to keep the comparators out of that balanced point rather than to shrink the
+step further, for example by injecting the RSD reference (RF high) while the controller idles,
+so that the two comparators decide on -Vrc/4 and +Vrc/4 in every idle clock, where their
+decisions are not used. Stops inside a conversion are a separate case: agreement cases 4 and 6
+above had 26 and 75 mV between the comparator inputs, and the stop of CI run G fell in clock 49
+of the woken conversion. None of those recurred in CI run H, which shows no more than that those
+points moved.
