@@ -64,7 +64,7 @@ step has grown to its longest.
 ## Fix
 
 The strobe now follows P1 through four inverters, each driving a MIM through an rppd (about
-2.3 ns a stage), a sharpening inverter and the driver, and it falls after P1
+2.4 ns a stage), a sharpening inverter and the driver, and it falls after P1
 (doc/failures/clkgen-strobe-spread.md). Every switching net of clkgen, swdrv and the comparator
 latch carries an estimated wire load, and the switch lines between swdrv and capnet carry their
 routes.
@@ -85,15 +85,15 @@ converges. Each stop was then rerun to just past its time with one change at a t
 | longest step 0.5 ns | passes | passes | passes |
 | longest step 0.5 ns with KLU | passes | stops at 19 ns, the first strobe | passes |
 | Gear | passes | | passes |
-| strobe driver at half width (edge over 1 ns at ss) | passes | | passes |
+| strobe driver at half width | passes | | passes |
 | 10 fF on the latch and drain nodes | passes | | passes |
 | 5 fF on the latch and drain nodes | passes | passes | passes |
 
 Each of these runs went only a few tens of nanoseconds past the stop, so a pass shows that this
 point moved and no more. The circuit keeps 5 fF on the four latch and drain nodes of each
-comparator, which is about what their wires and contacts add, and the macro transients take at
-most 0.5 ns a step (hybrid_adc/transient.py), both together for margin. KLU stays out, because it
-stopped a run that the default solver finished.
+comparator, an estimate of their wiring, and the macro transients take at most 0.5 ns a step
+(hybrid_adc/transient.py), both together for margin. KLU stays out, because it stopped a run
+that the default solver finished.
 
 That was not enough either. CI run G, a whole `.ci/run` on a clean clone of c208d48 (the circuit
 above, trapezoidal integration, 0.5 ns), ran 17 of its 18 macro transients to their ends, with
@@ -127,8 +127,9 @@ saved waveforms show the cause of this stop: the macro idles with Cf in reset un
 both OTA outputs sit at 0.599 V, both comparators see exactly the same voltage on both inputs,
 and both latches hang at their balanced point (0.488 V on both sides) for about a nanosecond
 before numerical noise tips them. A schematic comparator without mismatch is exactly symmetric,
-so its Jacobian is singular there, and the Newton step from that point can run off. The
-ff_hot stop at 1.817 us above fell in the same idle stretch after the release.
+so only numerical error decides there, and the run stopped at the step in which the latches
+tipped out of that point. The ff_hot stop at 1.817 us above fell in the same idle stretch after
+the release.
 
 The next step is to keep the comparators out of that balanced point rather than to shrink the
 step further, for example by injecting the RSD reference (RF high) while the controller idles,
