@@ -94,8 +94,8 @@ xm54 holdn setq VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xm55 QB Q holdn VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Estimated wire loads
-* The latch and drain nodes carry 5 fF. With 2 fF there, ngspice ran into NaN iterates at
-* the strobe edge and stopped.
+* The latch and drain nodes carry 5 fF. With 2 fF there, ngspice stopped on "timestep too
+* small" at the strobe edge in hand runs.
 xwjffb jffb VSS cparasitic c=2f
 xwjrfb jrfb VSS cparasitic c=2f
 xwtail tail VSS cparasitic c=2f
