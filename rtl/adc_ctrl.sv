@@ -35,15 +35,18 @@ module adc_ctrl (
     logic rf;
   } enables_t;
 
-  // Cf held in reset, everything else off
-  localparam enables_t IDLE = 9'b1_0000_0000;
+  // Cf held in reset, everything else off but the RSD reference injection: the comparators
+  // then decide on -Vrc/4 and +Vrc/4 instead of an exactly balanced input. The decisions
+  // are not used.
+  localparam enables_t IDLE = 9'b1_0000_0001;
 
   // Clock schedule of one conversion
   function automatic enables_t schedule(input logic [6:0] step);
     enables_t e;
     e = '0;
     if (step == 7'd0) begin
-      e = '0;
+      // Its decision is not used and its comparators see the idle state
+      e.rf = 1'b1;
     end else if (step <= 7'd32) begin
       e.integ = 1'b1; e.ref_en = 1'b1; e.ff = 1'b1;
     end else if (step == 7'd33) begin

@@ -19,7 +19,10 @@ def run_bench(tmp_path, inputs):
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/adc_ctrl.sv"), str(ROOT / "tests/rtl/tb_adc_ctrl.sv")],
                    check=True, capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True, text=True)
-    return [(float(words[1]), int(words[2])) for words in (line.split() for line in done.stdout.splitlines()) if words[:1] == ["code"]]
+    lines = [line.split() for line in done.stdout.splitlines()]
+    idle = [words for words in lines if words[:1] == ["idle"]]
+    assert idle == [["idle", "rstf", "1", "rf", "1"]], "while idle, Cf is held in reset and the comparators decide on the RSD thresholds"
+    return [(float(words[1]), int(words[2])) for words in lines if words[:1] == ["code"]]
 
 
 def test_codes_match_the_ideal_transfer(tmp_path):

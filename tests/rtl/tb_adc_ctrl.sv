@@ -42,6 +42,7 @@ module tb_adc_ctrl;
     repeat (3) @(posedge clk);
     rst_n = 1'b1;
     repeat (3) @(posedge clk);
+    @(negedge clk) $display("idle rstf %b rf %b", rstf, rf);
     while ($fscanf(fd, "%f\n", x) == 1) begin
       @(negedge clk) start = 1'b1;
       @(negedge clk) start = 1'b0;
