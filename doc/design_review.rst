@@ -128,18 +128,19 @@ reran some of them. Its findings are kept here in the same form.
        stopped with every node NaN at that edge in 7 of the 18 macro transients of a whole CI
        run, so the wake-up, settled-conversion and agreement rows had no figure.
      - serious
-     - Partly fixed. The strobe follows P1 through four RC-loaded gate stages (10.3 to 19.3 ns
-       after the early sampling edge over the four corners), rises in 0.3 to 0.5 ns at
+     - Fixed as far as CI run I shows. The strobe follows P1 through four RC-loaded gate
+       stages (10.3 to 19.3 ns after the early sampling edge over the four corners), rises in 0.3 to 0.5 ns at
        its real load and falls after P1. Every switching net of clkgen, swdrv and the
        comparator latch carries an estimated wire load, 5 fF on the latch and drain
        nodes, and the macro transients use Gear integration with at most 0.5 ns a step
        (doc/failures/sim-strobe-stepped-over.md). comparator_dc strobes where clkgen
-       does at tt.
-     - 17 of the 18 macro transients of CI run H ran to their ends. The near-full-scale
-       wake-up case at ss_cold stopped at a strobe while the macro idled with both comparators
-       on exactly balanced inputs, so the wakeup and conversion_corners rows are in
-       signoff/pending. Keeping the comparators off a balanced input while idle is the next
-       step. The recorded sweep of DC inputs over the corners is not built yet.
+       does at tt. While the controller idles and in clock 0 it injects the RSD
+       reference, so the comparators never strobe on an exactly balanced input.
+     - All 18 macro transients of CI run I ran to their ends; CI run H, before the idle
+       injection, stopped the near-full-scale wake-up case at ss_cold at a strobe while
+       the macro idled with both comparators on exactly balanced inputs. The controller
+       bench checks the idle injection. The recorded sweep of DC inputs over the corners
+       is not built yet.
    * - 12
      - The resistor-lifted PMOS cascode bias gives 56.8 dB at ss_cold and 53.3 dB at ss_hot
        over +/-0.4 V, and the doubling ratio drifts -0.075 % from tt to ss_cold.
@@ -168,8 +169,8 @@ reran some of them. Its findings are kept here in the same form.
        tt. The other benches are not changed yet.
      - comparator_dc (run by hand); startup, powerdown and cyclic_ratio as they stand.
    * - 16
-     - One conversion cost 16 CPU-minutes at tt against a budget of 10.
+     - One conversion cost 16 CPU-minutes at tt against a budget of 10 (19.8 in CI run I).
      - serious
      - Not met yet. Gear and the 0.5 ns longest step of finding 11 cost time, and fewer
        devices in swdrv and clkgen are the next lever.
-     - The README records the CPU time of one conversion and the CI wall time of CI run H.
+     - The README records the CPU time of one conversion and the CI wall time of CI run I.

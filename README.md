@@ -49,40 +49,40 @@ The same benches run in CI on every landing.
 
 | Row of the specification | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | CI run H |
-| supply current while converting | <= 500 uA | 216.5 uA: core 207.2 uA, controller 9.4 uA (kit-cell run weighted to one conversion) | tt | CI run H |
-| model against transistors, DC inputs at residue transitions | <= 2 LSB | 0 LSB in all eight cases, every code equal to the model's | tt | CI run H |
-| wake-up against settled | <= 2 LSB | 0 LSB in both cases at tt, ss_hot and ff_hot, and near zero at ss_cold; the near-full-scale run at ss_cold stopped on the solver | all | CI run H |
-| settled code error | <= 4 LSB | 1 LSB at tt, ss_hot and ff_hot, 0 LSB near zero at ss_cold; no figure near full scale at ss_cold | all | CI run H |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 68.4 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | CI run H |
-| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | CI run H |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | CI run H |
-| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | CI run H |
-| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run H |
-| OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run H |
-| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run H |
-| power-down current, clock stopped | <= 5 uA | 5.42 uA, missed | ff_hot | CI run H |
-| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run H |
+| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | CI run I |
+| supply current while converting | <= 500 uA | 215.7 uA: core 207.1 uA, controller 8.6 uA (kit-cell run weighted to one conversion) | tt | CI run I |
+| model against transistors, DC inputs at residue transitions | <= 2 LSB | 0 LSB in all eight cases, every code equal to the model's | tt | CI run I |
+| wake-up against settled | <= 2 LSB | 0 LSB in both cases (+0.49 V and +1.1 mV) at every corner | all | CI run I |
+| settled code error | <= 4 LSB | 1 LSB at every corner (4054 against 4055 at +0.49 V at ss_cold, ss_hot and ff_hot; 2053 against 2052 at +1.1 mV at tt) | all | CI run I |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 68.4 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | CI run I |
+| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | CI run I |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | CI run I |
+| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | CI run I |
+| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run I |
+| OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run I |
+| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run I |
+| power-down current, clock stopped | <= 5 uA | 5.57 uA, missed | ff_hot | CI run I |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run I |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
-CI run H is a whole `.ci/run` on a clean clone of commit 1e64655, with an empty HOME, on this
-machine's 8 cores. It took 84 minutes of wall time. ngspice stopped one of its 18 whole-macro
-transients, the near-full-scale wake-up case at ss_cold, at a comparator strobe 3.03 us into the
-run, while the macro idled after PD release with both comparators on exactly balanced inputs
-(doc/failures/sim-strobe-stepped-over.md). The run ended in SIGNOFF FAIL because the wakeup and
-conversion_corners rows lost that figure and were not on signoff/pending, where they stand since
-with the figures above. A hand rerun of that deck stopped at the same time point, so the stop is
-expected again on the same circuit. The run before it, CI run G on c208d48, took 65 minutes and
-stopped the near-zero wake-up case at ff_hot instead, which led to the Gear integration and the
-smaller strobe driver of 1e64655.
+CI run I is a whole `.ci/run` on a clean clone of commit 14c5dee, with an empty HOME, on this
+machine's 8 cores. It took 92 minutes of wall time (5496 s), of which about the first 20 minutes
+shared the cores with two hand-run ngspice processes of the wake-up bench at ss_cold, and ended in
+SIGNOFF OPEN with the rows of signoff/pending open. All 18 of its whole-macro transients ran to
+their ends. The run before it, CI run H on 1e64655, took 84 minutes and stopped the
+near-full-scale wake-up case at ss_cold at a comparator strobe while the macro idled after PD
+release with both comparators on exactly balanced inputs; since 14c5dee the controller injects
+the RSD reference into the comparators while it idles
+(doc/failures/sim-strobe-stepped-over.md).
 
 One transistor-level conversion at tt (17.2 us simulated, 436 MOSFETs, the controller in
-d_cosim) took 1113 and 1089 CPU-seconds (18.6 and 18.2 CPU-minutes) in CI run H, on one
-thread while about 11 ngspice runs shared the 8 cores. That is over the 10-minute budget. The
-same conversions took 848 and 806 CPU-seconds in CI run G with trapezoidal integration, so Gear
-costs about 33 %; doc/failures/sim-conversion-cpu-time.md gives what was tried. The
-cyclic_ratio bench took 46 CPU-seconds a sample on average in CI run H. The whole CI took
-84 minutes, over the 60-minute aim.
+d_cosim) took 1190 and 1153 CPU-seconds (19.8 and 19.2 CPU-minutes) in CI run I, on one thread
+while 13 ngspice runs of CI, and in their first 7 minutes two hand runs, shared the 8 cores.
+That is over the 10-minute budget. The same conversions took 848 and 806 CPU-seconds in CI run G
+with trapezoidal integration, so Gear costs about a third more;
+doc/failures/sim-conversion-cpu-time.md gives what was tried. The cyclic_ratio bench took 34 to
+49 CPU-seconds a sample on average over the four corners in CI run I. The whole CI took 92
+minutes, over the 60-minute aim.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.

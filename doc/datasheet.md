@@ -16,7 +16,9 @@ d Vrc, and clock 72 takes the final sign. With N the up/down count of the first 
     DOUT = clamp(2048 + 32 N - 32 d0 - 16 d1 - 8 d2 - 4 d3 - 2 d4 - d5 - [r6 > 0], 0, 4095)
 
 which equals floor(2048 + 2048 Vin/Vref) for an ideal stage. DOUT and DRDY change at clock 73,
-and Cf is held in reset through clock 79 and while idle.
+and Cf is held in reset through clock 79 and while idle. While idle and in clock 0, whose
+decisions are not used, the comparators decide on the RSD thresholds, so they never strobe on an
+exactly balanced input.
 
 ![Integrator output through one conversion at tt](plots/conversion_tt.png)
 
@@ -37,7 +39,7 @@ part keeps it within +/-1 Vrc.
 | Comparator strobe | 10.3 to 19.3 ns after the early sampling phase rises, over the four corners (hand runs of benches/clkgen_tr.sp at commit 1e64655) |
 | Capacitor unit | 0.6 pF (Cin = Cr = 1 unit, Cf = Cx = 2 units a side) |
 | Analog core | 436 MOSFETs: OTA 48, comparators 2 x 55, capnet 80, swdrv 122, clkgen 54, bias 22 |
-| Controller | 313 kit cells after Yosys mapping |
+| Controller | 320 kit cells after Yosys mapping (CI run I) |
 
 The measured rows of the specification, each with the run that made it, are in the results
 table of the README, and the rows still open are in signoff/pending.

@@ -7,7 +7,9 @@ f2d9762 on an idle machine; CI run E (9604c48, 1 ns longest step, default chgtol
 and 15.9 CPU-minutes for its two conversions while about 13 ngspice runs shared the 8 cores.
 With the new strobe and a 0.5 ns longest step, CI run G (c208d48) measured 14.1 and 13.4
 CPU-minutes, and CI run H (1e64655, Gear added) 18.6 and 18.2 CPU-minutes, each while 11 to 13
-ngspice runs shared the cores.
+ngspice runs shared the cores. CI run I (14c5dee, the same circuit with the controller's idle
+reference injection) measured 19.8 and 19.2 CPU-minutes while 13 ngspice runs of CI and, for
+their first 7 minutes, two hand runs shared the cores.
 
 What was tried, each in hand runs on the same first 2.4 to 3.4 us of a conversion at tt:
 

@@ -131,10 +131,16 @@ so only numerical error decides there, and the run stopped at the step in which 
 tipped out of that point. The ff_hot stop at 1.817 us above fell in the same idle stretch after
 the release.
 
-The next step is to keep the comparators out of that balanced point rather than to shrink the
-step further, for example by injecting the RSD reference (RF high) while the controller idles,
-so that the two comparators decide on -Vrc/4 and +Vrc/4 in every idle clock, where their
-decisions are not used. Stops inside a conversion are a separate case: agreement cases 4 and 6
-above had 26 and 75 mV between the comparator inputs, and the stop of CI run G fell in clock 49
-of the woken conversion. None of those recurred in CI run H, which shows no more than that those
+The fix keeps the comparators out of that balanced point rather than shrinking the step
+further. The controller holds RF high while it idles and in clock 0, whose decision is not used
+either, so that at every strobe outside a conversion the two comparators decide on -Vrc/4 and
++Vrc/4 (swdrv gates RF with P1 as in the cyclic clocks). Clock 72 still decides at zero
+threshold. The controller bench checks that RF is high and Cf in reset in an idle clock.
+CI run I, a whole `.ci/run` on a clean clone of 14c5dee, ran all 18 macro transients to their
+ends: the near-full-scale wake-up case at ss_cold gave the woken and the settled code 4054 (ideal
+4055), and the other cases are in the README's table of results.
+
+Stops inside a conversion are a separate case: agreement cases 4 and 6 above had 26 and 75 mV
+between the comparator inputs, and the stop of CI run G fell in clock 49 of the woken
+conversion. None of those recurred in CI runs H and I, which shows no more than that those
 points moved.
