@@ -169,8 +169,8 @@ reran some of them. Its findings are kept here in the same form.
        tt. The other benches are not changed yet.
      - comparator_dc (run by hand); startup, powerdown and cyclic_ratio as they stand.
    * - 16
-     - One conversion cost 16 CPU-minutes at tt against a budget of 10 (19.8 in CI run I).
+     - One conversion cost 16 CPU-minutes at tt against a budget of 10 (16.9 in CI run J).
      - serious
      - Not met yet. Gear and the 0.5 ns longest step of finding 11 cost time, and fewer
        devices in swdrv and clkgen are the next lever.
-     - The README records the CPU time of one conversion and the CI wall time of CI run I.
+     - The README records the CPU time of one conversion and the CI wall time of CI runs I and J.

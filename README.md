@@ -67,22 +67,24 @@ The same benches run in CI on every landing.
 
 CI run I is a whole `.ci/run` on a clean clone of commit 14c5dee, with an empty HOME, on this
 machine's 8 cores. It took 92 minutes of wall time (5496 s), of which about the first 20 minutes
-shared the cores with two hand-run ngspice processes of the wake-up bench at ss_cold, and ended in
-SIGNOFF OPEN with the rows of signoff/pending open. All 18 of its whole-macro transients ran to
-their ends. The run before it, CI run H on 1e64655, took 84 minutes and stopped the
-near-full-scale wake-up case at ss_cold at a comparator strobe while the macro idled after PD
-release with both comparators on exactly balanced inputs; since 14c5dee the controller injects
-the RSD reference into the comparators while it idles
-(doc/failures/sim-strobe-stepped-over.md).
+shared the cores with two hand-run ngspice processes of the wake-up bench at ss_cold, and ended
+in SIGNOFF OPEN with the rows of signoff/pending open. All 18 of its whole-macro transients ran
+to their ends. CI run J, the same on commit c8e6119 (which changes only documents and pending
+reasons after 14c5dee) with nothing else running, took 73 minutes (4398 s), ended in SIGNOFF
+OPEN and printed every figure of the table above as CI run I did. The run before them, CI run H
+on 1e64655, took 84 minutes and stopped the near-full-scale wake-up case at ss_cold at a
+comparator strobe while the macro idled after PD release with both comparators on exactly
+balanced inputs; since 14c5dee the controller injects the RSD reference into the comparators
+while it idles (doc/failures/sim-strobe-stepped-over.md).
 
 One transistor-level conversion at tt (17.2 us simulated, 436 MOSFETs, the controller in
-d_cosim) took 1190 and 1153 CPU-seconds (19.8 and 19.2 CPU-minutes) in CI run I, on one thread
-while 13 ngspice runs of CI, and in their first 7 minutes two hand runs, shared the 8 cores.
-That is over the 10-minute budget. The same conversions took 848 and 806 CPU-seconds in CI run G
-with trapezoidal integration, so Gear costs about a third more;
-doc/failures/sim-conversion-cpu-time.md gives what was tried. The cyclic_ratio bench took 34 to
-49 CPU-seconds a sample on average over the four corners in CI run I. The whole CI took 92
-minutes, over the 60-minute aim.
+d_cosim) took 1011 and 1015 CPU-seconds (16.9 CPU-minutes) in CI run J, on one thread while 13
+ngspice runs shared the 8 cores, and 1190 and 1153 CPU-seconds in CI run I, where two hand runs
+shared the cores for their first 7 minutes. That is over the 10-minute budget. The same
+conversions took 848 and 806 CPU-seconds in CI run G with trapezoidal integration, so Gear costs
+about a fifth to two fifths more; doc/failures/sim-conversion-cpu-time.md gives what was tried. The
+cyclic_ratio bench took 35 to 48 CPU-seconds a sample on average over the four corners in CI run
+J. The whole CI took 73 minutes in CI run J, over the 60-minute aim.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.

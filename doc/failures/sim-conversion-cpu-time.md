@@ -9,7 +9,8 @@ With the new strobe and a 0.5 ns longest step, CI run G (c208d48) measured 14.1 
 CPU-minutes, and CI run H (1e64655, Gear added) 18.6 and 18.2 CPU-minutes, each while 11 to 13
 ngspice runs shared the cores. CI run I (14c5dee, the same circuit with the controller's idle
 reference injection) measured 19.8 and 19.2 CPU-minutes while 13 ngspice runs of CI and, for
-their first 7 minutes, two hand runs shared the cores.
+their first 7 minutes, two hand runs shared the cores, and CI run J (c8e6119, the same circuit)
+16.9 CPU-minutes for each while 13 ngspice runs shared the cores.
 
 What was tried, each in hand runs on the same first 2.4 to 3.4 us of a conversion at tt:
 
