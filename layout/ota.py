@@ -31,7 +31,9 @@ ROWS = [
 CAPS = "xccp xccn xcsp xcsn"
 
 # Spines nearest the devices, for the nets where wiring load costs most
-NEAR_NETS = ["OUTP", "OUTN", "foldp", "foldn", "topp", "topn", "cmfb", "boostp", "boostn"]
+# The supplies sit between the outputs because two long neighbouring spines
+# couple 20 fF, which counts twice in the differential half circuit.
+NEAR_NETS = ["OUTP", "VSS", "OUTN", "VDD", "foldp", "VCM", "foldn", "topp", "cmfb", "topn", "boostp", "VBP", "boostn"]
 
 # Layers
 ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
@@ -48,6 +50,7 @@ CHANNEL_EDGE = 450
 STRAP_WIDTH = 260
 PAD = 310
 SPINE_GAP = 1500
+SPINE_PITCH = 1200
 
 
 def snap(value):
@@ -288,7 +291,7 @@ class Drawing:
         wanted = [net for net in seen if len(seen[net]) > 1 or net in self.ports]
         order = [net for net in NEAR_NETS if net in wanted] + [net for net in wanted if net not in NEAR_NETS]
         order += [net for net in self.ports if net not in seen]
-        spine_x = {net: -SPINE_GAP - index * TRACK_PITCH for index, net in enumerate(order)}
+        spine_x = {net: -SPINE_GAP - index * SPINE_PITCH for index, net in enumerate(order)}
         for net, uses in seen.items():
             for track_y, straps in uses:
                 left = spine_x.get(net, min(straps)) - 150
