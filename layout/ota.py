@@ -45,12 +45,13 @@ UNIT_GAP = 600
 WELL_GAP = 2800
 WELL_MARGIN = 400
 TRACK_PITCH = 600
-TRACK_WIDTH = 300
+TRACK_WIDTH = 200
 CHANNEL_EDGE = 450
 STRAP_WIDTH = 260
 PAD = 310
 SPINE_GAP = 1500
 SPINE_PITCH = 1200
+SPINE_WIDTH = 200
 
 
 def snap(value):
@@ -301,9 +302,9 @@ class Drawing:
         for net, x in spine_x.items():
             ys = [track_y for track_y, _ in seen.get(net, [])] or [0]
             low, high = min(ys) - 150, max(max(ys) + 150, min(ys) + 2000)
-            self.box(M4, x - 150, low, x + 150, high)
+            self.box(M4, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
             if net in self.ports:
-                self.box(M4_PIN, x - 150, low, x + 150, high)
+                self.box(M4_PIN, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
                 label = db.Text(net, db.Trans(snap(x), snap((low + high) / 2)))
                 self.top.shapes(self.layout.layer(*M4_TEXT)).insert(label)
 
