@@ -1,7 +1,7 @@
 # OTA layout: first DRC run
 
 The first GDS of layout/ota.py matched its schematic but failed the kit's DRC deck in three rules
-(`signoff run signoff/ota.toml --only drc,lvs` on commit 3cb6a69's script before it was committed).
+(`signoff run signoff/ota.toml --only drc,lvs` on a draft of the script before commit 3cb6a69).
 
 | Rule | Count | Cause | Fix |
 |---|---|---|---|

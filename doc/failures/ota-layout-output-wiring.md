@@ -1,6 +1,6 @@
 # OTA layout: output wiring cuts the bandwidth
 
-With the first layout extracted, `signoff sim signoff/hybrid_adc.toml ota_ac --corner tt` gave a
+With the layout of commit 8e59638 extracted, `signoff sim signoff/hybrid_adc.toml ota_ac --corner tt` gave a
 unity-gain bandwidth of 69.4 MHz against 79.3 MHz on the schematic. Each output carried about 60
 to 70 fF of wiring, and the two outputs coupled 23 fF to each other, because their Metal4 spines
 ran side by side over 100 um at 0.3 um spacing. A capacitance between the outputs counts twice
