@@ -13,8 +13,8 @@ SCHEMATIC = "circuits/ota.spice"
 # Device rows, bottom to top
 # Each row holds wells (one bulk net each) with taps at both ends. A device
 # is split into as many units as its name appears, each unit taking an equal
-# share of its fingers. A dummy copies the unit beside it and is tied to the
-# bulk.
+# share of its fingers. A dummy is one finger of the unit beside it, tied to
+# the bulk.
 ROWS = [
     ("nmos", [("VSS", "dummy xsinkp xsinkn xsinkp xsinkn xsinkp xsinkn xrsink dummy")]),
     ("nmos", [("VSS", "dummy xboostp xncasp xncasn xncasn xncasp xboostn xrboost xrncas dummy")]),
@@ -142,6 +142,10 @@ class Drawing:
             if fingers % counts[name]:
                 sys.exit(f"ota.py: {name} has {fingers} fingers, which {counts[name]} units cannot share")
             share = fingers // counts[name]
+
+            # give a dummy one finger, since the extraction simulates every finger as a device
+            if token == "dummy":
+                share = 1
             width = microns(params["w"]) * share / fingers
             cell = self.pcell(kind, w=f"{snap(width) / 1000:g}u", l=params["l"], ng=str(share))
             drain, gate, source = nets[0], nets[1], nets[2]
