@@ -59,16 +59,16 @@ the table or sits in a row or well of the wrong type.
 
 ## Results
 
-All figures below are from commit c568495.
+All figures below are from commit 49cdc5a.
 
 | Check or figure | Result | Run |
 |---|---|---|
 | DRC, kit deck | no violation | `signoff run signoff/ota.toml` |
 | LVS | 52 devices and 16 ports match | same |
-| area | 13490 um² (100.1 x 134.8 um) | same |
-| extracted wiring | 664 fF | same |
+| area | 13118 um² (97.3 x 134.8 um) | same |
+| extracted wiring | 658 fF | same |
 | planted fault ota_top_via | caught by LVS | same |
-| whole run | 22 s wall time, SIGNOFF OPEN | same |
+| whole run | 22 to 33 s wall time, SIGNOFF OPEN | same |
 
 The layout script takes about 1 s, DRC 8 to 18 s on one thread, LVS 2 s and the
 extraction 1.5 s.
@@ -92,13 +92,18 @@ against `--schematic`:
 | Figure | Extracted | Schematic |
 |---|---|---|
 | gain over +/-0.4 V | 68.45 dB | 68.45 dB |
-| unity-gain bandwidth | 71.0 MHz | 79.3 MHz |
+| unity-gain bandwidth | 71.1 MHz | 79.3 MHz |
 | phase margin | 91.2 deg | 92.7 deg |
 | CMFB loop phase margin | 85.4 deg | 85.9 deg |
 | feedback factor | 0.312 | 0.314 |
 
 The bandwidth falls by about 10% because each output carries 50 to 57 fF of wiring, most of it
-in the spines and tracks that reach four rows and the capacitors.
+in the spines and tracks that reach four rows and the capacitors. At ss_hot the extracted OTA
+gives 60.5 MHz against 69.3 MHz on the schematic (ota_ac on commit c568495).
+
+Magic extracts every finger as a device of its own, so the extracted OTA holds 135 MOSFETs
+(113 fingers and 22 one-finger dummies) where the schematic has 48 instances. Every bench of the
+macro that holds the OTA simulates them all.
 
 ## MIM capacitor parasitics
 
