@@ -68,7 +68,7 @@ All figures below are from commit 49cdc5a.
 | area | 13118 um² (97.3 x 134.8 um) | same |
 | extracted wiring | 658 fF | same |
 | planted fault ota_top_via | caught by LVS | same |
-| whole run | 22 to 33 s wall time, SIGNOFF OPEN | same |
+| whole run | SIGNOFF OPEN, about 22 s of wall time | same |
 
 The layout script takes about 1 s, DRC 8 to 18 s on one thread, LVS 2 s and the
 extraction 1.5 s.
