@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BUILD := build
 
-.PHONY: all setup rtl synth test signoff pending convert plots clean
+.PHONY: all setup rtl synth test signoff pending convert sweep crossed plots clean
 
 all: rtl synth
 
@@ -40,6 +40,43 @@ pending:
 # One transistor-level conversion at typical
 convert: setup all
 	signoff sim signoff/hybrid_adc.toml conversion --corner tt
+
+# DC sweep of the whole macro at every corner, recorded in doc/sweep.md
+# Each corner is its own target, so make -j4 sweep runs them side by side, and SWEEP_JOBS
+# conversions of a corner run at a time. A corner whose runs stop still gets recorded.
+SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
+SWEEP_JOBS ?= 3
+SWEEP_RUNS = $(SWEEP_CORNERS:%=$(BUILD)/sweep/%.done) $(BUILD)/sweep/reference.done
+
+sweep: $(SWEEP_RUNS)
+	$(PYTHON) -m hybrid_adc.sweep --record doc/sweep.md "make sweep on commit $$(git rev-parse --short HEAD)" $(BUILD)/sweep/runs
+	@! grep -l failed $(BUILD)/sweep/*.done
+
+$(BUILD)/sweep/%.done: setup all
+	mkdir -p $(@D)/runs
+	rm -f $@
+	if SWEEP_JOBS=$(SWEEP_JOBS) signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
+	then echo ended > $@; else echo failed > $@; fi
+
+$(BUILD)/sweep/reference.done: setup all
+	mkdir -p $(@D)/runs
+	rm -f $@
+	if SWEEP_JOBS=$(SWEEP_JOBS) signoff sim signoff/hybrid_adc.toml sweep_reference --corner tt --out $(@D)/runs/reference; \
+	then echo ended > $@; else echo failed > $@; fi
+
+# Block benches at the crossed corners, recorded in doc/crossed.md
+CROSSED_CORNERS := ff_cold ff_hot_low ss_cold_bcs ss_hot_bcs ff_hot_wcs
+CROSSED_BENCHES := ota_ac startup clkgen_tr comparator_dc capnet_tr powerdown
+
+CROSSED_JOBS ?= 3
+
+crossed: setup all
+	rm -rf $(BUILD)/crossed
+	mkdir -p $(BUILD)/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
+	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim benches/crossed/corners.toml $$1 --corner $$0 \
+	  --out $(BUILD)/crossed/$$0-$$1 > $(BUILD)/crossed/$$0-$$1.log 2>&1 || echo "$$1 at $$0 failed"'
+	$(PYTHON) -m hybrid_adc.crossed doc/crossed.md "make crossed on commit $$(git rev-parse --short HEAD)" $(BUILD)/crossed
 
 # Datasheet curves in doc/plots, from a transistor-level run at typical
 plots: setup all

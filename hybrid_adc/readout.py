@@ -61,3 +61,34 @@ def measure_lines(reads, high, delay="50n"):
             "end",
         ]
     return lines
+
+
+def decision_lines(first_edge, clocks, period, early=5e-9):
+    """.control lines that print both comparator outputs shortly before each of clocks rising CLK edges,
+    as dh<k> and dl<k>, k counting from 1 at first_edge."""
+    return [
+        f"let t_edge = {first_edge - early:g}",
+        f"foreach k {' '.join(map(str, range(1, clocks + 1)))}",
+        "  meas tran dh$k find v(cmph) at=$&t_edge",
+        "  meas tran dl$k find v(cmpl) at=$&t_edge",
+        f"  let t_edge = t_edge + {period:g}",
+        "end",
+    ]
+
+
+def decisions(found, clocks, high):
+    """The comparator decisions as one character a clock: '+' above both thresholds, '-' below both,
+    '0' between them. CMPH high with CMPL low, or a level near mid-supply, fails."""
+    pattern = []
+    for k in range(1, clocks + 1):
+        levels = []
+        for name in (f"dh{k}", f"dl{k}"):
+            volts = one(found, name)
+            if abs(volts - high / 2) < 0.3 * high:
+                raise ReadError(f"{name} is {volts:.3g} V, neither 0 nor 1")
+            levels.append(volts > high / 2)
+        above_high, above_low = levels
+        if above_high and not above_low:
+            raise ReadError(f"clock {k}: CMPH is high while CMPL is low")
+        pattern.append("+" if above_high else "0" if above_low else "-")
+    return "".join(pattern)

@@ -17,6 +17,10 @@ CLOCK = 200e-9
 # into a strobe edge is never left again, and the run stops on "timestep too small"
 # (doc/failures/sim-strobe-stepped-over.md).
 MAX_STEP = 0.5e-9
+# Gear integration, because trapezoidal runs still stopped at strobe edges
+SOLVER = (".option method=gear",)
+# Clocks 1 to 73 read a decision of the conversion
+DECISION_CLOCKS = 73
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
 
 
@@ -51,7 +55,7 @@ WAKEUP = Timing(powered_down=1, pd_release=1e-6, clock_start=1e-6, reset=0.1e-6,
 
 
 class SimulationError(Exception):
-    pass
+    cpu_s = None
 
 
 def settings():
@@ -82,9 +86,14 @@ def controller_model(folder):
     return "./adc_ctrl_cosim.vvp"
 
 
-def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=()):
+def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisions=False,
+               max_step=None, solver=None):
     """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses,
-    and the average supply currents over the first conversion. waves names vectors to write to waves.txt."""
+    and the average supply currents over the first conversion. waves names vectors to write to waves.txt.
+    decisions prints the comparator outputs before clocks 1 to 73 of the first conversion.
+    max_step and solver replace MAX_STEP and SOLVER."""
+    max_step = MAX_STEP if max_step is None else max_step
+    solver = SOLVER if solver is None else solver
     cosim = (ROOT / "benches/include/ctrl_cosim.spice").read_text()
     cosim = cosim.replace("$ROOT/build/rtl/adc_ctrl_cosim.vvp", controller_model(run["folder"]))
     nodes = " ".join(["drdy", *(f"dout{bit}" for bit in range(readout.BITS)), "vdda#branch", "vddd#branch", *waves])
@@ -96,12 +105,12 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=()):
         f".param vin={vin:.9g} {timing.params()} {trim_params(trim)}",
         (ROOT / "benches/include/macro.spice").read_text(),
         cosim,
-        # Gear integration, because trapezoidal runs still stopped at strobe edges
-        ".option method=gear",
+        *solver,
         ".control",
-        f"save {nodes}",
-        f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 {MAX_STEP:g}",
+        f"save {nodes}{' cmph cmpl' if decisions else ''}",
+        f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 {max_step:g}",
         *readout.measure_lines(reads, run["vdd"]),
+        *(readout.decision_lines(timing.clock0 + CLOCK, DECISION_CLOCKS, CLOCK) if decisions else []),
         *(f"meas tran i_{name} avg i({name}) from={timing.clock0:g} to=$&t_drdy1" for name in ("vdda", "vddd")),
         *([f"wrdata waves.txt {' '.join(f'v({name})' for name in waves)}"] if waves else []),
         ".endc",
@@ -124,9 +133,11 @@ def simulate(deck, path):
     log = path.with_suffix(".log")
     log.write_text(output)
     found = ERRORS.search(output)
-    if returncode != 0 or found:
-        raise SimulationError(f"ngspice failed on {path.name}: {found[0].strip() if found else f'exit {returncode}'}; see {log}")
     cpu = usage.ru_utime + usage.ru_stime
+    if returncode != 0 or found:
+        error = SimulationError(f"ngspice failed on {path.name}: {found[0].strip() if found else f'exit {returncode}'}; see {log}")
+        error.cpu_s = cpu
+        raise error
     print(f"ngspice {path.name}: {cpu:.0f} CPU seconds", flush=True)
     return readout.values(output) | {"cpu_s": [cpu]}
 

@@ -1,0 +1,106 @@
+"""Decision readout and the sweep record."""
+
+import csv
+
+import pytest
+
+from hybrid_adc import readout, sweep, transient
+
+HIGH = 1.2
+
+
+def printed(pairs):
+    found = {}
+    for k, (above_high, above_low) in enumerate(pairs, 1):
+        found[f"dh{k}"] = [HIGH * above_high]
+        found[f"dl{k}"] = [HIGH * above_low]
+    return found
+
+
+def test_decisions_read_both_thresholds():
+    assert readout.decisions(printed([(1, 1), (0, 0), (0, 1)]), 3, HIGH) == "+-0"
+
+
+def test_decisions_refuse_an_impossible_pair():
+    with pytest.raises(readout.ReadError, match="clock 2"):
+        readout.decisions(printed([(1, 1), (1, 0)]), 2, HIGH)
+
+
+def test_decisions_refuse_a_level_near_mid_supply_and_a_missing_clock():
+    found = printed([(1, 1), (0, 0)])
+    found["dl2"] = [0.55]
+    with pytest.raises(readout.ReadError, match="dl2"):
+        readout.decisions(found, 2, HIGH)
+    with pytest.raises(readout.ReadError, match="dh3"):
+        readout.decisions(printed([(1, 1), (0, 0)]), 3, HIGH)
+
+
+def test_decision_lines_sample_before_each_edge():
+    lines = readout.decision_lines(2.6e-6, 73, 200e-9)
+    assert lines[0] == "let t_edge = 2.595e-06"
+    assert lines[1].split()[2:4] == ["1", "2"] and lines[1].split()[-1] == "73"
+    assert "let t_edge = t_edge + 2e-07" in [line.strip() for line in lines]
+
+
+def test_macro_deck_prints_decisions_only_when_asked(tmp_path, monkeypatch):
+    monkeypatch.setattr(transient, "controller_model", lambda folder: "./adc_ctrl_cosim.vvp")
+    run = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "folder": tmp_path, "vdd": 1.2}
+    plain = transient.macro_deck("plain", run, 0.1, reads=1)
+    asked = transient.macro_deck("asked", run, 0.1, reads=1, decisions=True, max_step=2e-9, solver=(".option klu",))
+    assert "dh$k" not in plain and "dh$k" in asked
+    assert f"0 {transient.MAX_STEP:g}" in plain and "0 2e-09" in asked
+    assert ".option klu" in asked and ".option klu" not in plain
+
+
+def write_table(folder, rows):
+    folder.mkdir(parents=True)
+    with open(folder / "sweep.csv", "w", newline="") as table:
+        writer = csv.DictWriter(table, sweep.FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def row(corner, settings, vin, decisions, status="ended", code="2048", error="0"):
+    return {"corner": corner, "settings": settings, "vin": vin, "code": code, "ideal": "2048", "error_lsb": error,
+            "cpu_s": "100", "status": status, "decisions": decisions}
+
+
+@pytest.mark.parametrize("first, second", [("+-0+", "+--+"), ("+--+", "+-0+")])
+def test_compare_finds_the_differing_clock_in_either_order(tmp_path, first, second):
+    write_table(tmp_path / "a", [row("tt", "product", "0.1234", first)])
+    write_table(tmp_path / "b", [row("tt", "reference", "0.1234", second)])
+    records = sweep.read_records([tmp_path / "a", tmp_path / "b"])
+    assert sweep.compare(records) == [("0.1234", first, second, [3])]
+
+
+def test_record_keeps_a_stopped_run_and_names_the_worst_error(tmp_path):
+    write_table(tmp_path / "tt", [row("tt", "product", "0.49", "+", code="4051", error="-3"),
+                                  row("tt", "product", "-0.49", "", status="stopped: timestep too small", code="", error="")])
+    text = sweep.record(sweep.read_records([tmp_path]), "test run")
+    assert "stopped: timestep too small" in text
+    assert "1 of 2 product runs ended" in text and "largest code error is 3 LSB" in text
+
+
+def test_read_records_refuses_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sweep.read_records([tmp_path])
+    (tmp_path / "sweep.csv").write_text("vin,code\n0.1,2048\n")
+    with pytest.raises(ValueError, match="not a sweep table"):
+        sweep.read_records([tmp_path])
+
+
+def test_a_solver_stop_is_recorded_with_its_time(tmp_path, monkeypatch):
+    def stop(deck, path):
+        error = transient.SimulationError("ngspice failed on x.sp: Timestep too small")
+        error.cpu_s = 321.4
+        raise error
+    monkeypatch.setattr(transient, "simulate", stop)
+    monkeypatch.setattr(transient, "controller_model", lambda folder: "./adc_ctrl_cosim.vvp")
+    run = {"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path, "vdd": 1.2}
+    result = sweep.convert(run, -0.49, tmp_path / "x.sp", {})
+    assert result["status"].startswith("stopped") and result["cpu_s"] == "321" and result["code"] == ""
+
+
+def test_inputs_span_the_full_scale():
+    assert len(sweep.inputs("tt")) == 16 and len(sweep.inputs("ss_cold")) == 4
+    assert min(sweep.TYPICAL) == -0.49 and max(sweep.TYPICAL) == 0.49
