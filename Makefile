@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BUILD := build
 
-.PHONY: all setup rtl synth test signoff pending convert sweep crossed plots clean
+.PHONY: all setup rtl synth test signoff pending convert sweep crossed ratio-check plots clean
 
 all: rtl synth
 
@@ -77,6 +77,14 @@ crossed: setup all
 	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim benches/crossed/corners.toml $$1 --corner $$0 \
 	  --out $(BUILD)/crossed/$$0-$$1 > $(BUILD)/crossed/$$0-$$1.log 2>&1 || echo "$$1 at $$0 failed"'
 	$(PYTHON) -m hybrid_adc.crossed doc/crossed.md "make crossed on commit $$(git rev-parse --short HEAD)" $(BUILD)/crossed
+
+# Doubling ratio of the whole macro against the short runs at tt and ss_cold, in doc/ratio_check.md
+ratio-check: setup all
+	rm -rf $(BUILD)/ratio_check
+	for corner in tt ss_cold; do \
+	  signoff sim signoff/hybrid_adc.toml ratio_check --corner $$corner --out $(BUILD)/ratio_check/$$corner & \
+	done; wait
+	$(PYTHON) -m hybrid_adc.ratio_check --record doc/ratio_check.md "make ratio-check on commit $$(git rev-parse --short HEAD)" $(BUILD)/ratio_check
 
 # Datasheet curves in doc/plots, from a transistor-level run at typical
 plots: setup all

@@ -87,11 +87,12 @@ def controller_model(folder):
 
 
 def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisions=False,
-               max_step=None, solver=None):
+               max_step=None, solver=None, probes=(), measures=()):
     """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses,
     and the average supply currents over the first conversion. waves names vectors to write to waves.txt.
     decisions prints the comparator outputs before clocks 1 to 73 of the first conversion.
-    max_step and solver replace MAX_STEP and SOLVER."""
+    max_step and solver replace MAX_STEP and SOLVER. probes are more vectors to save, and measures
+    more .control lines after the run."""
     max_step = MAX_STEP if max_step is None else max_step
     solver = SOLVER if solver is None else solver
     cosim = (ROOT / "benches/include/ctrl_cosim.spice").read_text()
@@ -107,10 +108,11 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisi
         cosim,
         *solver,
         ".control",
-        f"save {nodes}{' cmph cmpl' if decisions else ''}",
+        f"save {' '.join([nodes, *(['cmph', 'cmpl'] if decisions else []), *probes])}",
         f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 {max_step:g}",
         *readout.measure_lines(reads, run["vdd"]),
         *(readout.decision_lines(timing.clock0 + CLOCK, DECISION_CLOCKS, CLOCK) if decisions else []),
+        *measures,
         *(f"meas tran i_{name} avg i({name}) from={timing.clock0:g} to=$&t_drdy1" for name in ("vdda", "vddd")),
         *([f"wrdata waves.txt {' '.join(f'v({name})' for name in waves)}"] if waves else []),
         ".endc",
