@@ -13,11 +13,6 @@ xmpnc VBNC VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
 xmnc VBNC VBNC nclift VSS sg13_lv_nmos w=1.5u l=0.6u ng=1
 xrnc nclift VSS VSS rppd w=0.5u l=100u b=0
 
-* PMOS cascode gate
-xrpc VDD pclift VSS rppd w=0.5u l=55u b=0
-xmpc VBPC VBPC pclift VDD sg13_lv_pmos w=8u l=0.6u ng=1
-xmnpc VBPC VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-
 * input common mode
 * A replica of the input device hangs below a resistor drop, so VCMI
 * follows VDD and the PMOS threshold and the OTA tail keeps its headroom.
@@ -41,6 +36,8 @@ xpdinvp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpdinvn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * power-down rail clamps
+* VBPC gets its level from the wide-swing replica in the OTA, and only its
+* clamp is placed here.
 xpdbp VBP pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpdbpc VBPC pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpdbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
