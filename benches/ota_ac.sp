@@ -146,6 +146,19 @@ if g03 > 0
 end
 echo "output span $&span V"
 
+* read the stack voltages at +0.4 V
+* OUTP is then at its top and OUTN at its bottom, so the PMOS pair of the
+* positive side and the NMOS pair of the negative side have the least room.
+let vsup = v(vdda)
+let srcvsd = vsup - v(xota.topp)
+let pcasvsd = v(xota.topp) - v(outp)
+let ncasvds = v(outn) - v(xota.foldn)
+meas dc src_vsd find srcvsd when outd = 0.4
+meas dc pcas_vsd find pcasvsd when outd = 0.4
+meas dc ncas_vds find ncasvds when outd = 0.4
+meas dc fold_v find v(xota.foldn) when outd = 0.4
+meas dc cascode_v find v(vbpc) when outd = 0.4
+
 * inject voltage in series with the inputs
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
