@@ -21,9 +21,9 @@ xsinkn foldn VBN VSS VSS sg13_lv_nmos w=44u l=1u ng=6
 * cascode is regulated by a one-transistor booster. The booster sets the
 * folding node at its own Vgs, which replaces VBNC. That is 0.22 to 0.34 V
 * over corners, close to the VBN diode's own voltage, so the sinks mirror
-* their reference at equal Vds. A booster of twice the width held the node
-* 40 mV lower, and the sinks then lost enough current to starve the loads
-* (1 uA at ff_hot).
+* their reference at nearly equal Vds. A booster of twice the width held the
+* node 33 to 50 mV lower, and the sinks then lost enough current to starve
+* the loads (1 uA at ff_hot).
 xncasp OUTP boostp foldp VSS sg13_lv_nmos w=12u l=0.6u ng=2
 xncasn OUTN boostn foldn VSS sg13_lv_nmos w=12u l=0.6u ng=2
 xboostp boostp foldp VSS VSS sg13_lv_nmos w=2u l=1u ng=1
