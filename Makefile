@@ -42,8 +42,9 @@ convert: setup all
 	signoff sim signoff/hybrid_adc.toml conversion --corner tt
 
 # DC sweep of the whole macro at every corner, recorded in doc/sweep.md
-# Each corner is its own target, so make -j4 sweep runs them side by side, and SWEEP_JOBS
-# conversions of a corner run at a time. A corner whose runs stop still gets recorded.
+# Each corner is its own target, so make -j5 sweep runs them side by side. SWEEP_JOBS conversions
+# of the 16 at tt run at a time, and one at a time of the 4 at each other corner. A corner whose
+# runs stop still gets recorded.
 SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEP_JOBS ?= 3
 SWEEP_RUNS = $(SWEEP_CORNERS:%=$(BUILD)/sweep/%.done) $(BUILD)/sweep/reference.done
@@ -55,13 +56,13 @@ sweep: $(SWEEP_RUNS)
 $(BUILD)/sweep/%.done: setup all
 	mkdir -p $(@D)/runs
 	rm -f $@
-	if SWEEP_JOBS=$(SWEEP_JOBS) signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
+	if SWEEP_JOBS=$(if $(filter tt,$*),$(SWEEP_JOBS),1) signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
 	then echo ended > $@; else echo failed > $@; fi
 
 $(BUILD)/sweep/reference.done: setup all
 	mkdir -p $(@D)/runs
 	rm -f $@
-	if SWEEP_JOBS=$(SWEEP_JOBS) signoff sim signoff/hybrid_adc.toml sweep_reference --corner tt --out $(@D)/runs/reference; \
+	if SWEEP_JOBS=1 signoff sim signoff/hybrid_adc.toml sweep_reference --corner tt --out $(@D)/runs/reference; \
 	then echo ended > $@; else echo failed > $@; fi
 
 # Block benches at the crossed corners, recorded in doc/crossed.md
