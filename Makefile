@@ -42,12 +42,12 @@ convert: setup all
 	signoff sim signoff/hybrid_adc.toml conversion --corner tt
 
 # DC sweep of the whole macro at every corner, recorded in doc/sweep.md
-# Each corner is its own target, so make -j5 sweep runs them side by side. SWEEP_JOBS conversions
+# Each corner is its own target, so make -j4 sweep runs them side by side. SWEEP_JOBS conversions
 # of the 16 at tt run at a time, and one at a time of the 4 at each other corner. A corner whose
 # runs stop still gets recorded.
 SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEP_JOBS ?= 3
-SWEEP_RUNS = $(SWEEP_CORNERS:%=$(BUILD)/sweep/%.done) $(BUILD)/sweep/reference.done
+SWEEP_RUNS = $(SWEEP_CORNERS:%=$(BUILD)/sweep/%.done)
 
 sweep: $(SWEEP_RUNS)
 	$(PYTHON) -m hybrid_adc.sweep --record doc/sweep.md "make sweep on commit $$(git rev-parse --short HEAD)" $(BUILD)/sweep/runs
@@ -57,12 +57,6 @@ $(BUILD)/sweep/%.done: setup all
 	mkdir -p $(@D)/runs
 	rm -f $@
 	if SWEEP_JOBS=$(if $(filter tt,$*),$(SWEEP_JOBS),1) signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
-	then echo ended > $@; else echo failed > $@; fi
-
-$(BUILD)/sweep/reference.done: setup all
-	mkdir -p $(@D)/runs
-	rm -f $@
-	if SWEEP_JOBS=1 signoff sim signoff/hybrid_adc.toml sweep_reference --corner tt --out $(@D)/runs/reference; \
 	then echo ended > $@; else echo failed > $@; fi
 
 # Block benches at the crossed corners, recorded in doc/crossed.md

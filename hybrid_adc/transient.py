@@ -12,12 +12,14 @@ from . import readout
 ROOT = Path(__file__).resolve().parent.parent
 VREF = 0.5
 CLOCK = 200e-9
-# Longest time step of a macro transient. The strobe now grows out of edges of a few nanoseconds,
-# so a 2 ns step stops no run that 0.5 ns ran, and it cost 13% less CPU time at tt
+# Longest time step of a macro transient. The kit's MOS models are compiled Verilog-A, which
+# ngspice evaluates at the last Newton iterate; an iterate that runs off to NaN on a long step
+# into a strobe edge is never left again, and the run stops on "timestep too small". Longer
+# steps, with or without KLU, stopped 2 of 7 sweep conversions at tt at the strobe edge
 # (doc/failures/sim-conversion-cpu-time.md).
-MAX_STEP = 2e-9
-# Gear integration, because trapezoidal runs still stop the solver. KLU only here, because it breaks .noise.
-SOLVER = (".option method=gear", ".option klu")
+MAX_STEP = 0.5e-9
+# Gear integration, because trapezoidal runs still stopped at strobe edges
+SOLVER = (".option method=gear",)
 # Clocks 1 to 73 read a decision of the conversion
 DECISION_CLOCKS = 73
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")

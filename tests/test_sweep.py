@@ -46,11 +46,10 @@ def test_macro_deck_prints_decisions_only_when_asked(tmp_path, monkeypatch):
     monkeypatch.setattr(transient, "controller_model", lambda folder: "./adc_ctrl_cosim.vvp")
     run = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "folder": tmp_path, "vdd": 1.2}
     plain = transient.macro_deck("plain", run, 0.1, reads=1)
-    asked = transient.macro_deck("asked", run, 0.1, reads=1, decisions=True, max_step=5e-10, solver=(".option trtol=5",))
+    asked = transient.macro_deck("asked", run, 0.1, reads=1, decisions=True, max_step=2e-9, solver=(".option klu",))
     assert "dh$k" not in plain and "dh$k" in asked
-    assert f"0 {transient.MAX_STEP:g}" in plain and "0 5e-10" in asked
-    assert ".option trtol=5" in asked and ".option trtol=5" not in plain
-    assert ".option klu" in plain and ".option klu" not in asked
+    assert f"0 {transient.MAX_STEP:g}" in plain and "0 2e-09" in asked
+    assert ".option klu" in asked and ".option klu" not in plain
 
 
 def write_table(folder, rows):
@@ -61,25 +60,17 @@ def write_table(folder, rows):
         writer.writerows(rows)
 
 
-def row(corner, settings, vin, decisions, status="ended", code="2048", error="0"):
-    return {"corner": corner, "settings": settings, "vin": vin, "code": code, "ideal": "2048", "error_lsb": error,
+def row(corner, vin, decisions, status="ended", code="2048", error="0"):
+    return {"corner": corner, "vin": vin, "code": code, "ideal": "2048", "error_lsb": error,
             "cpu_s": "100", "status": status, "decisions": decisions}
 
 
-@pytest.mark.parametrize("first, second", [("+-0+", "+--+"), ("+--+", "+-0+")])
-def test_compare_finds_the_differing_clock_in_either_order(tmp_path, first, second):
-    write_table(tmp_path / "a", [row("tt", "product", "0.1234", first)])
-    write_table(tmp_path / "b", [row("tt", "reference", "0.1234", second)])
-    records = sweep.read_records([tmp_path / "a", tmp_path / "b"])
-    assert sweep.compare(records) == [("0.1234", first, second, [3])]
-
-
 def test_record_keeps_a_stopped_run_and_names_the_worst_error(tmp_path):
-    write_table(tmp_path / "tt", [row("tt", "product", "0.49", "+", code="4051", error="-3"),
-                                  row("tt", "product", "-0.49", "", status="stopped: timestep too small", code="", error="")])
+    write_table(tmp_path / "tt", [row("tt", "0.49", "+", code="4051", error="-3"),
+                                  row("tt", "-0.49", "", status="stopped: timestep too small", code="", error="")])
     text = sweep.record(sweep.read_records([tmp_path]), "test run")
     assert "stopped: timestep too small" in text
-    assert "1 of 2 product runs ended" in text and "largest code error is 3 LSB" in text
+    assert "1 of 2 runs ended" in text and "largest code error is 3 LSB" in text
 
 
 def test_read_records_refuses_a_missing_or_garbled_table(tmp_path):
@@ -98,7 +89,7 @@ def test_a_solver_stop_is_recorded_with_its_time(tmp_path, monkeypatch):
     monkeypatch.setattr(transient, "simulate", stop)
     monkeypatch.setattr(transient, "controller_model", lambda folder: "./adc_ctrl_cosim.vvp")
     run = {"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path, "vdd": 1.2}
-    result = sweep.convert(run, -0.49, tmp_path / "x.sp", {})
+    result = sweep.convert(run, -0.49, tmp_path / "x.sp")
     assert result["status"].startswith("stopped") and result["cpu_s"] == "321" and result["code"] == ""
 
 

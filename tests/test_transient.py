@@ -68,8 +68,8 @@ def test_macro_deck_limits_the_step_and_reads_both_conversions(tmp_path):
     run = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "folder": tmp_path, "vdd": 1.2}
     deck = transient.macro_deck("wake-up", run, 0.49, reads=2, timing=transient.WAKEUP)
     tran = [line for line in deck.splitlines() if line.startswith("tran ")]
-    assert tran == [f"tran 1n {transient.WAKEUP.drdy(2) + 0.15e-6:g} 0 2e-09"]
+    assert tran == [f"tran 1n {transient.WAKEUP.drdy(2) + 0.15e-6:g} 0 5e-10"]
     assert deck.index(".option method=gear") < deck.index(".control")
-    assert deck.index(".option klu") < deck.index(".control")
+    assert ".option klu" not in deck
     assert ".param vin=0.49 pd0=1 tpd=1e-06" in deck
     assert (tmp_path / "adc_ctrl_cosim.vvp").is_symlink()

@@ -26,6 +26,39 @@ What was tried, each in hand runs on the same first 2.4 to 3.4 us of a conversio
 | Gear, maximum step 0.5 ns | 1.33 times the CPU time of the trapezoidal rule (CI run H against CI run G, two conversions each) | all agreement and conversion codes equal to the model's |
 | KLU, maximum step 0.5 ns | about the wall time of the default solver at 1 ns, run side by side | stopped at the first strobe of agreement case 6, which the default solver passed |
 
-The time goes to the phase edges: about 360 time points a clock with trtol 1. The next steps
-are fewer devices in swdrv (122 MOSFETs) and clkgen (53), and a strobe edge that the solver
-can follow with fewer points.
+The time goes to the phase edges: about 360 time points a clock with trtol 1.
+
+## Levers on a whole conversion, against a budget of 8 CPU-minutes
+
+With the strobe timed from the sampling phase through four RC-loaded stages, each lever was
+measured on one whole conversion of 0.1234 V at tt (the circuit of 211cf66, `signoff sim` of a
+scratch configuration, 4 to 7 ngspice runs sharing the 8 cores), with the comparator decisions
+read before every clock edge. Every run that ended gave code 2553 and the same 73 decisions.
+
+| Setting | CPU seconds | Result |
+|---|---|---|
+| Gear, longest step 0.5 ns (the settings of every macro transient) | 949 | ended |
+| Gear, KLU, 0.5 ns | 894 | ended |
+| Gear, 2 ns | 826 | ended |
+| Gear, 5 ns | 827 | ended |
+| Gear, KLU, 2 ns | 809 | ended |
+| Gear, xtrtol 7, 2 ns, with and without KLU | | stopped at 5.7 us |
+| trapezoidal, KLU, 1 ns | 692 | ended |
+| trapezoidal, KLU, 5 ns | 627 | ended |
+| trapezoidal, KLU, 2 ns | | stopped at 17.0 us |
+
+Gear with KLU and a 2 ns step was then taken into a sweep of DC inputs over the corners, on
+43636cf with the OTA's wide-swing cascode bias (`make sweep`, stopped by hand after 11 runs).
+Nine runs ended with codes within 1 LSB of floor(2048 + 2048 x), at 777 to 875 CPU seconds, but
+2 of the 7 runs at tt stopped on "timestep too small" at a strobe edge, -0.2287 V at 1.417 us
+and -0.1633 V at 11.62 us. A saved run of the first stop shows the strobe buffer in clkgen
+starting to switch, so both StrongARM latches regenerate within the last step, which had grown
+to 0.64 ns. The same deck ended with the 0.5 ns step (with or without KLU), with a 1 ns step
+and KLU, and with a 2 ns step without KLU, so the stop depends on the step and the solver's
+pivot order rather than on one setting. No lever is kept: macro transients stay on Gear with a
+0.5 ns longest step and the default solver, which ran all 18 macro transients of CI runs I and J.
+
+The budget of 8 CPU-minutes a conversion is not met. The levers that ended every run save at
+most 15 %, and each of them stopped a run somewhere. Fewer devices in swdrv (122 MOSFETs) and
+clkgen (54) would save a few percent at most, because the core holds about 435 MOSFETs and the
+drawn OTA adds its fingers.
