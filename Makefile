@@ -6,7 +6,7 @@ BUILD := build
 # Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup rtl synth layout layout-plot test signoff pending convert plots clean
+.PHONY: all setup rtl synth layout layout-plot test signoff pending convert sweep crossed ratio-check plots clean
 
 all: rtl synth layout
 
@@ -52,6 +52,46 @@ pending:
 # One transistor-level conversion at typical
 convert: setup all
 	signoff sim signoff/hybrid_adc.toml conversion --corner tt
+
+# DC sweep of the whole macro at every corner, recorded in doc/sweep.md
+# Each corner is its own target, so make -j4 sweep runs them side by side. SWEEP_JOBS conversions
+# of the 16 at tt run at a time, and one at a time of the 4 at each other corner. A corner whose
+# runs stop still gets recorded.
+SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
+SWEEP_JOBS ?= 3
+SWEEP_RUNS = $(SWEEP_CORNERS:%=$(BUILD)/sweep/%.done)
+
+sweep: $(SWEEP_RUNS)
+	$(PYTHON) -m hybrid_adc.sweep --record doc/sweep.md "make sweep on commit $$(git rev-parse --short HEAD)" $(BUILD)/sweep/runs
+	@! grep -l failed $(BUILD)/sweep/*.done
+
+$(BUILD)/sweep/%.done: setup all
+	mkdir -p $(@D)/runs
+	rm -f $@
+	if SWEEP_JOBS=$(if $(filter tt,$*),$(SWEEP_JOBS),1) signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
+	then echo ended > $@; else echo failed > $@; fi
+
+# Block benches at the crossed corners, recorded in doc/crossed.md
+CROSSED_CORNERS := ff_cold ff_hot_low ss_cold_bcs ss_hot_bcs ff_hot_wcs
+CROSSED_BENCHES := ota_ac startup clkgen_tr comparator_dc capnet_tr powerdown
+
+CROSSED_JOBS ?= 3
+
+crossed: setup all
+	rm -rf $(BUILD)/crossed
+	mkdir -p $(BUILD)/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
+	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim benches/crossed/corners.toml $$1 --corner $$0 \
+	  --out $(BUILD)/crossed/$$0-$$1 > $(BUILD)/crossed/$$0-$$1.log 2>&1 || echo "$$1 at $$0 failed"'
+	$(PYTHON) -m hybrid_adc.crossed doc/crossed.md "make crossed on commit $$(git rev-parse --short HEAD)" $(BUILD)/crossed
+
+# Doubling ratio of the whole macro against the short runs at tt and ss_cold, in doc/ratio_check.md
+ratio-check: setup all
+	rm -rf $(BUILD)/ratio_check
+	for corner in tt ss_cold; do \
+	  signoff sim signoff/hybrid_adc.toml ratio_check --corner $$corner --out $(BUILD)/ratio_check/$$corner & \
+	done; wait
+	$(PYTHON) -m hybrid_adc.ratio_check --record doc/ratio_check.md "make ratio-check on commit $$(git rev-parse --short HEAD)" $(BUILD)/ratio_check
 
 # Datasheet curves in doc/plots, from a transistor-level run at typical
 plots: setup all
