@@ -73,7 +73,7 @@ rt4 high t4 1k
 * bias and amplifier
 * SN feeds the non-inverting input and SP the inverting one, as in the core.
 xbias pd vbp vbpc vbn vbnc vcmi vddb 0 bias
-xota gp gn outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd vdda 0 ota
+xota gp gn outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd 0 vdda 0 ota
 
 * load with the feedback network
 xcap vinp vinn vrefp vrefn vcm vcmi sp sn outp outn vsp vsn t0 t1 t2 t3 t4 p1e p2

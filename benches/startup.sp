@@ -22,7 +22,7 @@ vp2b p2b 0 0
 
 * bias with the OTA as its load
 xbias pd vbp vbpc vbn vbnc vcmi vddb 0 bias
-xota inp inn outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd vdda 0 ota
+xota inp inn outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd 0 vdda 0 ota
 rinp vcmi inp 1k
 rinn vcmi inn 1k
 xcfp inp outn cap_cmim w=28.28u l=28.28u
@@ -51,9 +51,16 @@ rp1bc p1bcsrc p1bc 200
 rp2c p2csrc p2c 200
 rp2bc p2bcsrc p2bc 200
 
+* tie the CMFB node as the controller does
+* TIE is high for 10 clocks after the controller's reset, clamped high in power-down,
+* and falls at the tenth clock edge after the switched rail is up (about 0.1 us after
+* release).
+vtie tiesrc 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 6u 0 6.002u {vdd} 18u {vdd} 18.002u 0)
+rtie tiesrc tie_clk 1k
+
 * load the clocked copy like the first
 xbiasc pd_clk vbp_clk vbpc_clk vbn_clk vbnc_clk vcmi_clk vddc 0 bias
-xotac inp_clk inn_clk outp_clk outn_clk vcm_clk vbp_clk vbpc_clk vbn_clk vbnc_clk p1c p1bc p2c p2bc pd_clk vddc 0 ota
+xotac inp_clk inn_clk outp_clk outn_clk vcm_clk vbp_clk vbpc_clk vbn_clk vbnc_clk p1c p1bc p2c p2bc pd_clk tie_clk vddc 0 ota
 rinpc vcmi_clk inp_clk 1k
 rinnc vcmi_clk inn_clk 1k
 xcfpc inp_clk outn_clk cap_cmim w=28.28u l=28.28u

@@ -1,5 +1,5 @@
 * Folded-cascode OTA
-.subckt ota INP INN OUTP OUTN VCM VBP VBPC VBN VBNC P1 P1B P2 P2B PD VDD VSS
+.subckt ota INP INN OUTP OUTN VCM VBP VBPC VBN VBNC P1 P1B P2 P2B PD TIE VDD VSS
 
 * tail and input pair
 * The tail is wide so that it stays saturated with about 0.2 V at ss_cold.
@@ -90,12 +90,22 @@ xpdinvn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * In power-down the bias lines cut every branch, and the outputs and the
 * CMFB node are parked at VCM. The clamps are transmission gates because an
 * NMOS alone takes microseconds to pull the outputs to VCM at ss_cold.
-* Note that the CMFB node works near V(cmref), up to 0.36 V above VCM, so
-* the outputs start high on release and need 1.5 to 2 us to come back.
+* The CMFB node works near V(cmref), up to 0.36 V above VCM, so after
+* release TIE holds it on cmref until the bias has settled.
 xpdp OUTP PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpdn OUTN PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpdc cmfb PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpdpp OUTP pdb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpdpn OUTN pdb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpdpc cmfb pdb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* CMFB tie after release
+* Two transmission gates in series, one on TIE and one on PD, so the replica's
+* gate never meets the VCM clamp. The replica is off in power-down.
+xtieinvp tieb TIE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xtieinvn tieb TIE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtie1n cmfb TIE tiemid VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xtie1p cmfb tieb tiemid VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xtie2n tiemid pdb cmref VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xtie2p tiemid PD cmref VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends ota

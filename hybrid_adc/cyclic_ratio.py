@@ -191,7 +191,7 @@ def deck(header, netlist, blocks, settle=SETTLE_CLOCKS):
         "",
         "* integrator",
         "xbias pd vbp vbpc vbn vbnc vcmi vdd 0 bias",
-        "xamp sn sp outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd_amp vdd 0 ota",
+        "xamp sn sp outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd_amp 0 vdd 0 ota",
         "xnet vinp vinn vrefp vrefn vcm vcmi sp sn outp outn vsp vsn t0 t1 t2 t3 t4 p1e p2",
         "+ inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb",
         "+ cfbx cfbxb cfrst cfrstb vdd 0 capnet",

@@ -17,11 +17,17 @@ module adc_ctrl (
     output logic        tern,
     output logic        ff,
     output logic        rf,
+    output logic        tie,
     output logic [11:0] dout,
     output logic        drdy
 );
 
   localparam int LAST = 79;
+
+  // Clocks of TIE after reset. The bias settles within 2 us of PD release, and the tenth
+  // edge after the reset release still falls a clock ahead of the first conversion that a
+  // START 2 us after reset can begin.
+  localparam int TIE_CLOCKS = 10;
 
   typedef struct packed {
     logic rstf;
@@ -78,6 +84,16 @@ module adc_ctrl (
 
   logic ready;
   assign ready = rst_sync[1];
+
+  // CMFB tie after reset
+  logic [3:0] tie_count;
+
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) tie_count <= '0;
+    else if (tie_count != 4'(TIE_CLOCKS)) tie_count <= tie_count + 4'd1;
+  end
+
+  assign tie = tie_count != 4'(TIE_CLOCKS);
 
   // Sequencer
   logic       busy;

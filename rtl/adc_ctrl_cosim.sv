@@ -3,7 +3,7 @@
 
 module adc_ctrl_cosim (
     input  logic [0:5]  in,
-    output logic [0:21] out
+    output logic [0:22] out
 );
 
   // Icarus under d_cosim drops edges on bit-selects of the input port itself,
@@ -27,8 +27,9 @@ module adc_ctrl_cosim (
       .tern  (out[6]),
       .ff    (out[7]),
       .rf    (out[8]),
-      .drdy  (out[9]),
-      .dout  (out[10:21])
+      .tie   (out[9]),
+      .drdy  (out[10]),
+      .dout  (out[11:22])
   );
 
 endmodule

@@ -22,12 +22,25 @@ def run_bench(tmp_path, inputs):
     lines = [line.split() for line in done.stdout.splitlines()]
     idle = [words for words in lines if words[:1] == ["idle"]]
     assert idle == [["idle", "rstf", "1", "rf", "1"]], "while idle, Cf is held in reset and the comparators decide on the RSD thresholds"
+    return lines
+
+
+def codes(lines):
     return [(float(words[1]), int(words[2])) for words in lines if words[:1] == ["code"]]
 
 
 def test_codes_match_the_ideal_transfer(tmp_path):
     inputs = [float(line) for line in (ROOT / "tests/cases/controller_inputs.txt").read_text().split()]
-    codes = run_bench(tmp_path, inputs)
-    assert len(codes) == len(inputs)
-    for x, code in codes:
+    found = codes(run_bench(tmp_path, inputs))
+    assert len(found) == len(inputs)
+    for x, code in found:
         assert code == model.ideal_code(round(x, 6)), x
+
+
+def test_tie_holds_for_ten_clocks_after_each_reset(tmp_path):
+    lines = run_bench(tmp_path, [0.25])
+    print(f"tie lines: {[line for line in lines if 'tie' in line]}")
+    assert ["reset", "tie", "1"] in lines
+    assert ["powered", "down", "tie", "1", "drdy", "0"] in lines
+    assert [words for words in lines if words[:1] == ["tie"]] == [["tie", "10"], ["tie", "10"]]
+    assert ["tie", "rose", "outside", "reset"] not in [words[:4] for words in lines]

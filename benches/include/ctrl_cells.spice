@@ -1,3 +1,3 @@
-* Controller as kit-cell transistors, from the synthesized netlist
-xctrl clk rst_n pd start cmph cmpl rstf integ swap xcf dbl ref tern ff rf
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 drdy vddd 0 adc_ctrl
+* Controller as kit-cell transistors, from the synthesized netlist, on its switched rail
+xctrl clk rstc pd start cmph cmpl rstf integ swap xcf dbl ref tern ff rf tie
++ cdout0 cdout1 cdout2 cdout3 cdout4 cdout5 cdout6 cdout7 cdout8 cdout9 cdout10 cdout11 cdrdy vddc 0 adc_ctrl

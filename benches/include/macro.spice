@@ -38,5 +38,21 @@ vt1 t1 0 {vdd * trim1}
 vt0 t0 0 {vdd * trim0}
 
 * Analog core
-xcore vinp vinn vrefp vrefn vcm clk pd t0 t1 t2 t3 t4
-+ rstf integ swap xcf dbl ref tern ff rf cmph cmpl vdda vddd 0 adc_core
+xcore vinp vinn vrefp vrefn vcm clk pd rst_n t0 t1 t2 t3 t4
++ rstf integ swap xcf dbl ref tern ff rf tie cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5 cdout6 cdout7 cdout8 cdout9 cdout10 cdout11
++ cmph cmpl rstc drdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 vdda vddd vddc 0 adc_core
+
+* Load the output pins with a gate input and 100 um of wire each
+xlpindrdy drdy 0 cparasitic c=10f
+xlpindout0 dout0 0 cparasitic c=10f
+xlpindout1 dout1 0 cparasitic c=10f
+xlpindout2 dout2 0 cparasitic c=10f
+xlpindout3 dout3 0 cparasitic c=10f
+xlpindout4 dout4 0 cparasitic c=10f
+xlpindout5 dout5 0 cparasitic c=10f
+xlpindout6 dout6 0 cparasitic c=10f
+xlpindout7 dout7 0 cparasitic c=10f
+xlpindout8 dout8 0 cparasitic c=10f
+xlpindout9 dout9 0 cparasitic c=10f
+xlpindout10 dout10 0 cparasitic c=10f
+xlpindout11 dout11 0 cparasitic c=10f

@@ -4,7 +4,7 @@
 module tb_adc_ctrl;
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, start = 1'b0;
   logic cmph, cmpl;
-  logic rstf, integ, swap, xcf, dbl, ref_en, tern, ff, rf, drdy;
+  logic rstf, integ, swap, xcf, dbl, ref_en, tern, ff, rf, tie, drdy;
   logic [11:0] dout;
 
   adc_ctrl dut (.*);
@@ -35,12 +35,36 @@ module tb_adc_ctrl;
     cmpl = rf ? (sampled > -0.25) : (sampled > 0.0);
   end
 
+  // Count the clocks of TIE after each reset release
+  int tie_clocks;
+  logic counting = 1'b0;
+
+  always @(posedge clk) begin
+    if (counting && tie) tie_clocks++;
+    if (counting && !tie) begin
+      $display("tie %0d", tie_clocks);
+      counting = 1'b0;
+    end
+  end
+
+  always @(posedge tie) if (rst_n && !pd) $display("tie rose outside reset");
+
+  task automatic release_reset;
+    tie_clocks = 0;
+    @(negedge clk) begin
+      rst_n = 1'b1;
+      pd = 1'b0;
+      counting = 1'b1;
+    end
+  endtask
+
   int fd, code, n;
   initial begin
     cmph = 1'b0; cmpl = 1'b0; state = 0.0;
     fd = $fopen("inputs.txt", "r");
     repeat (3) @(posedge clk);
-    rst_n = 1'b1;
+    @(negedge clk) $display("reset tie %b", tie);
+    release_reset();
     repeat (3) @(posedge clk);
     @(negedge clk) $display("idle rstf %b rf %b", rstf, rf);
     while ($fscanf(fd, "%f\n", x) == 1) begin
@@ -50,6 +74,16 @@ module tb_adc_ctrl;
       @(negedge clk) $display("code %0.6f %0d", x, dout);
       repeat (10) @(posedge clk);
     end
+
+    // Power down in mid-conversion and wake up
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    repeat (20) @(posedge clk);
+    @(negedge clk) pd = 1'b1;
+    repeat (3) @(posedge clk);
+    @(negedge clk) $display("powered down tie %b drdy %b", tie, drdy);
+    release_reset();
+    repeat (20) @(posedge clk);
     $finish;
   end
 endmodule
