@@ -13,18 +13,19 @@ vdda vdda 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0.1u 1n 1n 99n 200n)
 rclk clk_src clk 500
 
-* PD released at 0.35 us, RST_N high, one START sampled at the 1.1 us edge
+* PD released at 0.35 us and RST_N high. START is high through the edge where TIE falls
+* (1.3 us), which must not begin a conversion, and the next one (1.5 us), which must.
 vpd pd_src 0 pwl(0 {vdd} 0.35u {vdd} 0.352u 0)
 rpd pd_src pd 50
 vrst rst_src 0 {vdd}
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 0.95u 0 0.952u {vdd} 1.15u {vdd} 1.152u 0)
+vstart start_src 0 pwl(0 0 1.15u 0 1.152u {vdd} 1.55u {vdd} 1.552u 0)
 rstart start_src start 50
 
 * Comparator decisions, high then low
-vqh qh_src 0 pwl(0 {vdd} 1.55u {vdd} 1.552u 0)
+vqh qh_src 0 pwl(0 {vdd} 1.65u {vdd} 1.652u 0)
 rqh qh_src cmph 1k
-vqhb qhb_src 0 pwl(0 0 1.55u 0 1.552u {vdd})
+vqhb qhb_src 0 pwl(0 0 1.65u 0 1.652u {vdd})
 rqhb qhb_src qhb 1k
 vql ql_src 0 {vdd}
 rql ql_src cmpl 1k
@@ -92,7 +93,7 @@ save vddd#branch v(vddc) v(clk) v(start) v(rstc) v(rstf) v(integ) v(swap) v(xcf)
 + v(cdrdy) v(cdout0) v(cdout1) v(cdout2) v(cdout3) v(cdout4) v(cdout5) v(cdout6) v(cdout7) v(cdout8) v(cdout9) v(cdout10) v(cdout11)
 + v(cfrstb) v(xdrv.intc) v(inxb) v(xdrv.xcfb) v(xdrv.dblb) v(xdrv.refb) v(xdrv.ternb) v(xdrv.ffc) v(xdrv.rfc) v(tiec)
 + v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
-tran 1n 2.45u 0 1n
+tran 1n 1.8u 0 1n
 
 let vsup = v(vddd)[0]
 let lo = 0.1 * vsup
@@ -102,7 +103,7 @@ let checked = 0
 
 * Check the clamped outputs in power-down, through release and after
 * Times fall 50 ns after a clock edge or between edges.
-foreach t 0.15u 0.3u 0.36u 0.4u 0.45u 0.55u 0.75u 0.95u 1.15u 1.35u 1.55u 1.75u 1.95u 2.15u 2.35u
+foreach t 0.15u 0.3u 0.36u 0.4u 0.45u 0.55u 0.75u 0.95u 1.15u 1.35u 1.55u 1.75u
   foreach node cfrstb xdrv.intc inxb xdrv.xcfb xdrv.dblb xdrv.refb xdrv.ternb xdrv.ffc xdrv.rfc tiec rstc drdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
     meas tran level find v($node) at=$t
     let checked = checked + 1
@@ -114,7 +115,7 @@ foreach t 0.15u 0.3u 0.36u 0.4u 0.45u 0.55u 0.75u 0.95u 1.15u 1.35u 1.55u 1.75u 
 end
 
 * Check the controller's own outputs once its rail is up
-foreach t 0.75u 1.15u 1.35u 1.95u 2.35u
+foreach t 0.75u 1.15u 1.35u 1.55u 1.75u
   foreach node rstf integ swap xcf dbl ref tern ff rf tie cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5 cdout6 cdout7 cdout8 cdout9 cdout10 cdout11
     meas tran level find v($node) at=$t
     let checked = checked + 1
@@ -131,8 +132,8 @@ echo "undefined_outputs = $&undefined"
 meas tran t_rail when v(vddc)=0.9*vsup rise=1 from=0.35u
 meas tran t_rstc when v(rstc)=0.5*vsup rise=1 from=0.35u
 meas tran i_inrush min i(vddd) from=0.35u to=0.45u
-meas tran v_busy avg v(vddc) from=1.3u to=2.3u
-meas tran v_low min v(vddc) from=1.3u to=2.3u
+meas tran v_busy avg v(vddc) from=1.5u to=1.8u
+meas tran v_low min v(vddc) from=1.5u to=1.8u
 let rail_rise_ns = (t_rail - 0.351u) * 1e9
 let reset_hold_ns = (t_rstc - 0.351u) * 1e9
 let inrush_ua = abs(i_inrush) * 1e6
@@ -144,18 +145,18 @@ echo "inrush_ua = $&inrush_ua"
 echo "drop_mv = $&drop_mv"
 echo "droop_mv = $&droop_mv"
 
-* The first START must begin a conversion: Cf leaves reset at the edge that samples it
-* and integration begins one clock later
-meas tran t_sampled when v(clk)=0.5*vsup rise=1 from=0.952u
-meas tran t_cf when v(cfrstb)=0.5*vsup rise=1 from=0.952u
-meas tran t_integ when v(xdrv.intc)=0.5*vsup rise=1 from=0.952u
-let start_error_ns = (abs(t_cf - t_sampled) + abs(t_integ - t_sampled - 200n)) * 1e9
-echo "start_error_ns = $&start_error_ns"
-
-* TIE must fall at the tenth edge after the reset release
+* TIE must fall at the fifth edge after the reset release
 meas tran t_first when v(clk)=0.5*vsup rise=1 from=$&t_rstc
 meas tran t_tie when v(tiec)=0.5*vsup fall=1 from=0.5u
-let tie_error_ns = abs(t_tie - t_first - 1.8u) * 1e9
+let tie_error_ns = abs(t_tie - t_first - 0.8u) * 1e9
 echo "tie_error_ns = $&tie_error_ns"
+
+* The first START after TIE must begin a conversion: Cf leaves reset at the next edge
+* and integration begins one clock later
+meas tran t_begin when v(clk)=0.5*vsup rise=1 from=$&t_tie
+meas tran t_cf when v(cfrstb)=0.5*vsup rise=1 from=0.5u
+meas tran t_integ when v(xdrv.intc)=0.5*vsup rise=1 from=0.5u
+let start_error_ns = (abs(t_cf - t_begin) + abs(t_integ - t_begin - 200n)) * 1e9
+echo "start_error_ns = $&start_error_ns"
 .endc
 .end

@@ -52,10 +52,10 @@ rp2c p2csrc p2c 200
 rp2bc p2bcsrc p2bc 200
 
 * tie the CMFB node as the controller does
-* TIE is high for 10 clocks after the controller's reset, clamped high in power-down,
-* and falls at the tenth clock edge after the switched rail is up (about 0.1 us after
+* TIE is high for 5 clocks after the controller's reset, clamped high in power-down,
+* and falls at the fifth clock edge after the switched rail is up (about 0.1 us after
 * release).
-vtie tiesrc 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 6u 0 6.002u {vdd} 18u {vdd} 18.002u 0)
+vtie tiesrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 6u 0 6.002u {vdd} 17u {vdd} 17.002u 0)
 rtie tiesrc tie_clk 1k
 
 * load the clocked copy like the first

@@ -100,12 +100,19 @@ xpdpn OUTN pdb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpdpc cmfb pdb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * CMFB tie after release
-* Two transmission gates in series, one on TIE and one on PD, so the replica's
-* gate never meets the VCM clamp. The replica is off in power-down.
+* While TIE is high the CMFB node sits on the replica's gate and the outputs stay
+* on VCM, so the CMFB capacitors charge to their working voltage. Tying the node
+* alone leaves the output common mode without feedback, and it took 0.9 us to
+* return after TIE fell. The node's gates are two in series, one on TIE and one on
+* PD, so the replica's gate never meets the VCM clamp in power-down.
 xtieinvp tieb TIE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xtieinvn tieb TIE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xtie1n cmfb TIE tiemid VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xtie1p cmfb tieb tiemid VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xtie2n tiemid pdb cmref VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xtie2p tiemid PD cmref VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xtieop OUTP TIE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtieon OUTN TIE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtieopp OUTP tieb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xtieopn OUTN tieb VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends ota

@@ -24,10 +24,10 @@ module adc_ctrl (
 
   localparam int LAST = 79;
 
-  // Clocks of TIE after reset. The bias settles within 2 us of PD release, and the tenth
-  // edge after the reset release still falls a clock ahead of the first conversion that a
-  // START 2 us after reset can begin.
-  localparam int TIE_CLOCKS = 10;
+  // Clocks of TIE after reset. In the startup bench the output common mode settled 0.15 us
+  // after TIE fell, and a longer tie only delayed it (1.14 us after release with 5 clocks,
+  // 1.60 us with 7 and 2.20 us with 10, at tt).
+  localparam int TIE_CLOCKS = 5;
 
   typedef struct packed {
     logic rstf;
@@ -82,9 +82,6 @@ module adc_ctrl (
     else rst_sync <= {rst_sync[0], 1'b1};
   end
 
-  logic ready;
-  assign ready = rst_sync[1];
-
   // CMFB tie after reset
   logic [3:0] tie_count;
 
@@ -94,6 +91,10 @@ module adc_ctrl (
   end
 
   assign tie = tie_count != 4'(TIE_CLOCKS);
+
+  // No conversion while TIE holds the OTA's outputs on VCM
+  logic ready;
+  assign ready = rst_sync[1] && !tie;
 
   // Sequencer
   logic       busy;

@@ -37,10 +37,16 @@ def test_codes_match_the_ideal_transfer(tmp_path):
         assert code == model.ideal_code(round(x, 6)), x
 
 
-def test_tie_holds_for_ten_clocks_after_each_reset(tmp_path):
+def test_tie_holds_for_five_clocks_after_each_reset(tmp_path):
     lines = run_bench(tmp_path, [0.25])
     print(f"tie lines: {[line for line in lines if 'tie' in line]}")
     assert ["reset", "tie", "1"] in lines
     assert ["powered", "down", "tie", "1", "drdy", "0"] in lines
-    assert [words for words in lines if words[:1] == ["tie"]] == [["tie", "10"], ["tie", "10"]]
+    assert [words for words in lines if words[:1] == ["tie"]] == [["tie", "5"], ["tie", "5"]]
     assert ["tie", "rose", "outside", "reset"] not in [words[:4] for words in lines]
+
+
+def test_start_waits_for_the_tie(tmp_path):
+    lines = run_bench(tmp_path, [0.25])
+    assert ["start", "as", "tie", "falls", "rstf", "1"] in lines, "no conversion begins while TIE is high"
+    assert ["start", "after", "tie", "rstf", "0"] in lines, "START held through TIE begins a conversion at the next edge"

@@ -65,7 +65,12 @@ module tb_adc_ctrl;
     repeat (3) @(posedge clk);
     @(negedge clk) $display("reset tie %b", tie);
     release_reset();
-    repeat (3) @(posedge clk);
+    @(negedge clk) start = 1'b1;
+    @(negedge tie);
+    @(negedge clk) $display("start as tie falls rstf %b", rstf);
+    @(negedge clk) $display("start after tie rstf %b", rstf);
+    start = 1'b0;
+    repeat (83) @(posedge clk);
     @(negedge clk) $display("idle rstf %b rf %b", rstf, rf);
     while ($fscanf(fd, "%f\n", x) == 1) begin
       @(negedge clk) start = 1'b1;

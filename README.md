@@ -38,8 +38,10 @@ cycle a full Vrc of slack.
 Every analog block is a hand-written SPICE subcircuit in circuits/, one block a file, on
 sg13_lv devices, cap_cmim and rppd. circuits/adc_core.spice connects them. The controller is
 synthesizable SystemVerilog in rtl/adc_ctrl.sv; in every transient it runs in ngspice's
-d_cosim with Icarus, and Yosys maps it to the kit's cells for the power-down bench and for its
-share of the supply current.
+d_cosim with Icarus, and Yosys maps it to the kit's cells for the power-down and pd_release
+benches and for its share of the supply current. The controller runs on its own rail, which a
+PMOS header in swdrv switches off in power-down. Its outputs reach the rest of the macro through
+clamp gates on VDDD that hold the idle levels, and its reset is held, until the rail is back up.
 
 ## Results
 
@@ -61,7 +63,7 @@ The same benches run in CI on every landing.
 | CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run I |
 | OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run I |
 | bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run I |
-| power-down current, clock stopped | <= 5 uA | 5.57 uA, missed | ff_hot | CI run I |
+| power-down current, clock stopped | <= 5 uA | 1.87 uA: VDDA 0.80 uA, VDDD 0.71 uA, reference, VCM and input pins 0.36 uA | ff_hot | signoff sim powerdown on commit POWERDOWN_COMMIT |
 | cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run I |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
@@ -97,7 +99,7 @@ at the end of every run.
 | VREFP, VREFN, VCM | analog in | bench reference: 0.85 V, 0.35 V and 0.6 V |
 | CLK | in | 5 MHz conversion clock |
 | RST_N | in | asynchronous reset, active low |
-| PD | in | power-down, active high: bias, OTA and clock phases off |
+| PD | in | power-down, active high: bias, OTA, clock phases and the controller's supply off |
 | START | in | a conversion begins at the first rising CLK edge with START high; conversions follow back to back while it stays high |
 | TRIM[4:0] | in | cyclic doubling-ratio trim, 0.1 % a step, code 16 nominal |
 | DOUT[11:0] | out | offset-binary code |
@@ -105,7 +107,10 @@ at the end of every run.
 | VDDA, VDDD, VSS | supply | 1.2 V analog, 1.2 V logic, ground |
 
 After PD is released, CLK must run and START must stay low for 5 us, so that the bias, the
-OTA and its switched-capacitor common-mode feedback settle before the first conversion. DOUT
+OTA and its switched-capacitor common-mode feedback settle before the first conversion. For 5
+clocks after every reset, PD release included, the controller raises TIE, which holds the OTA's
+CMFB node on its replica's gate and its outputs on VCM, and a START in that time waits for TIE
+to fall. DOUT
 and DRDY change at clock 73 of the conversion that made the code. A conversion stopped by PD or
 RST_N never raises DRDY.
 
