@@ -5,9 +5,11 @@
 * The kit cells on a switched rail stop at clock edges with the default tolerance
 .option klu chgtol=1e-15 method=gear reltol=1e-4
 
-* Supplies
-vddd vddd 0 {vdd}
-vdda vdda 0 {vdd}
+* Supplies ramped in power-down
+* The run starts from zero with uic, because the operating point with the rail off failed at
+* ss_cold. PD is high from the start, so the header never opens during the ramp.
+vddd vddd 0 pwl(0 0 0.1u {vdd})
+vdda vdda 0 pwl(0 0 0.1u {vdd})
 
 * Clock running throughout, rising at 0.1 us and every 200 ns after
 vclk clk_src 0 pulse(0 {vdd} 0.1u 1n 1n 99n 200n)
@@ -17,7 +19,7 @@ rclk clk_src clk 500
 * (1.3 us), which must not begin a conversion, and the next one (1.5 us), which must.
 vpd pd_src 0 pwl(0 {vdd} 0.35u {vdd} 0.352u 0)
 rpd pd_src pd 50
-vrst rst_src 0 {vdd}
+vrst rst_src 0 pwl(0 0 0.1u {vdd})
 rrst rst_src rst_n 50
 vstart start_src 0 pwl(0 0 1.15u 0 1.152u {vdd} 1.55u {vdd} 1.552u 0)
 rstart start_src start 50
@@ -89,13 +91,13 @@ xlpin11 dout10 0 cparasitic c=10f
 xlpin12 dout11 0 cparasitic c=10f
 
 .control
-save vddd#branch v(vddc) v(clk) v(start) v(rstc) v(rstf) v(integ) v(swap) v(xcf) v(dbl) v(ref) v(tern) v(ff) v(rf) v(tie)
+save vddd#branch v(vddd) v(vddc) v(clk) v(start) v(rstc) v(rstf) v(integ) v(swap) v(xcf) v(dbl) v(ref) v(tern) v(ff) v(rf) v(tie)
 + v(cdrdy) v(cdout0) v(cdout1) v(cdout2) v(cdout3) v(cdout4) v(cdout5) v(cdout6) v(cdout7) v(cdout8) v(cdout9) v(cdout10) v(cdout11)
 + v(cfrstb) v(xdrv.intc) v(inxb) v(xdrv.xcfb) v(xdrv.dblb) v(xdrv.refb) v(xdrv.ternb) v(xdrv.ffc) v(xdrv.rfc) v(tiec)
 + v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
-tran 1n 1.8u 0 1n
+tran 1n 1.8u 0 1n uic
 
-let vsup = v(vddd)[0]
+let vsup = vecmax(v(vddd))
 let lo = 0.1 * vsup
 let hi = 0.9 * vsup
 let undefined = 0

@@ -25,3 +25,8 @@ The rail now has 15 pF of MIM over the controller.
 
 These were scratch decks run through `signoff sim` at tt on the working tree that became
 commit 3c6cb42.
+
+The pd_release bench then failed its operating point at ss_cold ("Transient op failed,
+timestep too small"), with PD high and the rail off, where every node of the unpowered cells
+is set by leakage alone. It now starts from zero with uic and ramps VDDD and VDDA in the first
+100 ns with PD already high, so the controller's rail stays off until the release.
