@@ -36,7 +36,7 @@ rqlb qlb_src qlb 1k
 
 * Phases, the switch driver with the header, clamps and reset hold
 xclk clk pd 0 p1 p1b p1e p1eb p2 p2b p2e p2eb stb vddd 0 clkgen
-xdrv rstf integ swap xcf dbl ref tern ff rf tie cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5
+xdrv rstf integ swap xcf dbl ref tern ff rf tie awake cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5
 + cdout6 cdout7 cdout8 cdout9 cdout10 cdout11
 + p1 p1b p1e p1eb p2 p2b p2e p2eb cmph qhb cmpl qlb
 + jff jrf inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb
@@ -91,7 +91,7 @@ xlpin11 dout10 0 cparasitic c=10f
 xlpin12 dout11 0 cparasitic c=10f
 
 .control
-save vddd#branch v(vddd) v(vddc) v(clk) v(start) v(rstc) v(rstf) v(integ) v(swap) v(xcf) v(dbl) v(ref) v(tern) v(ff) v(rf) v(tie)
+save vddd#branch v(vddd) v(vddc) v(clk) v(start) v(rstc) v(rstf) v(integ) v(swap) v(xcf) v(dbl) v(ref) v(tern) v(ff) v(rf) v(tie) v(awake)
 + v(cdrdy) v(cdout0) v(cdout1) v(cdout2) v(cdout3) v(cdout4) v(cdout5) v(cdout6) v(cdout7) v(cdout8) v(cdout9) v(cdout10) v(cdout11)
 + v(cfrstb) v(xdrv.intc) v(inxb) v(xdrv.xcfb) v(xdrv.dblb) v(xdrv.refb) v(xdrv.ternb) v(xdrv.ffc) v(xdrv.rfc) v(tiec)
 + v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
@@ -118,7 +118,7 @@ end
 
 * Check the controller's own outputs once its rail is up
 foreach t 0.75u 1.15u 1.35u 1.55u 1.75u
-  foreach node rstf integ swap xcf dbl ref tern ff rf tie cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5 cdout6 cdout7 cdout8 cdout9 cdout10 cdout11
+  foreach node rstf integ swap xcf dbl ref tern ff rf tie awake cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5 cdout6 cdout7 cdout8 cdout9 cdout10 cdout11
     meas tran level find v($node) at=$t
     let checked = checked + 1
     if (level > lo) & (level < hi)

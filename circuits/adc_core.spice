@@ -1,6 +1,6 @@
 * Analog core of the hybrid ADC
 .subckt adc_core VINP VINN VREFP VREFN VCM CLK PD RSTN T0 T1 T2 T3 T4
-+ RSTF INT SWAP XCF DBL REF TERN FF RF TIE CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11
++ RSTF INT SWAP XCF DBL REF TERN FF RF TIE AWAKE CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11
 + CMPH CMPL RSTC DRDY DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 VDDA VDDD VDDC VSS
 
 * Bias and integrator
@@ -18,7 +18,7 @@ xcmpl OUTP OUTN VSP VSN VREFN VREFP VCM P1 P1B P2 P2B P2E P2EB STB JFF JRF CMPL 
 
 * Phases and switch drive
 xclk CLK PD VBN P1 P1B P1E P1EB P2 P2B P2E P2EB STB VDDD VSS clkgen
-xdrv RSTF INT SWAP XCF DBL REF TERN FF RF TIE CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11
+xdrv RSTF INT SWAP XCF DBL REF TERN FF RF TIE AWAKE CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CMPH QHB CMPL QLB
 + JFF JRF INX INXB SMP SMPB DPOS DPOSB DNEG DNEGB DZERO DZEROB XSMP XSMPB XTOP CFAS CFAX CFBS CFBSB
 + CFBX CFBXB CFRST CFRSTB TIEC DRDY DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 PD RSTN RSTC VDDC VDDD VSS swdrv

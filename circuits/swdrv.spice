@@ -1,6 +1,6 @@
 * Integrator switch driver
 
-.subckt swdrv RSTF INT SWAP XCF DBL REF TERN FF RF TIE CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11
+.subckt swdrv RSTF INT SWAP XCF DBL REF TERN FF RF TIE AWAKE CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11
 + P1 P1B P1E P1EB P2 P2B P2E P2EB QH QHB QL QLB
 + JFF JRF INX INXB SMP SMPB DPOS DPOSB DNEG DNEGB DZERO DZEROB XSMP XSMPB XTOP CFAS CFAX CFBS CFBSB
 + CFBX CFBXB CFRST CFRSTB TIEC DRDY DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11
@@ -18,29 +18,40 @@ xchdr1 VDDC VSS cap_cmim w=70u l=70u
 xchdr2 VDDC VSS cap_cmim w=70u l=70u
 
 * Sense the controller's rail
-* The clamps and the controller's reset stay on until the rail passes about 0.8 V. The
-* rail input has a long NMOS against a short PMOS to lift the threshold, and PD cuts
-* the stack, because the rail sits at mid-supply for microseconds as it decays.
+* The controller's reset is held until the rail passes about 0.6 to 0.8 V. The rail input
+* has a long NMOS against a short PMOS to lift the threshold, and PD cuts the stack, because
+* the rail sits at mid-supply for microseconds as it decays.
 xmnpd0 pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmppd0 pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmnup0 runb VDDC ups VSS sg13_lv_nmos w=0.3u l=1u ng=1
+xmnup0 upb VDDC ups VSS sg13_lv_nmos w=0.3u l=1u ng=1
 xmnup1 ups pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmpup0 runb VDDC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmpup1 runb pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmnup2 run runb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xmpup2 run runb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmpup0 upb VDDC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xmpup1 upb pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmnup2 up upb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpup2 up upb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Hold the controller's reset
 xmnrh0 rhb RSTN rhs VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmnrh1 rhs run VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnrh1 rhs up VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmprh0 rhb RSTN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmprh1 rhb run VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmprh1 rhb up VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmnrh2 RSTC rhb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmprh2 RSTC rhb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
+* Release the clamps once the controller is out of reset
+* The rail sense alone opened them at ss_cold with the rail at 0.6 V, where the controller's
+* high outputs were not yet high. AWAKE rises two clock edges after the reset hold, and
+* pdb cuts the stack while the unpowered AWAKE floats in power-down.
+xmnrn0 runb AWAKE rns VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnrn1 rns pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmprn0 runb AWAKE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmprn1 runb pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmnrn2 run runb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmprn2 run runb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
 * Power-down clamps
-* Every controller output enters a gate that forces the idle level until the rail is up,
-* so that no clamp ever drives the unpowered output itself. Idle is Cf in reset, RF and
+* Every controller output enters a gate that forces the idle level until the controller is
+* out of reset, so that no clamp ever drives the unpowered output itself. Idle is Cf in reset, RF and
 * TIE high, everything else low.
 xmnint0 intb INT ints VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmnint1 ints run VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -339,6 +350,8 @@ xwjffb jffb VSS cparasitic c=2f
 xwjrfb jrfb VSS cparasitic c=2f
 xwpdb pdb VSS cparasitic c=1f
 xwrunb runb VSS cparasitic c=1f
+xwupb upb VSS cparasitic c=1f
+xwup up VSS cparasitic c=1f
 xwrun run VSS cparasitic c=5f
 xwrhb rhb VSS cparasitic c=1f
 xwdblb dblb VSS cparasitic c=1f

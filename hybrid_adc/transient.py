@@ -158,7 +158,7 @@ def controller_deck(run, clocks=2, seed=0xACE1):
     for index, bit in enumerate(sequence(seed, clocks + 4)):
         time = index * CLOCK + CLOCK / 2
         points += [f"{time:g} {points[-1].split()[1]}", f"{time + edge:g} {bit * vdd:g}"]
-    outputs = "rstf integ swap xcf dbl ref_en tern ff rf tie " + " ".join(f"dout_{bit}" for bit in range(readout.BITS)) + " drdy"
+    outputs = "rstf integ swap xcf dbl ref_en tern ff rf tie awake " + " ".join(f"dout_{bit}" for bit in range(readout.BITS)) + " drdy"
     stop = clock0 + (clocks + 1) * CLOCK
     lines = [
         "* controller in kit cells, current while converting",

@@ -18,6 +18,7 @@ module adc_ctrl (
     output logic        ff,
     output logic        rf,
     output logic        tie,
+    output logic        awake,
     output logic [11:0] dout,
     output logic        drdy
 );
@@ -91,6 +92,10 @@ module adc_ctrl (
   end
 
   assign tie = tie_count != 4'(TIE_CLOCKS);
+
+  // Out of reset, which releases the clamps on swdrv's side. It rises two edges after the
+  // reset hold, when the switched rail is up at every corner.
+  assign awake = rst_sync[1];
 
   // No conversion while TIE holds the OTA's outputs on VCM
   logic ready;

@@ -3,7 +3,7 @@
 
 module adc_ctrl_cosim (
     input  logic [0:5]  in,
-    output logic [0:22] out
+    output logic [0:23] out
 );
 
   // Icarus under d_cosim drops edges on bit-selects of the input port itself,
@@ -28,8 +28,9 @@ module adc_ctrl_cosim (
       .ff    (out[7]),
       .rf    (out[8]),
       .tie   (out[9]),
-      .drdy  (out[10]),
-      .dout  (out[11:22])
+      .awake (out[10]),
+      .drdy  (out[11]),
+      .dout  (out[12:23])
   );
 
 endmodule

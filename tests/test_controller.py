@@ -40,8 +40,8 @@ def test_codes_match_the_ideal_transfer(tmp_path):
 def test_tie_holds_for_five_clocks_after_each_reset(tmp_path):
     lines = run_bench(tmp_path, [0.25])
     print(f"tie lines: {[line for line in lines if 'tie' in line]}")
-    assert ["reset", "tie", "1"] in lines
-    assert ["powered", "down", "tie", "1", "drdy", "0"] in lines
+    assert ["reset", "tie", "1", "awake", "0"] in lines
+    assert ["powered", "down", "tie", "1", "awake", "0", "drdy", "0"] in lines
     assert [words for words in lines if words[:1] == ["tie"]] == [["tie", "5"], ["tie", "5"]]
     assert ["tie", "rose", "outside", "reset"] not in [words[:4] for words in lines]
 
@@ -50,3 +50,9 @@ def test_start_waits_for_the_tie(tmp_path):
     lines = run_bench(tmp_path, [0.25])
     assert ["start", "as", "tie", "falls", "rstf", "1"] in lines, "no conversion begins while TIE is high"
     assert ["start", "after", "tie", "rstf", "0"] in lines, "START held through TIE begins a conversion at the next edge"
+
+
+def test_awake_rises_at_the_second_edge_after_reset(tmp_path):
+    lines = run_bench(tmp_path, [0.25])
+    assert ["one", "edge", "awake", "0"] in lines
+    assert ["two", "edges", "awake", "1"] in lines, "the clamps on swdrv's side open two clock edges after the reset is released"
