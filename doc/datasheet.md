@@ -38,8 +38,8 @@ part keeps it within +/-1 Vrc.
 | Temperature | -40 to 105 C |
 | Comparator strobe | 10.3 to 19.3 ns after the early sampling phase rises, over the four corners (hand runs of benches/clkgen_tr.sp at commit 1e64655) |
 | Capacitor unit | 0.6 pF (Cin = Cr = 1 unit, Cf = Cx = 2 units a side) |
-| Analog core | 583 MOSFETs: OTA 58, comparators 2 x 55, capnet 80, swdrv 259 (137 of them for the controller's header, clamps and reset hold), clkgen 54, bias 22 |
-| Controller | 344 kit cells after Yosys mapping (make synth on commit POWERDOWN_COMMIT), on a rail that an 8/1 um PMOS header switches off in power-down |
+| Analog core | 589 MOSFETs: OTA 58, comparators 2 x 55, capnet 80, swdrv 265 (143 of them for the controller's header, clamps and reset hold), clkgen 54, bias 22 |
+| Controller | 345 kit cells after Yosys mapping (make synth on commit abb654d), on a rail that an 8/1 um PMOS header switches off in power-down |
 
 The measured rows of the specification, each with the run that made it, are in the results
 table of the README, and the rows still open are in signoff/pending.
