@@ -3,7 +3,7 @@
 
 module adc_ctrl_cosim (
     input  logic [0:5]  in,
-    output logic [0:21] out
+    output logic [0:23] out
 );
 
   // Icarus under d_cosim drops edges on bit-selects of the input port itself,
@@ -27,8 +27,10 @@ module adc_ctrl_cosim (
       .tern  (out[6]),
       .ff    (out[7]),
       .rf    (out[8]),
-      .drdy  (out[9]),
-      .dout  (out[10:21])
+      .tie   (out[9]),
+      .awake (out[10]),
+      .drdy  (out[11]),
+      .dout  (out[12:23])
   );
 
 endmodule
