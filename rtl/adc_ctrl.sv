@@ -17,11 +17,18 @@ module adc_ctrl (
     output logic        tern,
     output logic        ff,
     output logic        rf,
+    output logic        tie,
+    output logic        awake,
     output logic [11:0] dout,
     output logic        drdy
 );
 
   localparam int LAST = 79;
+
+  // Clocks of TIE after reset. In the startup bench the output common mode settled 0.15 us
+  // after TIE fell, and a longer tie only delayed it (1.14 us after release with 5 clocks,
+  // 1.60 us with 7 and 2.20 us with 10, at tt).
+  localparam int TIE_CLOCKS = 5;
 
   typedef struct packed {
     logic rstf;
@@ -76,8 +83,23 @@ module adc_ctrl (
     else rst_sync <= {rst_sync[0], 1'b1};
   end
 
+  // CMFB tie after reset
+  logic [3:0] tie_count;
+
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) tie_count <= '0;
+    else if (tie_count != 4'(TIE_CLOCKS)) tie_count <= tie_count + 4'd1;
+  end
+
+  assign tie = tie_count != 4'(TIE_CLOCKS);
+
+  // Out of reset, which releases the clamps on swdrv's side. It rises two edges after the
+  // reset hold, when the switched rail is up at every corner.
+  assign awake = rst_sync[1];
+
+  // No conversion while TIE holds the OTA's outputs on VCM
   logic ready;
-  assign ready = rst_sync[1];
+  assign ready = rst_sync[1] && !tie;
 
   // Sequencer
   logic       busy;
