@@ -14,6 +14,7 @@ rvcm vcmsrc vcm 50
 vlow low 0 0
 vhigh high 0 {vdd}
 rpd low pd 1k
+rtie low tie 1k
 
 * hold the transfer phase
 rp1 low p1 1k
@@ -23,7 +24,7 @@ rp2b low p2b 1k
 
 * bias and amplifier
 xbias pd vbp vbpc vbn vbnc vcmi vddb 0 bias
-xota inp inn outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd vdda 0 ota
+xota inp inn outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd tie vdda 0 ota
 
 * load with the integrator's capacitors
 * Cf from each output back to the input of the same sign gives negative

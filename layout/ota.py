@@ -16,17 +16,19 @@ SCHEMATIC = "circuits/ota.spice"
 # share of its fingers. A dummy is one finger of the unit beside it, tied to
 # the bulk.
 ROWS = [
-    ("nmos", [("VSS", "dummy xsinkp xsinkn xsinkp xsinkn xsinkp xsinkn xrsink dummy")]),
+    ("nmos", [("VSS", "dummy xsinkp xsinkn xsinkp xsinkn xsinkp xsinkn xrsink xwdio xwsink dummy")]),
     ("nmos", [("VSS", "dummy xboostp xncasp xncasn xncasn xncasp xboostn xrboost xrncas dummy")]),
-    ("nmos", [("VSS", "dummy xs1p xs1n xs2p xs2n xs4p xs4n xs3p xs3n xpdp xpdn xpdc xpdinvn dummy")]),
-    ("pmos", [("VDD", "dummy xs1pp xs1pn xs2pp xs2pn xs4pp xs4pn xs3pp xs3pn xpdpp xpdpn xpdpc xpdinvp dummy")]),
+    ("nmos", [("VSS", "dummy xs1p xs1n xs2p xs2n xs4p xs4n xs3p xs3n xpdp xpdn xpdc xpdinvn "
+                      "xtieop xtieon xtie1n xtie2n xtieinvn dummy")]),
+    ("pmos", [("VDD", "dummy xs1pp xs1pn xs2pp xs2pn xs4pp xs4pn xs3pp xs3pn xpdpp xpdpn xpdpc xpdinvp "
+                      "xtieopp xtieopn xtie1p xtie2p xtieinvp xwsw dummy")]),
     ("pmos", [("tail", "dummy xinp xinn xinn xinp xinp xinn xinn xinp dummy"),
               ("rtail", "dummy xrinp xrinn dummy")]),
-    ("pmos", [("VDD", "dummy xtail xtail xtail xrtail xtail xtail xtail dummy")]),
+    ("pmos", [("VDD", "dummy xtail xtail xtail xrtail xtail xtail dummy")]),
     ("pmos", [("VDD", "dummy xpcasp xpcasn xpcasn xpcasp tap xpcasp xpcasn xpcasn xpcasp dummy"),
-              ("VDD", "dummy xrpcas dummy")]),
-    ("pmos", [("VDD", "dummy xsrcp xsrcn xsrcn xsrcp tap xsrcp xsrcn xsrcn xsrcp dummy"),
-              ("VDD", "dummy xrsrc xbloadp xbloadn xrbload dummy")]),
+              ("VDD", "dummy xrpcas xwcas dummy")]),
+    ("pmos", [("VDD", "dummy xsrcp xsrcn tap xsrcn xsrcp dummy"),
+              ("VDD", "dummy xrsrc xwsrc xwmir xbloadp xbloadn xrbload dummy")]),
 ]
 CAPS = "xccp xccn xcsp xcsn"
 
