@@ -14,28 +14,35 @@ SCHEMATIC = "circuits/ota.spice"
 # Each row holds wells (one bulk net each) with taps at both ends. A device
 # is split into as many units as its name appears, each unit taking an equal
 # share of its fingers. A dummy is one finger of the unit beside it, tied to
-# the bulk.
+# the bulk. The rows that touch the outputs are stacked together around the
+# capacitors, and the folding nodes' rows sit below them, so that both kinds
+# of net run short. Within a row the output devices come first, next to the
+# spine column.
 ROWS = [
-    ("nmos", [("VSS", "dummy xsinkp xsinkn xsinkp xsinkn xsinkp xsinkn xrsink xwdio xwsink dummy")]),
-    ("nmos", [("VSS", "dummy xboostp xncasp xncasn xncasn xncasp xboostn xrboost xrncas dummy")]),
-    ("nmos", [("VSS", "dummy xs1p xs1n xs2p xs2n xs4p xs4n xs3p xs3n xpdp xpdn xpdc xpdinvn "
-                      "xtieop xtieon xtie1n xtie2n xtieinvn dummy")]),
-    ("pmos", [("VDD", "dummy xs1pp xs1pn xs2pp xs2pn xs4pp xs4pn xs3pp xs3pn xpdpp xpdpn xpdpc xpdinvp "
-                      "xtieopp xtieopn xtie1p xtie2p xtieinvp xwsw dummy")]),
+    ("pmos", [("VDD", "dummy xtail xtail xtail xrtail xtail xtail dummy")]),
     ("pmos", [("tail", "dummy xinp xinn xinn xinp xinp xinn xinn xinp dummy"),
               ("rtail", "dummy xrinp xrinn dummy")]),
-    ("pmos", [("VDD", "dummy xtail xtail xtail xrtail xtail xtail dummy")]),
+    ("nmos", [("VSS", "dummy xsinkp xsinkn xsinkp xsinkn xsinkp xsinkn xrsink xwdio xwsink dummy")]),
+    ("nmos", [("VSS", "dummy xncasp xncasn xncasn xncasp xboostp xboostn xrboost xrncas dummy")]),
+    ("nmos", [("VSS", "dummy xs3p xpdp xtieop xtieon xpdn xs3n xs1p xs1n xs2p xs2n xs4p xs4n xpdc xpdinvn "
+                      "xtie1n xtie2n xtieinvn dummy")]),
+    ("pmos", [("VDD", "dummy xs3pp xpdpp xtieopp xtieopn xpdpn xs3pn xs1pp xs1pn xs2pp xs2pn xs4pp xs4pn xpdpc xpdinvp "
+                      "xtie1p xtie2p xtieinvp xwsw dummy")]),
+    ("caps", "xccp xccn xcsp xcsn"),
     ("pmos", [("VDD", "dummy xpcasp xpcasn xpcasn xpcasp tap xpcasp xpcasn xpcasn xpcasp dummy"),
               ("VDD", "dummy xrpcas xwcas dummy")]),
     ("pmos", [("VDD", "dummy xsrcp xsrcn tap xsrcn xsrcp dummy"),
               ("VDD", "dummy xrsrc xwsrc xwmir xbloadp xbloadn xrbload dummy")]),
 ]
-CAPS = "xccp xccn xcsp xcsn"
+CAPS = next(wells for kind, wells in ROWS if kind == "caps")
 
 # Spines nearest the devices, for the nets where wiring load costs most
 # The supplies sit between the outputs because two long neighbouring spines
 # couple 20 fF, which counts twice in the differential half circuit.
 NEAR_NETS = ["OUTP", "VSS", "OUTN", "VDD", "foldp", "VCM", "foldn", "topp", "cmfb", "topn", "boostp", "VBP", "boostn"]
+
+# Nets whose tracks get a free track on each side
+QUIET_NETS = {"OUTP", "OUTN"}
 
 # Layers
 ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
@@ -84,6 +91,18 @@ def read_schematic(path):
     if ports is None:
         sys.exit(f"ota.py: no ota subcircuit in {path}")
     return ports, devices
+
+
+def tracks(nets, base):
+    """Give each net a track in a channel from base up, and return them with the channel's height."""
+    positions, slot = {}, 0
+    for net in nets:
+        # leave a free track on each side of an output, to keep its coupling low
+        if net in QUIET_NETS and slot:
+            slot += 1
+        positions[net] = base + CHANNEL_EDGE + slot * TRACK_PITCH
+        slot += 2 if net in QUIET_NETS else 1
+    return positions, 2 * CHANNEL_EDGE + max(slot - 1, 0) * TRACK_PITCH
 
 
 def microns(text):
@@ -194,8 +213,8 @@ class Drawing:
             if cell is not None:
                 below += terminals if len(terminals) == 1 else [terminals[index % 2] for index in range(len(self.shapes(cell, M1)))]
         sd_nets = list(dict.fromkeys(below))
-        sd_tracks = {net: base + CHANNEL_EDGE + index * TRACK_PITCH for index, net in enumerate(sd_nets)}
-        row_y = base + 2 * CHANNEL_EDGE + (len(sd_nets) - 1) * TRACK_PITCH + 600
+        sd_tracks, span = tracks(sd_nets, base)
+        row_y = base + span + 600
         sd_channel = (sd_tracks, {net: [] for net in sd_nets})
 
         # one implant over each run of PMOS units, to avoid notches between them
@@ -229,14 +248,14 @@ class Drawing:
         # channel of gates
         gate_nets = list(dict.fromkeys(net for _, _, net in gate_straps))
         gate_base = row_y + height + 600
-        gate_tracks = {net: gate_base + CHANNEL_EDGE + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
+        gate_tracks, span = tracks(gate_nets, gate_base)
         gate_channel = (gate_tracks, {net: [] for net in gate_nets})
         for center, bottom, net in gate_straps:
             self.box(M2, center - STRAP_WIDTH / 2, bottom, center + STRAP_WIDTH / 2, gate_tracks[net] + 150)
             self.square(VIA2, center, gate_tracks[net], 190)
             gate_channel[1][net].append(center)
         self.channels += [sd_channel, gate_channel]
-        return gate_base + 2 * CHANNEL_EDGE + max(len(gate_nets) - 1, 0) * TRACK_PITCH
+        return gate_base + span
 
     def gate(self, cell, x, row_y, top):
         """Join the fingers above the active area and contact them at the middle."""
@@ -260,9 +279,9 @@ class Drawing:
                 sys.exit(f"ota.py: {name} is a {model}, not a MIM capacitor")
             caps.append((name, nets[0], nets[1], self.pcell("cmim", w=params["w"], l=params["l"])))
         nets = list(dict.fromkeys(net for _, top, bottom, _ in caps for net in (top, bottom)))
-        tracks = {net: base + CHANNEL_EDGE + index * TRACK_PITCH for index, net in enumerate(nets)}
-        channel = (tracks, {net: [] for net in nets}, VIA3)
-        cap_y = base + 2 * CHANNEL_EDGE + (len(nets) - 1) * TRACK_PITCH + 2500
+        cap_tracks, span = tracks(nets, base)
+        channel = (cap_tracks, {net: [] for net in nets}, VIA3)
+        cap_y = base + span + 2500
         x = 0
         for name, top, bottom, cell in caps:
             plate = self.shapes(cell, (36, 0))[0]
@@ -271,8 +290,8 @@ class Drawing:
 
             # bottom plate from the Metal5 margin
             self.square(VIA4, bottom_x, cap_y - 300, 190)
-            self.box(M4, bottom_x - STRAP_WIDTH / 2, tracks[bottom] - 150, bottom_x + STRAP_WIDTH / 2, cap_y - 155)
-            self.square(VIA3, bottom_x, tracks[bottom], 190)
+            self.box(M4, bottom_x - STRAP_WIDTH / 2, cap_tracks[bottom] - 150, bottom_x + STRAP_WIDTH / 2, cap_y - 155)
+            self.square(VIA3, bottom_x, cap_tracks[bottom], 190)
             channel[1][bottom].append(bottom_x)
 
             # top plate out on TopMetal1 and down to a Metal5 pad
@@ -280,8 +299,8 @@ class Drawing:
             self.square(TOPVIA1, top_x, cap_y - 1400, 420)
             self.box(M5, top_x - 310, cap_y - 1710, top_x + 910, cap_y - 1090)
             self.square(VIA4, top_x + 600, cap_y - 1400, 190)
-            self.box(M4, top_x + 600 - STRAP_WIDTH / 2, tracks[top] - 150, top_x + 600 + STRAP_WIDTH / 2, cap_y - 1255)
-            self.square(VIA3, top_x + 600, tracks[top], 190)
+            self.box(M4, top_x + 600 - STRAP_WIDTH / 2, cap_tracks[top] - 150, top_x + 600 + STRAP_WIDTH / 2, cap_y - 1255)
+            self.square(VIA3, top_x + 600, cap_tracks[top], 190)
             channel[1][top].append(top_x + 600)
             x += plate.width() + 2200
         self.channels.append(channel)
@@ -317,8 +336,8 @@ class Drawing:
     def check(self):
         """Stop if a device of the schematic was left out of the table."""
         drawn = set(CAPS.split())
-        for _, wells in ROWS:
-            for _, pattern in wells:
+        for kind, wells in ROWS:
+            for _, pattern in ([] if kind == "caps" else wells):
                 drawn |= set(pattern.split()) - {"dummy", "tap"}
         missing = sorted(set(self.devices) - drawn)
         unknown = sorted(drawn - set(self.devices))
@@ -336,9 +355,11 @@ def main():
     # draw the rows from the bottom
     base = 0
     for index, (kind, wells) in enumerate(ROWS):
-        base = drawing.row(kind, wells, base)
+        if kind == "caps":
+            base = drawing.capacitors(base)
+        else:
+            base = drawing.row(kind, wells, base)
         print(f"ota.py: row {index} ({kind}) placed, top at {base / 1000:.2f} um")
-    top = drawing.capacitors(base)
     drawing.spines()
 
     # write the cell alone, flattened onto the grid of the kit
@@ -349,7 +370,7 @@ def main():
     bbox = drawing.top.bbox()
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
     drawing.layout.write(sys.argv[1])
-    print(f"ota.py: wrote {sys.argv[1]}, {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um, top {top / 1000:.2f} um")
+    print(f"ota.py: wrote {sys.argv[1]}, {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um")
 
 
 if __name__ == "__main__":
