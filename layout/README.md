@@ -11,7 +11,7 @@ is never committed.
 ![OTA layout](../doc/plots/ota_layout.png)
 
 The picture shows Metal4 and below, from `make layout-plot` (layout/plot.py). The four CMFB
-capacitors are the hatched squares at the top.
+capacitors are the hatched squares between the PMOS switch row and the PMOS cascodes.
 
 ## Building and checking
 
@@ -28,17 +28,23 @@ build/extracted/ota.spice in about a second, for quick iterations.
 
 ## Floorplan
 
+The rows that touch an output (NMOS cascodes, both switch rows, the capacitors and the PMOS
+cascodes) are stacked next to each other, and the rows of the folding nodes (input pair, sinks
+and NMOS cascodes) sit right below them, so that both kinds of net span as few rows as possible.
+In the switch rows the devices on the outputs come first, next to the spine column. Every
+output track has a free track on each side.
+
 | Row | Devices | Pattern |
 |---|---|---|
-| 0 | NMOS folding sinks and the replica sink | interdigitated, 8 um fingers throughout |
-| 1 | NMOS cascodes, boosters, replica cascode and booster | cascodes in ABBA |
-| 2 | NMOS switches and power-down devices | |
-| 3 | PMOS switches and power-down devices | |
-| 4 | PMOS input pair in its own well on the tail, replica pair in a well on its tail | pair in ABBAABBA, common centroid |
-| 5 | PMOS tail and replica tail | replica finger in the middle of the tail's |
-| 6 | PMOS cascodes, replica cascode in its own well | ABBAABBA |
-| 7 | PMOS load sources, replica source and booster loads | ABBAABBA |
-| top | four 6.5 um MIM capacitors | |
+| 0 | PMOS tail and replica tail | five tail units around the replica finger |
+| 1 | PMOS input pair in its own well on the tail, replica pair in a well on its tail | pair in ABBAABBA, common centroid |
+| 2 | NMOS folding sinks, replica sink, wide-swing diode and sink | interdigitated |
+| 3 | NMOS cascodes, boosters, replica cascode and booster | cascodes in ABBA |
+| 4 | NMOS switches, power-down and tie devices | output devices first |
+| 5 | PMOS switches, power-down and tie devices, wide-swing switch | output devices first |
+| 6 | four 6.5 um MIM capacitors | fixed pair first |
+| 7 | PMOS cascodes, replica and wide-swing cascodes in their own well | ABBAABBA |
+| 8 | PMOS load sources, replica and wide-swing sources, mirror, booster loads | sources in ABBA |
 
 Every row and well has a substrate or well tap at both ends, and the long PMOS rows have one
 more in the middle, so that no PMOS lies farther than 20 um from a tap (LU.a). Dummies at the
@@ -51,7 +57,7 @@ instance names of the schematic. A device is split into as many units as its nam
 the pattern, and each unit takes an equal share of its fingers, so a name must appear a number
 of times that divides its `ng`. To add a device, you add it to circuits/ota.spice and write
 its instance name into the pattern of a row of its type (for example `xrwide` after `xrsrc`
-in row 7). A PMOS with a bulk other than VDD goes into its own well, written as a new
+in row 8). A PMOS with a bulk other than VDD goes into its own well, written as a new
 (bulk, pattern) pair in the row. `dummy` copies the unit beside it and `tap` places an extra
 tap. The channels, tracks and spines follow from the table. A new port of the schematic gets
 its own spine and label, and the script stops if a device of the schematic is missing from
@@ -59,51 +65,47 @@ the table or sits in a row or well of the wrong type.
 
 ## Results
 
-All figures below are from commit 49cdc5a.
+The figures below are from commit 1860d97, with `signoff run signoff/ota.toml` for the cell
+and `signoff sim signoff/hybrid_adc.toml ota_ac --corner C` for the loop bench.
 
-| Check or figure | Result | Run |
-|---|---|---|
-| DRC, kit deck | no violation | `signoff run signoff/ota.toml` |
-| LVS | 52 devices and 16 ports match | same |
-| area | 13118 um² (97.3 x 134.8 um) | same |
-| extracted wiring | 658 fF | same |
-| planted fault ota_top_via | caught by LVS | same |
-| whole run | SIGNOFF OPEN, about 22 s of wall time | same |
+| Check or figure | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 68 devices and 17 ports match |
+| area | 14404 um² (93.7 x 153.7 um) |
+| extracted wiring | 844 fF, of which 44.5 fF on OUTP and 41.1 fF on OUTN |
+| planted fault ota_top_via | caught by LVS |
+| whole run | SIGNOFF PASS |
 
-The layout script takes about 1 s, DRC 8 to 18 s on one thread, LVS 2 s and the
-extraction 1.5 s.
+The layout script takes about 1 s, DRC 11 to 13 s on one thread, LVS 2 s and the extraction
+2 s.
 
-DC gain of the extracted OTA with the bias block, `signoff sim signoff/ota.toml ota_dc` at each
-corner (the schematic gives the same figures within 0.01 dB):
+DC gain of the extracted OTA with the bias block (ota_dc, the ota_gain row):
 
 | Corner | Gain over +/-0.4 V | Gain over +/-0.3 V | OTA supply |
 |---|---|---|---|
-| tt | 68.48 dB | 71.13 dB | 167.7 uA |
-| ss_cold | 56.76 dB | 62.11 dB | 113.0 uA |
-| ss_hot | 53.33 dB | 62.25 dB | 168.1 uA |
-| ff_hot | 69.85 dB | 71.51 dB | 248.4 uA |
+| tt | 75.65 dB | 76.70 dB | 153.1 uA |
+| ss_cold | 67.08 dB | 73.47 dB | 103.2 uA |
+| ss_hot | 70.20 dB | 73.00 dB | 153.0 uA |
+| ff_hot | 74.69 dB | 74.94 dB | 226.5 uA |
 
-The gain misses the specification's 60 dB at the 1.08 V corners on the schematic too. That is a
-circuit limit (PMOS load headroom) and stays on signoff/pending.
+The macro's loop bench ota_ac on the extracted OTA:
 
-The macro's loop bench `signoff sim signoff/hybrid_adc.toml ota_ac --corner tt`, extracted
-against `--schematic`:
+| Corner | Gain | Unity-gain bandwidth | Phase margin | CMFB phase margin |
+|---|---|---|---|---|
+| tt | 75.6 dB | 78.3 MHz | 87.6 deg | 87.9 deg |
+| ss_cold | 67.1 dB | 153.5 MHz | 109.3 deg | 87.4 deg |
+| ss_hot | 70.0 dB | 61.7 MHz | 86.5 deg | 89.7 deg |
+| ff_hot | 74.1 dB | 77.5 MHz | 73.7 deg | 90.8 deg |
 
-| Figure | Extracted | Schematic |
-|---|---|---|
-| gain over +/-0.4 V | 68.45 dB | 68.45 dB |
-| unity-gain bandwidth | 71.1 MHz | 79.3 MHz |
-| phase margin | 91.2 deg | 92.7 deg |
-| CMFB loop phase margin | 85.4 deg | 85.9 deg |
-| feedback factor | 0.312 | 0.314 |
+The bandwidth at ss_hot misses 70 MHz (77.0 MHz on the schematic), so ota_ugbw stays on
+signoff/pending. The first drawing of this schematic (commit 51a8d2d) gave 60.1 MHz there, with
+51.5 fF of wiring on OUTP and 55.1 fF on OUTN. Of the 44.5 fF left on OUTP, about 9 fF goes to
+the substrate and VSS, 9 fF to VCM in the switch rows and 7 fF to the cascode sources (topp)
+beside the drain strips of the PMOS cascodes.
 
-The bandwidth falls by about 10% because each output carries 50 to 57 fF of wiring, most of it
-in the spines and tracks that reach four rows and the capacitors. At ss_hot the extracted OTA
-gives 60.5 MHz against 69.3 MHz on the schematic (ota_ac on commit c568495).
-
-Magic extracts every finger as a device of its own, so the extracted OTA holds 135 MOSFETs
-(113 fingers and 22 one-finger dummies) where the schematic has 48 instances. Every bench of the
-macro that holds the OTA simulates them all.
+Magic extracts every finger as a device of its own, so the extracted OTA holds 151 MOSFETs where
+the schematic has 64 instances. Every bench of the macro that holds the OTA simulates them all.
 
 ## MIM capacitor parasitics
 
