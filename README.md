@@ -40,8 +40,9 @@ sg13_lv devices, cap_cmim and rppd. circuits/adc_core.spice connects them. The c
 synthesizable SystemVerilog in rtl/adc_ctrl.sv; in every transient it runs in ngspice's
 d_cosim with Icarus, and Yosys maps it to the kit's cells for the power-down and pd_release
 benches and for its share of the supply current. The controller runs on its own rail, which a
-PMOS header in swdrv switches off in power-down. Its outputs reach the rest of the macro through
-clamp gates on VDDD that hold the idle levels, and its reset is held, until the rail is back up.
+PMOS header in swdrv switches off in power-down. Its reset is held until the rail is back up,
+and its outputs reach the rest of the macro through clamp gates on VDDD, which hold the idle
+levels until the controller is out of reset.
 
 ## Results
 
@@ -63,9 +64,16 @@ The same benches run in CI on every landing.
 | CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run I |
 | OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run I |
 | bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run I |
-| power-down current, clock stopped | <= 5 uA | 1.87 uA: VDDA 0.80 uA, VDDD 0.71 uA, reference, VCM and input pins 0.36 uA | ff_hot | signoff sim powerdown on commit POWERDOWN_COMMIT |
+| power-down current, clock stopped | <= 5 uA | 1.88 uA: VDDA 0.80 uA, VDDD 0.71 uA, reference, VCM and input pins 0.36 uA | ff_hot | signoff sim powerdown on commit 7c8b576 |
+| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 of 408 samples at every corner | all | signoff sim pd_release on commit 7c8b576 (tt on abb654d) |
+| first START after release and TIE, error of its edges (own row) | <= 5 ns | 0.93 / 1.51 / 1.36 / 0.63 ns | tt / ss_cold / ss_hot / ff_hot | same |
+| output common mode within 5 mV of VCM after PD release | printed | 1.14 / 1.13 / 1.14 us, never at ff_hot (-4.5 mV mean) | tt / ss_cold / ss_hot / ff_hot | signoff sim startup on commit fb31e76 |
 | cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run I |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
+
+Rows that name a commit come from `signoff sim` of that one bench at the corners given, run on
+this machine outside CI. The controller's supply is switched off in power-down since commit
+3c6cb42, and no CI run has covered that design yet.
 
 CI run I is a whole `.ci/run` on a clean clone of commit 14c5dee, with an empty HOME, on this
 machine's 8 cores. It took 92 minutes of wall time (5496 s), of which about the first 20 minutes

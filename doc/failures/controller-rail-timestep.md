@@ -30,3 +30,7 @@ The pd_release bench then failed its operating point at ss_cold ("Transient op f
 timestep too small"), with PD high and the rail off, where every node of the unpowered cells
 is set by leakage alone. It now starts from zero with uic and ramps VDDD and VDDA in the first
 100 ns with PD already high, so the controller's rail stays off until the release.
+On commit abb654d the bench stopped once more at ss_cold, at 1.65 us, with "Timestep too
+small" on an inner node of the controller, where a bench source flipped the comparator
+decisions through 1 kohm with a 2 ns edge. No check reads a decision, so the decisions are now
+held.
