@@ -6,9 +6,9 @@ BUILD := build
 # Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup rtl synth layout layout-plot test signoff pending convert sweep crossed ratio-check plots clean
+.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep crossed ratio-check plots clean
 
-all: rtl synth layout
+all: rtl synth layout extracted
 
 # Controller for d_cosim
 rtl: $(BUILD)/rtl/adc_ctrl_cosim.vvp
@@ -31,6 +31,13 @@ layout: $(BUILD)/layout/ota.gds
 
 $(BUILD)/layout/ota.gds: layout/ota.py circuits/ota.spice
 	$(KLAYOUT_PYTHON) layout/ota.py $@
+
+# Extracted OTA with its fingers folded, for the macro's benches
+extracted: $(BUILD)/extracted/ota_folded.spice
+
+$(BUILD)/extracted/ota_folded.spice: $(BUILD)/layout/ota.gds layout/fold.py
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) layout/fold.py $(BUILD)/extracted/ota.spice $@
 
 # Picture of the OTA layout in doc/plots
 layout-plot: $(BUILD)/layout/ota.gds
