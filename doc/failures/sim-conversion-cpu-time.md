@@ -62,3 +62,15 @@ The budget of 8 CPU-minutes a conversion is not met. The levers that ended every
 most 15 %, and each of them stopped a run somewhere. Fewer devices in swdrv (122 MOSFETs) and
 clkgen (54) would save a few percent at most, because the core holds about 435 MOSFETs and the
 drawn OTA adds its fingers.
+
+## More devices since
+
+The switched controller rail added the header, its rail sense and reset hold, clamp gates for
+every enable and AND gates that isolate DOUT and DRDY, so swdrv grew from 122 to 265 MOSFETs and
+the core from 436 to 593. Magic extracts every finger of the drawn OTA as its own MOSFET (151
+where the schematic has 64), so layout/fold.py folds the fingers on the same nets back into one
+device each, with their widths and junctions summed, and keeps every extracted capacitor. On
+ota_ac the folded netlist gave 79.0 MHz at tt and 62.5 MHz at ss_hot, against 78.3 and 61.7 MHz
+unfolded (signoff sim on 44d5f6d and 1860d97). One conversion at tt on the unfolded extracted
+OTA took 1484 and 1501 CPU seconds (`signoff sim conversion` on f1e03b5, 3 to 10 ngspice runs
+sharing the cores), with codes 40 and 2553 equal to the ideal ones.
