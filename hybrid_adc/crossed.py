@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import readout
+from . import readout, transient
 
 CORNERS = ("ff_cold", "ff_hot_low", "ss_cold_bcs", "ss_hot_bcs", "ff_hot_wcs")
 CONDITIONS = {
@@ -46,11 +46,15 @@ def judge(value, least, greatest):
 
 
 def read_run(folder, bench, corner):
-    """The values printed by one signoff sim run of bench at corner under folder, or None when it left no log."""
+    """The values printed by one signoff sim run of bench at corner under folder, or None when it left no log
+    or ngspice reported an error in it, because a stopped run can still print figures from before the stop."""
     logs = sorted(Path(folder).glob(f"{corner}-{bench}/spec/{bench}/{corner}/run.log"))
     if not logs:
         return None
-    return readout.values(logs[0].read_text(errors="replace"))
+    text = logs[0].read_text(errors="replace")
+    if transient.ERRORS.search(text):
+        return None
+    return readout.values(text)
 
 
 def rows(folder):

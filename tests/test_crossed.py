@@ -41,3 +41,9 @@ def test_the_record_lists_every_miss(tmp_path):
 def test_main_fails_when_a_figure_is_missing(tmp_path):
     assert crossed.main([str(tmp_path / "out.md"), "a test run", str(tmp_path)]) == 1
     assert (tmp_path / "out.md").is_file()
+
+
+def test_a_run_that_stopped_gives_no_figure_even_where_it_printed_one(tmp_path):
+    write_run(tmp_path, "ff_cold", "capnet_tr", "dbl_ratio = 1.999\ndoAnalyses: TRAN:  Timestep too small; time = 7.6e-06\n")
+    table = {(corner, figure): verdict for corner, _, figure, _, _, verdict, _ in crossed.rows(tmp_path)}
+    assert table[("ff_cold", "dbl_ratio")] == "no figure"
