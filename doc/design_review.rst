@@ -128,49 +128,114 @@ reran some of them. Its findings are kept here in the same form.
        stopped with every node NaN at that edge in 7 of the 18 macro transients of a whole CI
        run, so the wake-up, settled-conversion and agreement rows had no figure.
      - serious
-     - Fixed as far as CI run I shows. The strobe follows P1 through four RC-loaded gate
-       stages (10.3 to 19.3 ns after the early sampling edge over the four corners), rises in 0.3 to 0.5 ns at
-       its real load and falls after P1. Every switching net of clkgen, swdrv and the
-       comparator latch carries an estimated wire load, 5 fF on the latch and drain
-       nodes, and the macro transients use Gear integration with at most 0.5 ns a step
-       (doc/failures/sim-strobe-stepped-over.md). comparator_dc strobes where clkgen
-       does at tt. While the controller idles and in clock 0 it injects the RSD
-       reference, so the comparators never strobe on an exactly balanced input.
-     - All 18 macro transients of CI run I ran to their ends; CI run H, before the idle
-       injection, stopped the near-full-scale wake-up case at ss_cold at a strobe while
-       the macro idled with both comparators on exactly balanced inputs. The controller
-       bench checks the idle injection. The recorded sweep of DC inputs over the corners
-       is not built yet.
+     - The strobe follows P1 through four RC-loaded gate stages, 10.1 to 19.3 ns after the
+       early sampling edge over the four corners and the crossings, rises and falls in 0.2 to
+       0.5 ns at its real load and falls 9.8 to 18.6 ns after P1. The phases switch in under
+       0.8 ns. This fix came with the first landing and meets the later rules as it stands.
+       Every switching net of clkgen, swdrv and the comparator latch carries an estimated wire
+       load, the macro transients use Gear with at most 0.5 ns a step, and while the
+       controller idles and in clock 0 it injects the RSD reference, so the comparators never
+       strobe on an exactly balanced input. comparator_dc strobes where clkgen does at tt.
+     - All 18 macro transients of CI runs I, J and K ran to their ends. ``make sweep`` records
+       16 DC inputs at tt and 4 at each other corner in doc/sweep.md; it has not run on the
+       present circuit yet. A trial of it with a 2 ns step and KLU stopped 2 of 7 conversions
+       at tt at a strobe edge (doc/failures/sim-conversion-cpu-time.md).
    * - 12
      - The resistor-lifted PMOS cascode bias gives 56.8 dB at ss_cold and 53.3 dB at ss_hot
        over +/-0.4 V, and the doubling ratio drifts -0.075 % from tt to ss_cold.
      - serious
-     - Not fixed yet. A wide-swing cascode bias from a replica of the load source is the fix.
-     - ota_ac at every corner and cyclic_ratio at four corners; both rows are in
-       signoff/pending.
+     - Fixed. VBPC comes from a wide-swing bias on the OTA's common-mode replica, the load
+       current is cut to 5 to 11 uA so that the PMOS sources and cascodes run in weak
+       inversion, and the tail is widened for bandwidth (doc/failures/ota-headroom-gain.md).
+       The gain over +/-0.4 V is 75.6 / 67.0 / 70.0 / 74.1 dB on the extracted OTA.
+     - ota_ac at every corner on the extracted OTA and ota_dc in signoff/ota.toml (CI run K);
+       cyclic_ratio at four corners, still open at ss_cold by one sample of 30.
    * - 13
      - Power-down current is 5.41 uA at ff_hot, 4.2 uA of it from the kit-cell controller.
      - serious
-     - Not fixed yet. A long-channel header switches the controller's supply off in
-       power-down, with clamps on swdrv's side.
-     - powerdown bench at ff_hot; the row is in signoff/pending.
+     - Fixed. An 8/1 um PMOS header switches the controller's rail off in power-down, with
+       15 pF of MIM on the rail for the clock edges. Gates on VDDD hold every controller output
+       at its idle level and isolate DOUT and DRDY until the controller's AWAKE output rises,
+       and the controller's reset is held until its rail is up.
+     - powerdown row at ff_hot with the pin currents (1.88 uA), and the pd_release rows of the
+       project's own at every corner (CI run K).
    * - 14
      - The CMFB node is parked at VCM in power-down and takes 1.8 us to return at tt.
      - moderate
-     - Not fixed yet. The node will be tied to the replica's gate for a fixed time after
-       release.
-     - wakeup bench at every corner.
+     - Fixed. For 5 clocks after every reset the controller raises TIE, which ties the CMFB
+       node to the replica's gate and the outputs to VCM; START waits for it
+       (doc/failures/ota-tie-common-mode.md). The clocked common mode settles 1.1 us after
+       release at tt, ss_cold and ss_hot.
+     - startup bench's clocked common-mode settling, and the wakeup row at every corner
+       (CI run K).
    * - 15
      - comparator_dc strobed at a fixed 50 ns, cyclic_ratio drives its phases from PWL
        sources, the start-up window opens before the ramp ends, and the power-down bench
        leaves out the pin currents.
      - moderate
-     - comparator_dc now strobes 13 ns after P1 and falls 13 ns after it, as clkgen does at
-       tt. The other benches are not changed yet.
-     - comparator_dc (run by hand); startup, powerdown and cyclic_ratio as they stand.
+     - comparator_dc strobes 13 ns after P1 and falls 13 ns after it, as clkgen does at tt.
+       The power-down bench sums the magnitudes of the reference, VCM and input pin currents.
+       ``make ratio-check`` compares the first doubling of the whole macro, with clkgen, swdrv
+       and both comparators in place, with the short run of the same word at tt and ss_cold.
+       The start-up window is not changed yet.
+     - comparator_dc and powerdown; ``make ratio-check`` exists but has not run yet
+       (doc/ratio_check.md is not written).
    * - 16
      - One conversion cost 16 CPU-minutes at tt against a budget of 10 (16.9 in CI run J).
      - serious
-     - Not met yet. Gear and the 0.5 ns longest step of finding 11 cost time, and fewer
-       devices in swdrv and clkgen are the next lever.
-     - The README records the CPU time of one conversion and the CI wall time of CI runs I and J.
+     - Not met. No solver lever survived the sweep trial, and the switched rail and the
+       drawn OTA added devices (doc/failures/sim-conversion-cpu-time.md). The drawn OTA's
+       fingers are folded back into one device each before the macro benches simulate it.
+     - The README records the CPU time of one conversion and the CI wall time of CI run K.
+
+Review of the changed plan
+==========================
+
+A further review read the plan as changed by findings 11 to 16. Its findings are kept here in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 17
+     - The trim budget spent all of 0.1 % on the trim step and the drift from tt, and a
+       procedure that resolves 0.02 LSB adds 0.4 of a step.
+     - serious
+     - The budget is split into 0.05 % of trim step, 0.01 % of pick and 0.03 % of drift. The
+       OTA's 1/A over +/-0.3 V moves by at most 8.3e-5 from tt (0.017 % of doubling ratio),
+       with 76.6 dB at tt and 72.8 to 74.4 dB at the other corners on the schematic.
+     - ota_ac prints the gain over +/-0.3 V at every corner; cyclic_ratio at four corners. The
+       production trim procedure is not built yet.
+   * - 18
+     - Dropping every wire load of a drawn block would drop the routes between blocks in
+       adc_core and capnet, and could turn ota_ugbw green on its own.
+     - serious
+     - Only the OTA's own wiring gives way to its extraction (it had no estimated loads). The
+       routes in adc_core and capnet stay, and ota_ugbw stays open at ss_hot on the extracted
+       OTA (62.5 MHz).
+     - ota_ac on the extracted OTA (CI run K); the netlists were read at this landing.
+   * - 19
+     - The listed CPU levers could not reach 8 CPU-minutes a conversion.
+     - serious
+     - Each lever was measured on one conversion at tt and the best one taken into a sweep
+       trial, where it stopped 2 of 7 conversions, so none is kept. The budget stays open in
+       signoff/pending.
+     - doc/failures/sim-conversion-cpu-time.md; the README's CPU and wall times of CI run K.
+   * - 20
+     - The common-mode replica is off in power-down, so its gate cannot park the CMFB node.
+     - moderate
+     - The node stays at VCM in power-down and TIE ties it to the replica's gate for 5 clocks
+       after release.
+     - startup bench and the wakeup row (CI run K).
+   * - 21
+     - The strobe rules contradicted each other.
+     - moderate
+     - The phases and the strobe switch in under 1 ns at their loads, four RC-loaded stages
+       make the delay, and the non-overlap delays of 2.8 to 5.8 ns stay.
+     - clkgen_tr at the four corners (hand runs) and at the five crossings (doc/crossed.md).

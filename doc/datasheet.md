@@ -38,7 +38,7 @@ part keeps it within +/-1 Vrc.
 | Temperature | -40 to 105 C |
 | Comparator strobe | 10.3 to 19.3 ns after the early sampling phase rises, over the four corners (hand runs of benches/clkgen_tr.sp at commit 1e64655) |
 | Capacitor unit | 0.6 pF (Cin = Cr = 1 unit, Cf = Cx = 2 units a side) |
-| Analog core | 589 MOSFETs: OTA 58, comparators 2 x 55, capnet 80, swdrv 265 (143 of them for the controller's header, clamps and reset hold), clkgen 54, bias 22 |
+| Analog core | 593 MOSFETs: OTA 64, comparators 2 x 55, capnet 80, swdrv 265 (143 of them for the controller's header, clamps, isolation and reset hold), clkgen 54, bias 20 |
 | Controller | 345 kit cells after Yosys mapping (make synth on commit abb654d), on a rail that an 8/1 um PMOS header switches off in power-down |
 
 The measured rows of the specification, each with the run that made it, are in the results

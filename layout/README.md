@@ -105,7 +105,12 @@ the substrate and VSS, 9 fF to VCM in the switch rows and 7 fF to the cascode so
 beside the drain strips of the PMOS cascodes.
 
 Magic extracts every finger as a device of its own, so the extracted OTA holds 151 MOSFETs where
-the schematic has 64 instances. Every bench of the macro that holds the OTA simulates them all.
+the schematic has 64 instances. `make extracted` (part of `make all`) runs `signoff extract` and
+then layout/fold.py, which folds the fingers on the same nets, model and length back into one
+device with their widths and junction areas summed, drops the dummies and keeps every extracted
+capacitor. The macro's benches simulate this folded netlist (64 MOSFETs), and signoff/ota.toml
+keeps Magic's own. On ota_ac the folded netlist gave 79.0 MHz at tt and 62.5 MHz at ss_hot
+(signoff sim on commit 44d5f6d), within 1.3% of the unfolded figures above.
 
 ## MIM capacitor parasitics
 
