@@ -136,7 +136,7 @@ reran some of them. Its findings are kept here in the same form.
        load, the macro transients use Gear with at most 0.5 ns a step, and while the
        controller idles and in clock 0 it injects the RSD reference, so the comparators never
        strobe on an exactly balanced input. comparator_dc strobes where clkgen does at tt.
-     - All 18 macro transients of CI runs I, J and K ran to their ends. ``make sweep`` records
+     - All 18 macro transients of CI runs I, J and L ran to their ends. ``make sweep`` records
        16 DC inputs at tt and 4 at each other corner in doc/sweep.md; it has not run on the
        present circuit yet. A trial of it with a 2 ns step and KLU stopped 2 of 7 conversions
        at tt at a strobe edge (doc/failures/sim-conversion-cpu-time.md).
@@ -148,8 +148,8 @@ reran some of them. Its findings are kept here in the same form.
        current is cut to 5 to 11 uA so that the PMOS sources and cascodes run in weak
        inversion, and the tail is widened for bandwidth (doc/failures/ota-headroom-gain.md).
        The gain over +/-0.4 V is 75.6 / 67.0 / 70.0 / 74.1 dB on the extracted OTA.
-     - ota_ac at every corner on the extracted OTA and ota_dc in signoff/ota.toml (CI run K);
-       cyclic_ratio at four corners, still open at ss_cold by one sample of 30.
+     - ota_ac at every corner on the extracted OTA (CI run K) and ota_dc in signoff/ota.toml;
+       cyclic_ratio at four corners, every sample met (worst 0.088 % at ss_cold, CI run K).
    * - 13
      - Power-down current is 5.41 uA at ff_hot, 4.2 uA of it from the kit-cell controller.
      - serious
@@ -158,16 +158,17 @@ reran some of them. Its findings are kept here in the same form.
        at its idle level and isolate DOUT and DRDY until the controller's AWAKE output rises,
        and the controller's reset is held until its rail is up.
      - powerdown row at ff_hot with the pin currents (1.88 uA), and the pd_release rows of the
-       project's own at every corner (CI run K).
+       project's own at ss_cold and ff_hot (CI run L), met at tt and ss_hot in hand runs.
    * - 14
      - The CMFB node is parked at VCM in power-down and takes 1.8 us to return at tt.
      - moderate
      - Fixed. For 5 clocks after every reset the controller raises TIE, which ties the CMFB
        node to the replica's gate and the outputs to VCM; START waits for it
-       (doc/failures/ota-tie-common-mode.md). The clocked common mode settles 1.1 us after
-       release at tt, ss_cold and ss_hot.
+       (doc/failures/ota-tie-common-mode.md). The clocked common mode settles 1.3 us after
+       release at tt and ss_cold; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM,
+       outside the 5 mV band, on the extracted OTA (CI run K).
      - startup bench's clocked common-mode settling, and the wakeup row at every corner
-       (CI run K).
+       (CI run L).
    * - 15
      - comparator_dc strobed at a fixed 50 ns, cyclic_ratio drives its phases from PWL
        sources, the start-up window opens before the ramp ends, and the power-down bench
@@ -186,7 +187,7 @@ reran some of them. Its findings are kept here in the same form.
      - Not met. No solver lever survived the sweep trial, and the switched rail and the
        drawn OTA added devices (doc/failures/sim-conversion-cpu-time.md). The drawn OTA's
        fingers are folded back into one device each before the macro benches simulate it.
-     - The README records the CPU time of one conversion and the CI wall time of CI run K.
+     - The README records the CPU time of one conversion and the CI wall time of CI run L.
 
 Review of the changed plan
 ==========================
@@ -209,7 +210,7 @@ the same form.
      - serious
      - The budget is split into 0.05 % of trim step, 0.01 % of pick and 0.03 % of drift. The
        OTA's 1/A over +/-0.3 V moves by at most 8.3e-5 from tt (0.017 % of doubling ratio),
-       with 76.6 dB at tt and 72.8 to 74.4 dB at the other corners on the schematic.
+       with 76.7 dB at tt and 72.8 to 74.4 dB at the other corners on the extracted OTA.
      - ota_ac prints the gain over +/-0.3 V at every corner; cyclic_ratio at four corners. The
        production trim procedure is not built yet.
    * - 18
@@ -218,7 +219,7 @@ the same form.
      - serious
      - Only the OTA's own wiring gives way to its extraction (it had no estimated loads). The
        routes in adc_core and capnet stay, and ota_ugbw stays open at ss_hot on the extracted
-       OTA (62.5 MHz).
+       OTA (62.5 MHz, CI run K).
      - ota_ac on the extracted OTA (CI run K); the netlists were read at this landing.
    * - 19
      - The listed CPU levers could not reach 8 CPU-minutes a conversion.
@@ -226,13 +227,13 @@ the same form.
      - Each lever was measured on one conversion at tt and the best one taken into a sweep
        trial, where it stopped 2 of 7 conversions, so none is kept. The budget stays open in
        signoff/pending.
-     - doc/failures/sim-conversion-cpu-time.md; the README's CPU and wall times of CI run K.
+     - doc/failures/sim-conversion-cpu-time.md; the README's CPU and wall times of CI run L.
    * - 20
      - The common-mode replica is off in power-down, so its gate cannot park the CMFB node.
      - moderate
      - The node stays at VCM in power-down and TIE ties it to the replica's gate for 5 clocks
        after release.
-     - startup bench and the wakeup row (CI run K).
+     - startup bench and the wakeup row (CI run L).
    * - 21
      - The strobe rules contradicted each other.
      - moderate

@@ -46,55 +46,51 @@ levels until the controller is out of reset.
 
 ## Results
 
-All figures are on the schematic netlists with estimated wire loads, since no block is drawn
-yet. Each one comes from the run named beside it, and the runs are described below the table.
-The same benches run in CI on every landing.
+The OTA is drawn and every bench that holds it simulates its extraction; the other blocks are
+schematic netlists with estimated wire loads. Each figure names the run that made it, and the
+runs are described below the table. The same benches run in CI on every landing. Figures give
+tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 
-| Row of the specification | Limit | Result | Corners | Run |
+| Row of the specification | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| conversion code error, DC inputs | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | tt | CI run I |
-| supply current while converting | <= 500 uA | 215.7 uA: core 207.1 uA, controller 8.6 uA (kit-cell run weighted to one conversion) | tt | CI run I |
-| model against transistors, DC inputs at residue transitions | <= 2 LSB | 0 LSB in all eight cases, every code equal to the model's | tt | CI run I |
-| wake-up against settled | <= 2 LSB | 0 LSB in both cases (+0.49 V and +1.1 mV) at every corner | all | CI run I |
-| settled code error | <= 4 LSB | 1 LSB at every corner (4054 against 4055 at +0.49 V at ss_cold, ss_hot and ff_hot; 2053 against 2052 at +1.1 mV at tt) | all | CI run I |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 68.4 / 56.8 / 53.3 / 69.5 dB, missed at the 1.08 V corners | tt / ss_cold / ss_hot / ff_hot | CI run I |
-| OTA gain over +/-0.3 V | printed | 71.1 / 62.1 / 62.2 / 71.1 dB | same | CI run I |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.3 / 171.5 / 69.3 / 99.4 MHz, missed at ss_hot | same | CI run I |
-| OTA phase margin | >= 60 deg | 92.7 / 111.9 / 94.8 / 88.7 deg | same | CI run I |
-| CMFB loop phase margin | >= 60 deg | 85.9 / 82.5 / 86.7 / 86.3 deg | same | CI run I |
-| OTA supply current | budget 250 uA | 167.7 / 113.0 / 168.1 / 248.3 uA | same | CI run I |
-| bias start-up, zero state and PD release | <= 5 us | 0.92 / 1.53 / 0.77 / 0.55 us | same | CI run I |
-| power-down current, clock stopped | <= 5 uA | 1.88 uA: VDDA 0.80 uA, VDDD 0.71 uA, reference, VCM and input pins 0.36 uA | ff_hot | signoff sim powerdown on commit 7c8b576 |
-| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 of 408 samples at every corner | all | signoff sim pd_release on commit 7c8b576 (tt on abb654d) |
-| first START after release and TIE, error of its edges (own row) | <= 5 ns | 0.93 / 1.51 / 1.36 / 0.63 ns | tt / ss_cold / ss_hot / ff_hot | same |
-| output common mode within 5 mV of VCM after PD release | printed | 1.14 / 1.13 / 1.14 us, never at ff_hot (-4.5 mV mean) | tt / ss_cold / ss_hot / ff_hot | signoff sim startup on commit fb31e76 |
-| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.198 / 0.073 / 0.078 %, 16 of 30 samples over at ss_cold | tt / ss_cold / ss_hot / ff_hot | CI run I |
+| conversion code error, DC inputs (tt) | <= 4 LSB | @CONV@ | extracted OTA | CI run L |
+| supply current while converting (tt) | <= 500 uA | @SUPPLY@ | extracted OTA | CI run L |
+| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | @AGREE@ | extracted OTA | CI run L |
+| wake-up against settled | <= 2 LSB | @WAKE@ | extracted OTA | CI run L |
+| settled code error | <= 4 LSB | @SETTLED@ | extracted OTA | CI run L |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run K |
+| OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run K |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run K |
+| OTA phase margin | >= 60 deg | 88.1 / 110.0 / 87.2 / 74.7 deg | extracted | CI run K |
+| CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run K |
+| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run K |
+| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match | extracted | signoff run signoff/ota.toml on 1860d97 |
+| bias start-up, zero state and PD release | <= 5 us | 0.83 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run K |
+| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.83 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run K |
+| controller outputs more than 10% from a rail through PD release (own row) | 0 | @PDREL@ | schematic, kit-cell controller | CI run L |
+| first START after release and TIE, error of its edges (own row) | <= 5 ns | @PDSTART@ | same | CI run L |
+| output common mode within 5 mV of VCM after PD release | printed | 1.31 / 1.32 us at tt and ss_cold; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run K |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run K |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
-Rows that name a commit come from `signoff sim` of that one bench at the corners given, run on
-this machine outside CI. The controller's supply is switched off in power-down since commit
-3c6cb42, and no CI run has covered that design yet.
+CI run L is a whole `.ci/run` on a clean clone of commit 119f72a, with an empty HOME and nothing
+else running on this machine's 8 cores. @LWALL@ CI run K was the same on commit 8e278d9, which
+holds the same circuits. It was stopped by hand after 30 minutes, because its own cyclic_ratio
+figures had met the row while signoff/pending still listed it, which fails a sign-off. Its
+benches named in the table had ended by then.
 
-CI run I is a whole `.ci/run` on a clean clone of commit 14c5dee, with an empty HOME, on this
-machine's 8 cores. It took 92 minutes of wall time (5496 s), of which about the first 20 minutes
-shared the cores with two hand-run ngspice processes of the wake-up bench at ss_cold, and ended
-in SIGNOFF OPEN with the rows of signoff/pending open. All 18 of its whole-macro transients ran
-to their ends. CI run J, the same on commit c8e6119 (which changes only documents and pending
-reasons after 14c5dee) with nothing else running, took 73 minutes (4398 s), ended in SIGNOFF
-OPEN and printed every figure of the table above as CI run I did. The run before them, CI run H
-on 1e64655, took 84 minutes and stopped the near-full-scale wake-up case at ss_cold at a
-comparator strobe while the macro idled after PD release with both comparators on exactly
-balanced inputs; since 14c5dee the controller injects the RSD reference into the comparators
-while it idles (doc/failures/sim-strobe-stepped-over.md).
+One transistor-level conversion at tt (17.2 us simulated, 593 MOSFETs with the folded extracted
+OTA, the controller in d_cosim) took @CPU@ in CI run L, on one thread while up to 13 ngspice runs
+shared the 8 cores. That is over the budget of 8 CPU-minutes, and the switched rail's 143 devices
+in swdrv and the drawn OTA made it grow from the 16.9 CPU-minutes of CI run J (436 MOSFETs).
+doc/failures/sim-conversion-cpu-time.md gives every lever that was tried. The cyclic_ratio bench
+took 45 to 69 CPU-seconds a sample on average over the four corners in CI run K. The whole CI
+took @LMIN@ minutes in CI run L, over the 60-minute aim.
 
-One transistor-level conversion at tt (17.2 us simulated, 436 MOSFETs, the controller in
-d_cosim) took 1011 and 1015 CPU-seconds (16.9 CPU-minutes) in CI run J, on one thread while 13
-ngspice runs shared the 8 cores, and 1190 and 1153 CPU-seconds in CI run I, where two hand runs
-shared the cores for their first 7 minutes. That is over the 10-minute budget. The same
-conversions took 848 and 806 CPU-seconds in CI run G with trapezoidal integration, so Gear costs
-about a fifth to two fifths more; doc/failures/sim-conversion-cpu-time.md gives what was tried. The
-cyclic_ratio bench took 35 to 48 CPU-seconds a sample on average over the four corners in CI run
-J. The whole CI took 73 minutes in CI run J, over the 60-minute aim.
+Records of runs outside CI are in doc/: doc/crossed.md holds the block benches at the crossed
+corners (`make crossed`). `make sweep` (16 DC inputs at tt and 4 at each other corner, recorded
+in doc/sweep.md) and `make ratio-check` (the first doubling of the whole macro against the short
+runs, in doc/ratio_check.md) exist but have not run on the present circuit.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.

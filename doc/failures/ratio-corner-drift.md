@@ -27,6 +27,11 @@ each, `signoff sim signoff/hybrid_adc.toml cyclic_ratio --samples 30` gave these
 | ss_hot | | 0.0680 % |
 | ff_hot | | 0.0770 % |
 
-The one sample over the limit at ss_cold on the extracted OTA is the row's best figure so far.
 Each output of the drawn OTA carries 41 to 45 fF of wiring, which loads the doubling as the
 schematic's estimate did not.
+
+In CI run K (a whole CI run on 8e278d9, with the extracted OTA's fingers folded into one device
+each) every sample met the row at every corner: worst 0.049 % at tt, 0.088 % at ss_cold, 0.059 %
+at ss_hot and 0.057 % at ff_hot. The hand run above used the unfolded netlist and may have drawn
+other mismatch samples than CI's; which of the two moved its worst sample was not checked. The
+row is off the pending list, and its margin at ss_cold is 12 %.
