@@ -114,8 +114,7 @@ After PD is released, CLK must run and START must stay low for 5 us, so that the
 OTA and its switched-capacitor common-mode feedback settle before the first conversion. For 5
 clocks after every reset, PD release included, the controller raises TIE, which holds the OTA's
 CMFB node on its replica's gate and its outputs on VCM, and a START in that time waits for TIE
-to fall. DOUT
-and DRDY change at clock 73 of the conversion that made the code. A conversion stopped by PD or
+to fall. DOUT and DRDY change at clock 73 of the conversion that made the code. A conversion stopped by PD or
 RST_N never raises DRDY.
 
 ## Using the project
@@ -125,9 +124,9 @@ read_slang, the IHP SG13G2 kit under PDK_ROOT) and the sign-off command `signoff
 every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Two commands do all the set-up on a fresh machine. This one builds the controller, installs the
-Python packages and converts two DC inputs at typical at transistor level, printing each code
-against the ideal one:
+Two commands do all the set-up on a fresh machine. This one builds the controller and the OTA
+layout with its extraction, installs the Python packages and converts two DC inputs at typical
+at transistor level, printing each code against the ideal one:
 
     make convert
 
@@ -143,9 +142,10 @@ on each configuration in signoff/, and the list of open items.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the core that connects them |
+| layout/ | the OTA's layout script, the finger folding of its extraction, its plot and its guide |
 | rtl/ | the controller, its d_cosim wrapper and the Yosys script |
-| benches/ | ngspice decks of the sign-off benches and of the block benches |
+| benches/ | ngspice decks of the sign-off benches and of the block benches, and the configuration of the crossed corners |
 | hybrid_adc/ | the conversion equations, the command benches and their measurement code |
-| signoff/ | the sign-off configuration, the specification's limits and the open items |
-| tests/ | pytest tests; tests/cases holds the inputs that the project writes |
-| doc/ | the design review table and the notes on each design failure |
+| signoff/ | the sign-off configurations of the macro and of the drawn OTA, the specification's limits and the open items |
+| tests/ | pytest tests; tests/cases holds the inputs that the project writes, tests/faults the planted faults |
+| doc/ | the design review table, the datasheet, the records of runs outside CI and the notes on each design failure |
