@@ -184,8 +184,8 @@ reran some of them. Its findings are kept here in the same form.
    * - 16
      - One conversion cost 16 CPU-minutes at tt against a budget of 10 (16.9 in CI run J).
      - serious
-     - Not met. No solver lever survived the sweep trial, and the switched rail and the
-       drawn OTA added devices (doc/failures/sim-conversion-cpu-time.md). The drawn OTA's
+     - Not met: 27.4 CPU-minutes in CI run L. No solver lever survived the sweep trial, and
+       the switched rail and the drawn OTA added devices (doc/failures/sim-conversion-cpu-time.md). The drawn OTA's
        fingers are folded back into one device each before the macro benches simulate it.
      - The README records the CPU time of one conversion and the CI wall time of CI run L.
 

@@ -74,3 +74,9 @@ ota_ac the folded netlist gave 79.0 MHz at tt and 62.5 MHz at ss_hot, against 78
 unfolded (signoff sim on 44d5f6d and 1860d97). One conversion at tt on the unfolded extracted
 OTA took 1484 and 1501 CPU seconds (`signoff sim conversion` on f1e03b5, 3 to 10 ngspice runs
 sharing the cores), with codes 40 and 2553 equal to the ideal ones.
+
+In CI run L (119f72a, the folded extracted OTA and the switched rail, 593 MOSFETs) one conversion
+at tt took 1635 and 1643 CPU seconds (27.4 CPU-minutes) while up to 13 ngspice runs shared the 8
+cores. Folding the OTA's fingers did not bring it back to the unfolded hand run's 1484 to 1501
+CPU seconds, which ran with fewer runs beside it, so the extracted OTA's nets and capacitors
+cost about as much as its extra fingers.
