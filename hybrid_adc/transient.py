@@ -88,14 +88,11 @@ def controller_model(folder):
 
 
 def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisions=False,
-               max_step=None, solver=None, probes=(), measures=()):
+               probes=(), measures=()):
     """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses,
     and the average supply currents over the first conversion. waves names vectors to write to waves.txt.
     decisions prints the comparator outputs before clocks 1 to 73 of the first conversion.
-    max_step and solver replace MAX_STEP and SOLVER. probes are more vectors to save, and measures
-    more .control lines after the run."""
-    max_step = MAX_STEP if max_step is None else max_step
-    solver = SOLVER if solver is None else solver
+    probes are more vectors to save, and measures more .control lines after the run."""
     cosim = (ROOT / "benches/include/ctrl_cosim.spice").read_text()
     cosim = cosim.replace("$ROOT/build/rtl/adc_ctrl_cosim.vvp", controller_model(run["folder"]))
     nodes = " ".join(["drdy", *(f"dout{bit}" for bit in range(readout.BITS)), "vdda#branch", "vddd#branch", *waves])
@@ -107,10 +104,10 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisi
         f".param vin={vin:.9g} {timing.params()} {trim_params(trim)}",
         (ROOT / "benches/include/macro.spice").read_text(),
         cosim,
-        *solver,
+        *SOLVER,
         ".control",
         f"save {' '.join([nodes, *(['cmph', 'cmpl'] if decisions else []), *probes])}",
-        f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 {max_step:g}",
+        f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 {MAX_STEP:g}",
         *readout.measure_lines(reads, run["vdd"]),
         *(readout.decision_lines(timing.clock0 + CLOCK, DECISION_CLOCKS, CLOCK) if decisions else []),
         *measures,

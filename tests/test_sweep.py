@@ -46,10 +46,9 @@ def test_macro_deck_prints_decisions_only_when_asked(tmp_path, monkeypatch):
     monkeypatch.setattr(transient, "controller_model", lambda folder: "./adc_ctrl_cosim.vvp")
     run = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "folder": tmp_path, "vdd": 1.2}
     plain = transient.macro_deck("plain", run, 0.1, reads=1)
-    asked = transient.macro_deck("asked", run, 0.1, reads=1, decisions=True, max_step=2e-9, solver=(".option klu",))
+    asked = transient.macro_deck("asked", run, 0.1, reads=1, decisions=True)
     assert "dh$k" not in plain and "dh$k" in asked
-    assert f"0 {transient.MAX_STEP:g}" in plain and "0 2e-09" in asked
-    assert ".option klu" in asked and ".option klu" not in plain
+    assert "vddd#branch cmph cmpl" in asked and "vddd#branch cmph cmpl" not in plain
 
 
 def write_table(folder, rows):
