@@ -55,9 +55,9 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 |---|---|---|---|---|
 | conversion code error, DC inputs (tt) | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | extracted OTA | CI run L |
 | supply current while converting (tt) | <= 500 uA | 195.7 uA: core 187.1 uA, controller 8.7 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run L |
-| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | not read yet: CI run L had not ended when this was written | extracted OTA | CI run L |
-| wake-up against settled | <= 2 LSB | not read yet: CI run L had not ended when this was written | extracted OTA | CI run L |
-| settled code error | <= 4 LSB | not read yet: CI run L had not ended when this was written | extracted OTA | CI run L |
+| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | 0 LSB in the 3 of 8 cases that had ended (codes 96, 672 and 1184 equal to the model's); the rest had not ended | extracted OTA | CI run L |
+| wake-up against settled | <= 2 LSB | 0 LSB at ss_hot in both cases (+0.49 V and +1.1 mV); the other corners had not ended | extracted OTA | CI run L |
+| settled code error | <= 4 LSB | 1 LSB at ss_hot (4054 against 4055 at +0.49 V); the other corners had not ended | extracted OTA | CI run L |
 | OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run K |
 | OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run K |
 | OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run K |
@@ -67,14 +67,14 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 | drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match | extracted | signoff run signoff/ota.toml on 1860d97 |
 | bias start-up, zero state and PD release | <= 5 us | 0.83 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run K |
 | power-down current, clock stopped (ff_hot) | <= 5 uA | 1.83 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run K |
-| controller outputs more than 10% from a rail through PD release (own row) | 0 | not read yet: CI run L had not ended when this was written | schematic, kit-cell controller | CI run L |
-| first START after release and TIE, error of its edges (own row) | <= 5 ns | not read yet: CI run L had not ended when this was written | same | CI run L |
+| controller outputs more than 10% from a rail through PD release (own row) | 0 | not read: its log was not examined before the session ended | schematic, kit-cell controller | CI run L |
+| first START after release and TIE, error of its edges (own row) | <= 5 ns | not read: its log was not examined before the session ended | same | CI run L |
 | output common mode within 5 mV of VCM after PD release | printed | 1.31 / 1.32 us at tt and ss_cold; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run K |
 | cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run K |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
 CI run L is a whole `.ci/run` on a clean clone of commit 119f72a, with an empty HOME and nothing
-else running on this machine's 8 cores. It had not ended when this was written, after about 60 minutes; its conversion bench and its first agreement case had ended. CI run K was the same on commit 8e278d9, which
+else running on this machine's 8 cores. It had not ended when this was written, 98 minutes in: its conversion bench, 3 of 8 agreement cases and the wake-up bench at ss_hot had ended, and its eighth agreement case had just started, so the run was heading for about 120 minutes, the hard limit of CI. The CPU time of the macro transients must come down before the next landing. CI run K was the same on commit 8e278d9, which
 holds the same circuits. It was stopped by hand after 30 minutes, because its own cyclic_ratio
 figures had met the row while signoff/pending still listed it, which fails a sign-off. Its
 benches named in the table had ended by then.
@@ -85,7 +85,7 @@ shared the 8 cores. That is over the budget of 8 CPU-minutes, and the switched r
 in swdrv and the drawn OTA made it grow from the 16.9 CPU-minutes of CI run J (436 MOSFETs).
 doc/failures/sim-conversion-cpu-time.md gives every lever that was tried. The cyclic_ratio bench
 took 45 to 69 CPU-seconds a sample on average over the four corners in CI run K. The whole CI
-took more than 60 minutes in CI run L, over the 60-minute aim.
+would have taken about 120 minutes in CI run L, twice the 60-minute aim.
 
 Records of runs outside CI are in doc/: doc/crossed.md holds the block benches at the crossed
 corners (`make crossed`). `make sweep` (16 DC inputs at tt and 4 at each other corner, recorded
