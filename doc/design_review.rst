@@ -136,7 +136,8 @@ reran some of them. Its findings are kept here in the same form.
        load, the macro transients use Gear with at most 0.5 ns a step, and while the
        controller idles and in clock 0 it injects the RSD reference, so the comparators never
        strobe on an exactly balanced input. comparator_dc strobes where clkgen does at tt.
-     - All 18 macro transients of CI runs I, J and L ran to their ends. ``make sweep`` records
+     - All 18 macro transients of CI runs I and J ran to their ends, and so did every one of CI
+       run L that had ended by the end of the session. ``make sweep`` records
        16 DC inputs at tt and 4 at each other corner in doc/sweep.md; it has not run on the
        present circuit yet. A trial of it with a 2 ns step and KLU stopped 2 of 7 conversions
        at tt at a strobe edge (doc/failures/sim-conversion-cpu-time.md).
