@@ -10,10 +10,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 all: rtl synth layout extracted
 
-# Controller for d_cosim
+# Controller and power-down logic for d_cosim
 rtl: $(BUILD)/rtl/adc_ctrl_cosim.vvp
 
-$(BUILD)/rtl/adc_ctrl_cosim.vvp: rtl/adc_ctrl.sv rtl/adc_ctrl_cosim.sv
+$(BUILD)/rtl/adc_ctrl_cosim.vvp: rtl/adc_ctrl.sv rtl/pdlogic.sv rtl/adc_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s adc_ctrl_cosim $^
 

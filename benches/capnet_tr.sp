@@ -124,17 +124,14 @@ rinp vinps vinp 500
 rinn vinns vinn 500
 rpd pds pd 1k
 
-* Hold the controller's other lines: awake, out of reset, TIE low, code outputs low
-vawake awake 0 {vdd}
-vrstn rstn 0 {vdd}
+* Hold TIE low
 vtie tie 0 0
-vidle idle 0 0
 
 * Place the network, its driver and the integrator amplifier
-xdrv rstf int swap xcf dbl ref tern ff rf tie awake idle idle idle idle idle idle idle idle idle idle idle idle idle
+xdrv rstf int swap xcf dbl ref tern ff rf tie
 + p1 p1b p1e p1eb p2 p2b p2e p2eb qh qhb ql qlb jff jrf
 + inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb cfbx cfbxb cfrst cfrstb
-+ tiec drdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 pd rstn rstc vddc vdd 0 swdrv
++ tiec vdd 0 swdrv
 xnet vinp vinn vrefp vrefn vcm vcmi sp sn outp outn vsp vsn t0 t1 t2 t3 t4 p1e p2
 + inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb cfbx cfbxb cfrst cfrstb
 + vdd 0 capnet

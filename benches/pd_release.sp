@@ -1,6 +1,9 @@
 * Kit-cell controller through power-down release
 .include build/synth/adc_ctrl.spice
-.include benches/include/ctrl_cells.spice
+
+* Controller as kit-cell transistors on its switched rail
+xctrl clk rstc pd start cmph cmpl rstf integ swap xcf dbl ref tern ff rf tie awake
++ cdout0 cdout1 cdout2 cdout3 cdout4 cdout5 cdout6 cdout7 cdout8 cdout9 cdout10 cdout11 cdrdy vddc 0 adc_ctrl
 
 * The kit cells on a switched rail stop at clock edges with the default tolerance
 .option klu chgtol=1e-15 method=gear reltol=1e-4
@@ -36,14 +39,16 @@ rql ql_src cmpl 1k
 vqlb qlb_src 0 0
 rqlb qlb_src qlb 1k
 
-* Phases, the switch driver with the header, clamps and reset hold
+* Phases, the power-down logic with the header, clamps and reset hold, and the switch driver
 xclk clk pd 0 p1 p1b p1e p1eb p2 p2b p2e p2eb stb vddd 0 clkgen
-xdrv rstf integ swap xcf dbl ref tern ff rf tie awake cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5
+xpdl rstf integ swap xcf dbl ref tern ff rf tie awake cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5
 + cdout6 cdout7 cdout8 cdout9 cdout10 cdout11
++ rstfc intc swapc xcfc dblc refc ternc ffc rfc tiec drdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 pd rst_n rstc vddc vddd 0 pdlogic
+xdrv rstfc intc swapc xcfc dblc refc ternc ffc rfc tiec
 + p1 p1b p1e p1eb p2 p2b p2e p2eb cmph qhb cmpl qlb
 + jff jrf inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb
-+ cfbx cfbxb cfrst cfrstb tiec drdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
-+ dout10 dout11 pd rst_n rstc vddc vddd 0 swdrv
++ cfbx cfbxb cfrst cfrstb tieo vddd 0 swdrv
 
 * Load the switch lines with the capacitor network on quiet analog nodes
 vcm cm_src 0 0.6
@@ -65,7 +70,7 @@ rvsn vsn vcm 10k
 * Each mode line carries about 25 fF of gates and 15 fF of wire.
 xljff jff 0 cparasitic c=40f
 xljrf jrf 0 cparasitic c=40f
-xltie tiec 0 cparasitic c=20f
+xltie tieo 0 cparasitic c=20f
 
 * Wire loads of the core
 xwp1 p1 0 cparasitic c=30f
@@ -78,6 +83,16 @@ xwp2eb p2eb 0 cparasitic c=20f
 xwstb stb 0 cparasitic c=20f
 xwvddc vddc 0 cparasitic c=20f
 xwrstc rstc 0 cparasitic c=5f
+xwrstfc rstfc 0 cparasitic c=5f
+xwintc intc 0 cparasitic c=5f
+xwswapc swapc 0 cparasitic c=5f
+xwxcfc xcfc 0 cparasitic c=5f
+xwdblc dblc 0 cparasitic c=5f
+xwrefc refc 0 cparasitic c=5f
+xwternc ternc 0 cparasitic c=5f
+xwffc ffc 0 cparasitic c=5f
+xwrfc rfc 0 cparasitic c=5f
+xwtiec tiec 0 cparasitic c=5f
 xlpin0 drdy 0 cparasitic c=10f
 xlpin1 dout0 0 cparasitic c=10f
 xlpin2 dout1 0 cparasitic c=10f
@@ -95,7 +110,7 @@ xlpin12 dout11 0 cparasitic c=10f
 .control
 save vddd#branch v(vddd) v(vddc) v(clk) v(start) v(rstc) v(rstf) v(integ) v(swap) v(xcf) v(dbl) v(ref) v(tern) v(ff) v(rf) v(tie) v(awake)
 + v(cdrdy) v(cdout0) v(cdout1) v(cdout2) v(cdout3) v(cdout4) v(cdout5) v(cdout6) v(cdout7) v(cdout8) v(cdout9) v(cdout10) v(cdout11)
-+ v(cfrstb) v(xdrv.intc) v(inxb) v(xdrv.xcfb) v(xdrv.dblb) v(xdrv.refb) v(xdrv.ternb) v(xdrv.ffc) v(xdrv.rfc) v(tiec)
++ v(cfrstb) v(intc) v(inxb) v(xcfc) v(dblc) v(refc) v(ternc) v(ffc) v(rfc) v(tieo)
 + v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 tran 1n 1.8u 0 1n uic
 
@@ -108,7 +123,7 @@ let checked = 0
 * Check the clamped outputs in power-down, through release and after
 * Times fall 50 ns after a clock edge or between edges.
 foreach t 0.15u 0.3u 0.36u 0.4u 0.45u 0.55u 0.75u 0.95u 1.15u 1.35u 1.55u 1.75u
-  foreach node cfrstb xdrv.intc inxb xdrv.xcfb xdrv.dblb xdrv.refb xdrv.ternb xdrv.ffc xdrv.rfc tiec rstc drdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
+  foreach node cfrstb intc inxb xcfc dblc refc ternc ffc rfc tieo rstc drdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
     meas tran level find v($node) at=$t
     let checked = checked + 1
     if (level > lo) & (level < hi)
@@ -151,7 +166,7 @@ echo "droop_mv = $&droop_mv"
 
 * TIE must fall at the fifth edge after the reset release
 meas tran t_first when v(clk)=0.5*vsup rise=1 from=$&t_rstc
-meas tran t_tie when v(tiec)=0.5*vsup fall=1 from=0.5u
+meas tran t_tie when v(tieo)=0.5*vsup fall=1 from=0.5u
 let tie_error_ns = abs(t_tie - t_first - 0.8u) * 1e9
 echo "tie_error_ns = $&tie_error_ns"
 
@@ -159,7 +174,7 @@ echo "tie_error_ns = $&tie_error_ns"
 * and integration begins one clock later
 meas tran t_begin when v(clk)=0.5*vsup rise=1 from=$&t_tie
 meas tran t_cf when v(cfrstb)=0.5*vsup rise=1 from=0.5u
-meas tran t_integ when v(xdrv.intc)=0.5*vsup rise=1 from=0.5u
+meas tran t_integ when v(intc)=0.5*vsup rise=1 from=0.5u
 let start_error_ns = (abs(t_cf - t_begin) + abs(t_integ - t_begin - 200n)) * 1e9
 echo "start_error_ns = $&start_error_ns"
 .endc

@@ -1,5 +1,6 @@
 * Power-down current with the clock stopped
 .include circuits/adc_core.spice
+.include circuits/adc_macro.spice
 .include build/synth/adc_ctrl.spice
 .include benches/include/macro.spice
 .include benches/include/ctrl_cells.spice

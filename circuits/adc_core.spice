@@ -1,12 +1,11 @@
 * Analog core of the hybrid ADC
-.subckt adc_core VINP VINN VREFP VREFN VCM CLK PD RSTN T0 T1 T2 T3 T4
-+ RSTF INT SWAP XCF DBL REF TERN FF RF TIE AWAKE CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11
-+ CMPH CMPL RSTC DRDY DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 VDDA VDDD VDDC VSS
+.subckt adc_core VINP VINN VREFP VREFN VCM CLK PD T0 T1 T2 T3 T4
++ RSTFC INTC SWAPC XCFC DBLC REFC TERNC FFC RFC TIEC CMPH CMPL VDDA VDDD VSS
 
 * Bias and integrator
 * SP feeds the OTA's inverting input and its Cf goes to OUTP in the straight state
 xbias PD VBP VBPC VBN VBNC VCMI VDDA VSS bias
-xota SN SP OUTP OUTN VCM VBP VBPC VBN VBNC P1 P1B P2 P2B PD TIEC VDDA VSS ota
+xota SN SP OUTP OUTN VCM VBP VBPC VBN VBNC P1 P1B P2 P2B PD TIEO VDDA VSS ota
 xcap VINP VINN VREFP VREFN VCM VCMI SP SN OUTP OUTN VSP VSN T0 T1 T2 T3 T4 P1E P2
 + INX INXB SMP SMPB DPOS DPOSB DNEG DNEGB DZERO DZEROB XSMP XSMPB XTOP CFAS CFAX CFBS CFBSB
 + CFBX CFBXB CFRST CFRSTB VDDA VSS capnet
@@ -18,10 +17,10 @@ xcmpl OUTP OUTN VSP VSN VREFN VREFP VCM P1 P1B P2 P2B P2E P2EB STB JFF JRF CMPL 
 
 * Phases and switch drive
 xclk CLK PD VBN P1 P1B P1E P1EB P2 P2B P2E P2EB STB VDDD VSS clkgen
-xdrv RSTF INT SWAP XCF DBL REF TERN FF RF TIE AWAKE CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11
+xdrv RSTFC INTC SWAPC XCFC DBLC REFC TERNC FFC RFC TIEC
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CMPH QHB CMPL QLB
 + JFF JRF INX INXB SMP SMPB DPOS DPOSB DNEG DNEGB DZERO DZEROB XSMP XSMPB XTOP CFAS CFAX CFBS CFBSB
-+ CFBX CFBXB CFRST CFRSTB TIEC DRDY DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 PD RSTN RSTC VDDC VDDD VSS swdrv
++ CFBX CFBXB CFRST CFRSTB TIEO VDDD VSS swdrv
 
 * Estimated wire loads between blocks
 * Phase lines run about 300 um across the core at 0.1 fF/um; the OTA outputs and the
@@ -66,9 +65,16 @@ xwcfrstb CFRSTB VSS cparasitic c=10f
 xwjff JFF VSS cparasitic c=15f
 xwjrf JRF VSS cparasitic c=15f
 
-* The controller's rail and outputs cross about 100 um of its own block, and TIE runs
-* 150 um to the OTA
-xwvddc VDDC VSS cparasitic c=20f
-xwtiec TIEC VSS cparasitic c=15f
-xwrstc RSTC VSS cparasitic c=5f
+* The clamped enables run about 50 um from the power-down logic, and TIE 150 um to the OTA
+xwrstfc RSTFC VSS cparasitic c=5f
+xwintc INTC VSS cparasitic c=5f
+xwswapc SWAPC VSS cparasitic c=5f
+xwxcfc XCFC VSS cparasitic c=5f
+xwdblc DBLC VSS cparasitic c=5f
+xwrefc REFC VSS cparasitic c=5f
+xwternc TERNC VSS cparasitic c=5f
+xwffc FFC VSS cparasitic c=5f
+xwrfc RFC VSS cparasitic c=5f
+xwtiec TIEC VSS cparasitic c=5f
+xwtieo TIEO VSS cparasitic c=15f
 .ends adc_core

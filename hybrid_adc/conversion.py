@@ -4,7 +4,8 @@ import sys
 
 from . import model, readout, transient
 
-INPUTS = (-0.49, 0.1234)
+# Near negative full scale, where the state and the code error are largest
+INPUTS = (-0.49,)
 
 
 def main():

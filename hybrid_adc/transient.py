@@ -46,13 +46,14 @@ class Timing:
         return self.clock0 + ((conversion - 1) * 80 + 73) * CLOCK
 
 
-# A powered macro: the operating point with PD low, then idle clocks until the OTA's output
-# common mode has settled from wherever the operating point left the CMFB capacitors
-SETTLED = Timing(powered_down=0, pd_release=1e-9, clock_start=0, reset=0.3e-6, start=2.35e-6, start_stop=2.75e-6, clock0=2.4e-6)
+# A powered macro: the operating point with PD low and RST_N low, where the clamps hold TIE high
+# and so the CMFB node on its replica's gate. Reset is released at 0.1 us, TIE falls at the fifth
+# edge (1.0 us), and the conversion begins 0.6 us later, after the output common mode has settled.
+SETTLED = Timing(powered_down=0, pd_release=1e-9, clock_start=0, reset=0.1e-6, start=1.55e-6, start_stop=1.95e-6, clock0=1.6e-6)
 
 # Wake-up: the operating point in power-down with CLK stopped, PD released and CLK started at
-# 1 us, START high from 5 us after the release, so the woken and a settled conversion run back to back
-WAKEUP = Timing(powered_down=1, pd_release=1e-6, clock_start=1e-6, reset=0.1e-6, start=5.95e-6, start_stop=40e-6, clock0=6e-6)
+# 0.2 us, and the conversion begun at the edge 5 us after the release
+WOKEN = Timing(powered_down=1, pd_release=0.2e-6, clock_start=0.2e-6, reset=0.1e-6, start=5.15e-6, start_stop=5.55e-6, clock0=5.2e-6)
 
 
 class SimulationError(Exception):
@@ -160,7 +161,8 @@ def sequence(seed, count):
 
 
 def controller_deck(run, clocks=2, seed=0xACE1):
-    """The kit-cell controller idle for a clock, then converting for a few clocks, as a current bench.
+    """The kit-cell controller with its power-down logic, idle for a clock, then converting for a few
+    clocks, as a current bench.
 
     Reset is released at 50 ns and START rises at 250 ns, so the controller idles ready
     from 400 to 600 ns and clock 0 of the conversion begins at 600 ns."""
@@ -169,11 +171,14 @@ def controller_deck(run, clocks=2, seed=0xACE1):
     for index, bit in enumerate(sequence(seed, clocks + 4)):
         time = index * CLOCK + CLOCK / 2
         points += [f"{time:g} {points[-1].split()[1]}", f"{time + edge:g} {bit * vdd:g}"]
-    outputs = "rstf integ swap xcf dbl ref_en tern ff rf tie awake " + " ".join(f"dout_{bit}" for bit in range(readout.BITS)) + " drdy"
+    enables = "rstf integ swap xcf dbl ref tern ff rf tie awake"
+    codes = " ".join(f"cdout{bit}" for bit in range(readout.BITS))
+    clamped = "rstfc intc swapc xcfc dblc refc ternc ffc rfc tiec drdy " + " ".join(f"dout{bit}" for bit in range(readout.BITS))
     stop = clock0 + (clocks + 1) * CLOCK
     lines = [
-        "* controller in kit cells, current while converting",
+        "* controller in kit cells behind its power-down logic, current while converting",
         f'.include "{run["header"]}"',
+        f'.include "{run["netlist"]}"',
         f'.include "{Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}"',
         f'.include "{ROOT / "build/synth/adc_ctrl.spice"}"',
         # KLU: about ten times faster than the default solver on 2,800 kit-cell transistors
@@ -191,8 +196,13 @@ def controller_deck(run, clocks=2, seed=0xACE1):
         f"vcmp cmp_src 0 pwl({' '.join(points)})",
         "rcmph cmp_src cmph 50",
         "rcmpl cmp_src cmpl 50",
-        f"xctrl clk rst_n pd start cmph cmpl {outputs} vddd 0 adc_ctrl",
-        *(f"xload{index} {name} 0 cparasitic c=5f" for index, name in enumerate(outputs.split())),
+        # The controller draws from vddd, not through the header: behind the header's 15 pF rail the
+        # kit cells took over 25 times longer to simulate, and the header passes the same current.
+        f"xctrl clk rstc pd start cmph cmpl {enables} {codes} cdrdy vddd 0 adc_ctrl",
+        f"xpdl {enables} cdrdy {codes} {clamped} pd rst_n rstc vddc vddd 0 pdlogic",
+        "xwvddc vddc 0 cparasitic c=20f",
+        "xwrstc rstc 0 cparasitic c=5f",
+        *(f"xload{index} {name} 0 cparasitic c=5f" for index, name in enumerate(clamped.split())),
         ".control",
         "save vddd#branch",
         f"tran 1n {stop:g} 0 2n",

@@ -1,4 +1,4 @@
-"""Wake-up bench: a conversion 5 us after power-down release against the settled conversion after it."""
+"""Wake-up bench: a conversion 5 us after power-down release against a settled conversion."""
 
 import sys
 
@@ -11,11 +11,11 @@ CASES = (("full", 0.49), ("zero", 0.0011))
 def figures(results, high):
     """Wake error (woken against settled) and settled code error, the larger of the cases, with each case's codes.
 
-    results holds (case, vin, printed values) for each case."""
+    results holds (case, vin, woken run's printed values, settled run's printed values) for each case."""
     wake, settled_error, rows = 0, 0, []
-    for case, vin, found in results:
-        woken = readout.code(found, "code1_", high)
-        settled = readout.code(found, "code2_", high)
+    for case, vin, woken_found, settled_found in results:
+        woken = readout.code(woken_found, "code1_", high)
+        settled = readout.code(settled_found, "code1_", high)
         ideal = model.ideal_code(vin / transient.VREF)
         wake = max(wake, abs(woken - settled))
         settled_error = max(settled_error, abs(settled - ideal))
@@ -26,16 +26,24 @@ def figures(results, high):
 def main():
     try:
         run = transient.settings()
-        jobs = [(transient.macro_deck(f"wake-up, {case} scale", run, vin, reads=2, timing=transient.WAKEUP),
-                 run["folder"] / f"wakeup_{case}.sp") for case, vin in CASES]
+
+        # Run each woken and each settled conversion as a job of its own
+        jobs = []
+        for case, vin in CASES:
+            jobs.append((transient.macro_deck(f"woken conversion, {case} scale", run, vin, reads=1, timing=transient.WOKEN),
+                         run["folder"] / f"woken_{case}.sp"))
+            jobs.append((transient.macro_deck(f"settled conversion, {case} scale", run, vin, reads=1),
+                         run["folder"] / f"settled_{case}.sp"))
         printed = transient.simulate_all(jobs)
-        wake, settled_error, rows = figures([(case, vin, found) for (case, vin), found in zip(CASES, printed)], run["vdd"])
+        pairs = [(case, vin, printed[2 * index], printed[2 * index + 1]) for index, (case, vin) in enumerate(CASES)]
+        wake, settled_error, rows = figures(pairs, run["vdd"])
     except (transient.SimulationError, readout.ReadError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
-    for (case, vin, woken, settled, ideal), found in zip(rows, printed):
+    for (case, vin, woken, settled, ideal), (_, _, woken_found, settled_found) in zip(rows, pairs):
         print(f"case {case}: vin {vin:+.4f} V, woken code {woken}, settled code {settled}, ideal {ideal}")
-        print(f"cpu_s_{case} = {readout.one(found, 'cpu_s'):.0f}")
+        print(f"cpu_s_woken_{case} = {readout.one(woken_found, 'cpu_s'):.0f}")
+        print(f"cpu_s_settled_{case} = {readout.one(settled_found, 'cpu_s'):.0f}")
     print(f"wake_error_lsb = {wake}")
     print(f"code_error_lsb = {settled_error}")
     return 0

@@ -6,14 +6,24 @@ from hybrid_adc import transient
 
 
 def test_drdy_edges_follow_the_schedule():
-    assert transient.SETTLED.drdy(1) == pytest.approx(2.4e-6 + 73 * 200e-9)
-    assert transient.WAKEUP.drdy(2) == pytest.approx(6.0e-6 + 153 * 200e-9)
+    assert transient.SETTLED.drdy(1) == pytest.approx(1.6e-6 + 73 * 200e-9)
+    assert transient.WOKEN.drdy(2) == pytest.approx(5.2e-6 + 153 * 200e-9)
 
 
 def test_wake_up_keeps_start_low_for_five_microseconds():
-    timing = transient.WAKEUP
+    timing = transient.WOKEN
     assert timing.start - timing.pd_release >= 4.9e-6
+    assert timing.clock0 - timing.pd_release == pytest.approx(5e-6)
     assert timing.clock_start == timing.pd_release
+
+
+def test_conversions_begin_on_a_clock_edge_after_tie():
+    for timing in (transient.SETTLED, transient.WOKEN):
+        edges = (timing.clock0 - timing.clock_start) / 200e-9
+        assert edges == pytest.approx(round(edges))
+        assert timing.start < timing.clock0 < timing.start_stop
+    # TIE falls at the fifth edge after the reset release
+    assert transient.SETTLED.clock0 - 5 * 200e-9 - transient.SETTLED.reset >= 0.5e-6
 
 
 def test_trim_word_bits():
@@ -66,10 +76,10 @@ def test_a_stalled_run_fails_and_is_not_run_again(tmp_path):
 
 def test_macro_deck_limits_the_step_and_reads_both_conversions(tmp_path):
     run = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "folder": tmp_path, "vdd": 1.2}
-    deck = transient.macro_deck("wake-up", run, 0.49, reads=2, timing=transient.WAKEUP)
+    deck = transient.macro_deck("wake-up", run, 0.49, reads=2, timing=transient.WOKEN)
     tran = [line for line in deck.splitlines() if line.startswith("tran ")]
-    assert tran == [f"tran 1n {transient.WAKEUP.drdy(2) + 0.15e-6:g} 0 5e-10"]
+    assert tran == [f"tran 1n {transient.WOKEN.drdy(2) + 0.15e-6:g} 0 5e-10"]
     assert deck.index(".option method=gear") < deck.index(".control")
     assert ".option klu" not in deck
-    assert ".param vin=0.49 pd0=1 tpd=1e-06" in deck
+    assert ".param vin=0.49 pd0=1 tpd=2e-07" in deck
     assert (tmp_path / "adc_ctrl_cosim.vvp").is_symlink()

@@ -37,11 +37,6 @@ vt2 t2 0 {vdd * trim2}
 vt1 t1 0 {vdd * trim1}
 vt0 t0 0 {vdd * trim0}
 
-* Analog core
-xcore vinp vinn vrefp vrefn vcm clk pd rst_n t0 t1 t2 t3 t4
-+ rstf integ swap xcf dbl ref tern ff rf tie awake cdrdy cdout0 cdout1 cdout2 cdout3 cdout4 cdout5 cdout6 cdout7 cdout8 cdout9 cdout10 cdout11
-+ cmph cmpl rstc drdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 vdda vddd vddc 0 adc_core
-
 * Load the output pins with a gate input and 100 um of wire each
 xlpindrdy drdy 0 cparasitic c=10f
 xlpindout0 dout0 0 cparasitic c=10f
