@@ -62,10 +62,11 @@ convert: setup all
 
 # DC sweep of the whole macro at every corner, recorded in doc/sweep.md
 # Each corner is its own target, so make -j4 sweep runs them side by side. SWEEP_JOBS conversions
-# of the 16 at tt run at a time, and one at a time of the 4 at each other corner. A corner whose
+# of the 16 at tt run at a time, and SWEEP_OTHER_JOBS of the 4 at each other corner. A corner whose
 # runs stop still gets recorded.
 SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEP_JOBS ?= 3
+SWEEP_OTHER_JOBS ?= 1
 SWEEP_RUNS = $(SWEEP_CORNERS:%=$(BUILD)/sweep/%.done)
 
 sweep: $(SWEEP_RUNS)
@@ -75,7 +76,7 @@ sweep: $(SWEEP_RUNS)
 $(BUILD)/sweep/%.done: setup all
 	mkdir -p $(@D)/runs
 	rm -f $@
-	if SWEEP_JOBS=$(if $(filter tt,$*),$(SWEEP_JOBS),1) signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
+	if SWEEP_JOBS=$(if $(filter tt,$*),$(SWEEP_JOBS),$(SWEEP_OTHER_JOBS)) signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
 	then echo ended > $@; else echo failed > $@; fi
 
 # Block benches at the crossed corners, recorded in doc/crossed.md

@@ -81,7 +81,8 @@ meas tran ipd avg ibias from=15.5u to=16u
 meas tran ipd_ota avg iota from=15.5u to=16u
 
 * find the last exit from the 1% band in each window
-let inramp = (time gt 0.9u) * (time lt 6u)
+* The ramp window opens where the supply ramp ends.
+let inramp = (time gt 1u) * (time lt 6u)
 let inpd = time gt 16u
 let err_ramp = inramp * abs(ibias - ramp_final) / ramp_final
 let err_pd = inpd * abs(ibias - pd_final) / pd_final
@@ -97,15 +98,20 @@ let pd_ota_ua = 1e6 * ipd_ota
 echo "ibias_ua = $&ibias_ua"
 echo "pd_ua = $&pd_ua"
 echo "pd_ota_ua = $&pd_ota_ua"
-if t_ramp > 0.9u
-  let settle_ramp_us = (t_ramp - 0.9u) * 1e6
+* A bias already inside its band at the end of the ramp has settled in zero time.
+meas tran err_ramp_start find err_ramp at=1.002u
+if (t_ramp < 1u) & (err_ramp_start < 0.01)
+  let t_ramp = 1u
+end
+if t_ramp >= 1u
+  let settle_ramp_us = (t_ramp - 1u) * 1e6
   echo "settle_ramp_us = $&settle_ramp_us"
 end
 if t_pd > 16u
   let settle_pd_us = (t_pd - 16u) * 1e6
   echo "settle_pd_us = $&settle_pd_us"
 end
-if (t_ramp > 0.9u) & (t_pd > 16u)
+if (t_ramp >= 1u) & (t_pd > 16u)
   let settle_us = vecmax(settle_ramp_us) 
   if settle_pd_us > settle_ramp_us
     let settle_us = settle_pd_us
