@@ -64,9 +64,10 @@ def ideal_code(x):
     return min(max(math.floor(FULL_CODE / 2 * (1 + x)), 0), FULL_CODE - 1)
 
 
-def convert(x, stage=None, noise=None):
+def convert(x, stage=None, noise=None, transfers=None):
     """Convert x = Vin / Vref. noise, if given, is a function of no arguments
-    that returns one input-referred noise sample in units of Vref."""
+    that returns one input-referred noise sample in units of Vref. transfers, if given,
+    is a list that receives the charge step of each incremental clock, in Vrc."""
     stage = stage or Stage()
     sample = noise or (lambda: 0.0)
     keep = 1.0 - stage.leak
@@ -79,7 +80,10 @@ def convert(x, stage=None, noise=None):
         for _ in range(INTEGRATIONS):
             x_now = sign * (x + sample())
             decision = 1 if state + stage.feedforward * x_now > stage.comparator_offset else -1
-            state = keep * state + (1 + stage.alpha) * x_now - (1 + stage.beta) * decision + stage.offset
+            step = (1 + stage.alpha) * x_now - (1 + stage.beta) * decision
+            if transfers is not None:
+                transfers.append(step)
+            state = keep * state + step + stage.offset
             count += int(sign) * decision
     residue = state
 

@@ -4,8 +4,20 @@ import sys
 
 from . import model, readout, transient
 
-# Near full scale, and near zero where the transfers alternate between +Vrc and -Vrc
-CASES = (("full", 0.49), ("zero", 0.0011))
+# Half scale, one case a corner. Near zero every transfer is a full Vrc and the reference
+# charges cancel, near full scale the transfers cancel and the reference charges add up. At
+# 0.2504 V the incremental transfers still sum to three quarters of the near-zero case, a
+# quarter of them are 1.5 Vrc, larger than any near zero, and the count N is half of full
+# scale's (exposure() from the conversion equations, checked in the tests).
+CASES = (("half", 0.2504),)
+
+
+def exposure(vin):
+    """What a wake-up error can act on in the incremental part: the sum of the transfer magnitudes,
+    the largest transfer (both in Vrc), and the net reference count N."""
+    transfers = []
+    count = model.convert(vin / transient.VREF, transfers=transfers).count
+    return sum(map(abs, transfers)), max(map(abs, transfers)), abs(count)
 
 
 def figures(results, high):

@@ -39,5 +39,19 @@ def test_missing_settled_code_fails():
         wakeup.figures([("full", 0.49, woken, settled)], 1.2)
 
 
-def test_cases_include_both_ends():
-    assert [vin for _, vin in wakeup.CASES] == [0.49, 0.0011]
+def test_one_case_shows_both_ends():
+    # Near zero the transfers sum to 64 Vrc with N = 0, near full scale to 3.2 Vrc with N = 62
+    zero, full = wakeup.exposure(0.0011), wakeup.exposure(0.49)
+    assert zero[0] == pytest.approx(64, abs=0.1) and zero[2] == 0
+    assert full[0] == pytest.approx(3.24, abs=0.05) and full[2] == 62
+    (case, vin), = wakeup.CASES
+    transfers, largest, count = wakeup.exposure(vin)
+    assert transfers >= 0.7 * zero[0]
+    assert largest > 1.4 * zero[1]
+    assert count >= 0.5 * full[2]
+
+
+def test_case_sits_inside_its_code():
+    (case, vin), = wakeup.CASES
+    position = 2048 * (1 + vin / 0.5) % 1
+    assert 0.25 < position < 0.75
