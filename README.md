@@ -28,21 +28,32 @@ cycle a full Vrc of slack.
         +--+------------+                          +--------+-------+
         |     swdrv     |<----- CMPH, CMPL -----------------+
         +--^---------^--+                                   |
-   enables |         | P1 P2 P1E P2E STB                    |
-        +--+----+  +-+------+                               |
-        |adc_ctrl| | clkgen |<-- CLK                        |
-        +--+----+  +--------+                               |
-           +-----> DOUT[11:0], DRDY <-----------------------+
+   clamped |         | P1 P2 P1E P2E STB                    |
+   enables |       +-+------+                               |
+        +--+----+  | clkgen |<-- CLK                        |
+        |pdlogic|  +--------+                               |
+        | header|---> VDDC, RSTC                            |
+        +--^--+-+                                           |
+   enables |  +----> DOUT[11:0], DRDY                       |
+        +--+-----+                                          |
+        |adc_ctrl|<-- CMPH, CMPL ---------------------------+
+        +--------+
 ```
 
 Every analog block is a hand-written SPICE subcircuit in circuits/, one block a file, on
-sg13_lv devices, cap_cmim and rppd. circuits/adc_core.spice connects them. The controller is
-synthesizable SystemVerilog in rtl/adc_ctrl.sv; in every transient it runs in ngspice's
-d_cosim with Icarus, and Yosys maps it to the kit's cells for the power-down and pd_release
-benches and for its share of the supply current. The controller runs on its own rail, which a
-PMOS header in swdrv switches off in power-down. Its reset is held until the rail is back up,
-and its outputs reach the rest of the macro through clamp gates on VDDD, which hold the idle
-levels until the controller is out of reset.
+sg13_lv devices, cap_cmim and rppd. circuits/adc_core.spice connects the analog core, and
+circuits/adc_macro.spice adds the power-down logic (pdlogic) on the always-on supply. The
+controller is synthesizable SystemVerilog in rtl/adc_ctrl.sv. It runs on its own rail, which a
+PMOS header in pdlogic switches off in power-down. Its reset is held until the rail is back up,
+and its outputs reach swdrv through clamp gates in pdlogic, which hold the idle levels until the
+controller is out of reset, and DOUT and DRDY leave through isolation gates there.
+
+In the long transients (conversion, agreement, wake-up, sweep) the controller and the power-down
+logic run as levels in ngspice's d_cosim with Icarus (rtl/pdlogic.sv is the level twin of
+circuits/pdlogic.spice, and tests/test_pdlogic.py compares the two on transistors), because
+there the block only passes levels. The powerdown and pd_release benches simulate pdlogic on
+transistors with Yosys's kit-cell mapping of the controller, and the controller's share of the
+supply current comes from a short run of both.
 
 ## Results
 
