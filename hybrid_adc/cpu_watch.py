@@ -54,12 +54,12 @@ def watch(out, name, interval):
 
 
 def bench_of(folder, root):
-    """The run's folder below root, cut to its configuration, kind, bench and corner."""
+    """The run's folder below root, cut to its configuration, kind and bench."""
     try:
         parts = Path(folder).resolve().relative_to(Path(root).resolve()).parts
     except ValueError:
         return "outside " + str(root)
-    return "/".join(parts[:4]) or "."
+    return "/".join(parts[:3]) or "."
 
 
 def totals(path, root):

@@ -42,8 +42,8 @@ def test_known_cpu_time(tmp_path):
     root = tmp_path / "signoff"
     table = burn(tmp_path, [(root / "macro/spec/conversion/tt", 1.5)])
     found = cpu_watch.totals(table, root)
-    assert list(found) == ["macro/spec/conversion/tt"]
-    runs, cpu = found["macro/spec/conversion/tt"]
+    assert list(found) == ["macro/spec/conversion"]
+    runs, cpu = found["macro/spec/conversion"]
     assert runs == 1
     assert 1.3 < cpu < 1.9
 
@@ -51,8 +51,8 @@ def test_known_cpu_time(tmp_path):
 @pytest.mark.parametrize("order", [(0.4, 1.2), (1.2, 0.4)])
 def test_report_puts_the_larger_bench_first_in_either_order(tmp_path, order):
     root = tmp_path / "signoff"
-    names = ["macro/spec/first/tt", "macro/spec/second/tt"]
-    table = burn(tmp_path, [(root / name, seconds) for name, seconds in zip(names, order)])
+    names = ["macro/spec/first", "macro/spec/second"]
+    table = burn(tmp_path, [(root / name / "tt", seconds) for name, seconds in zip(names, order)])
     lines = cpu_watch.report(table, root)
     larger = names[order.index(max(order))]
     assert lines[2].startswith(f"| {larger} | 1 |")
