@@ -2,11 +2,22 @@
 .subckt bias PD VBP VBPC VBN VBNC VCMI VDD VSS
 
 * constant-gm core
-xmpa VBN VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
+* The NMOS pair runs near weak inversion, where the current follows the
+* resistor and temperature more than the process. With a pair a quarter as wide
+* the current spread 2.9 times from ss_cold to ff_hot, now 2.7 times.
+xmpa ncore VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
 xmpb VBP VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
-xmn1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-xmn2 VBP VBN degen VSS sg13_lv_nmos w=16u l=1u ng=4
-xrcore degen VSS VSS rppd w=1u l=60u b=0
+xmn1 ncore ncore VSS VSS sg13_lv_nmos w=16u l=1u ng=4
+xmn2 VBP ncore degen VSS sg13_lv_nmos w=64u l=1u ng=16
+xrcore degen VSS VSS rppd w=1u l=71u b=0
+
+* sink reference
+* Four units of the OTA's tail feed four units of its sinks, so each sink unit
+* carries exactly a tail unit's current. The cascode at VCMI gives the feed the
+* tail's Vsd, and the four units keep sigma(I_load)/I_load near 6%.
+xmvbnf feed VBP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+xmvbnc VBN VCMI feed feed sg13_lv_pmos w=48u l=0.3u ng=4
+xmvbn VBN VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=4
 
 * NMOS cascode gate
 xmpnc VBNC VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
@@ -21,7 +32,7 @@ xrnc nclift VSS VSS rppd w=0.5u l=100u b=0
 xcmsw cmtop PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xrcm cmtop cmlift VSS rppd w=0.5u l=120u b=0
 xmcm VCMI VCMI cmlift VDD sg13_lv_pmos w=4u l=0.3u ng=1
-xmncm VCMI VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+xmncm VCMI ncore VSS VSS sg13_lv_nmos w=16u l=1u ng=4
 xccm VCMI VSS cap_cmim w=50u l=50u
 
 * start-up
@@ -41,6 +52,7 @@ xpdinvn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpdbp VBP pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpdbpc VBPC pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpdbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xpdcore ncore PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xpdbnc VBNC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xpdcm VCMI PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xpdk kick PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

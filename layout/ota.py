@@ -19,20 +19,21 @@ SCHEMATIC = "circuits/ota.spice"
 # of net run short. Within a row the output devices come first, next to the
 # spine column.
 ROWS = [
-    ("pmos", [("VDD", "dummy xtail xtail xtail xrtail xtail xtail dummy")]),
-    ("pmos", [("tail", "dummy xinp xinn xinn xinp xinp xinn xinn xinp dummy"),
+    ("pmos", [("VDD", "dummy xtail xtail tap xrtail tap xtail xtail dummy")]),
+    ("pmos", [("tail", "dummy xinp xinn xinn xinp tap xinp xinn xinn xinp dummy"),
               ("rtail", "dummy xrinp xrinn dummy")]),
-    ("nmos", [("VSS", "dummy xsinkp xsinkn xsinkp xsinkn xsinkp xsinkn xrsink xwdio xwsink dummy")]),
-    ("nmos", [("VSS", "dummy xncasp xncasn xncasn xncasp xboostp xboostn xrboost xrncas dummy")]),
-    ("nmos", [("VSS", "dummy xs3p xpdp xtieop xtieon xpdn xs3n xs1p xs1n xs2p xs2n xs4p xs4n xpdc xpdinvn "
-                      "xtie1n xtie2n xtieinvn dummy")]),
-    ("pmos", [("VDD", "dummy xs3pp xpdpp xtieopp xtieopn xpdpn xs3pn xs1pp xs1pn xs2pp xs2pn xs4pp xs4pn xpdpc xpdinvp "
-                      "xtie1p xtie2p xtieinvp xwsw dummy")]),
+    ("nmos", [("VSS", "dummy xsinkp xsinkn tap xsinkn xsinkp tap xsinkp xsinkn tap xsinkn xsinkp tap xsinkp xsinkn "
+                      "xrsink xwdio xwsink dummy")]),
+    ("nmos", [("VSS", "dummy xs3p xpdp xtieop xncasp xncasn xncasn xncasp xtieon xpdn xs3n xboostp xboostn xrboost "
+                      "xrncas dummy")]),
     ("caps", "xccp xccn xcsp xcsn"),
-    ("pmos", [("VDD", "dummy xpcasp xpcasn xpcasn xpcasp tap xpcasp xpcasn xpcasn xpcasp dummy"),
+    ("pmos", [("VDD", "dummy xs3pp xpdpp xtieopp xpcasp xpcasn xpcasn xpcasp tap xpcasp xpcasn xpcasn xpcasp xtieopn "
+                      "xpdpn xs3pn dummy"),
               ("VDD", "dummy xrpcas xwcas dummy")]),
     ("pmos", [("VDD", "dummy xsrcp xsrcn tap xsrcn xsrcp dummy"),
               ("VDD", "dummy xrsrc xwsrc xwmir xbloadp xbloadn xrbload dummy")]),
+    ("pmos", [("VDD", "dummy xs1pp xs1pn xs2pp xs2pn xs4pp xs4pn xpdpc xpdinvp xtie1p xtie2p xtieinvp xwsw dummy")]),
+    ("nmos", [("VSS", "dummy xs1p xs1n xs2p xs2n xs4p xs4n xpdc xpdinvn xtie1n xtie2n xtieinvn dummy")]),
 ]
 CAPS = next(wells for kind, wells in ROWS if kind == "caps")
 
