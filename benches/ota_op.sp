@@ -57,6 +57,15 @@ let tail_ua = 1e6 * abs(@n.xota.xtail.nsg13_lv_pmos[ids])
 let reference_ua = 1e6 * abs(@n.xbias.xmvbn.nsg13_lv_nmos[ids])
 let supply_ua = -1e6 * i(vdda)
 let offset_mv = 1e3 * (v(inp) - v(inn))
+
+* estimate the noise factor from the transconductances
+* Each sink and load source adds its thermal noise in proportion to its gm over
+* the input device's; the cascodes add little.
+let gm_in_ms = 1e3 * @n.xota.xinp.nsg13_lv_pmos[gm]
+let gm_sink_ms = 1e3 * @n.xota.xsinkp.nsg13_lv_nmos[gm]
+let gm_load_ms = 1e3 * @n.xota.xsrcp.nsg13_lv_pmos[gm]
+let noise_factor = 1 + (gm_sink_ms + gm_load_ms) / gm_in_ms
+
 echo "load_p_ua = $&load_p_ua"
 echo "load_n_ua = $&load_n_ua"
 echo "sink_p_ua = $&sink_p_ua"
@@ -65,5 +74,9 @@ echo "tail_ua = $&tail_ua"
 echo "reference_ua = $&reference_ua"
 echo "supply_ua = $&supply_ua"
 echo "offset_mv = $&offset_mv"
+echo "gm_in_ms = $&gm_in_ms"
+echo "gm_sink_ms = $&gm_sink_ms"
+echo "gm_load_ms = $&gm_load_ms"
+echo "noise_factor = $&noise_factor"
 .endc
 .end
