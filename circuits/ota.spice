@@ -13,7 +13,7 @@ xinn foldp INN tail tail sg13_lv_pmos w=216u l=0.3u ng=24
 
 * folding sinks
 * Each sink is 30 units of 3/2 um against 18 tail units for half the tail, so
-* it carries the load current of 12 units (15 uA at ss_cold, 35 uA at ff_hot)
+* it carries the load current of 12 units (about 15 uA at ss_cold, 37 uA at ff_hot)
 * by construction. The 2 um length halves their gm against 1 um and raises their
 * output resistance, which the folding node needs at ss_hot.
 xsinkp foldp VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=30
