@@ -46,6 +46,12 @@ NEAR_NETS = ["OUTP", "VSS", "OUTN", "VDD", "foldp", "VCM", "foldn", "topp", "cmf
 QUIET_NETS = {"OUTP", "OUTN"}
 QUIET_GAP = 2
 
+# Nets that hold the CMFB's charge, and the clocks kept away from them
+# A clock spine beside one of them injects charge on every edge. With 2 fF
+# from P2B to one bottom plate the output common mode sat 16 mV off VCM at tt.
+CHARGE_NETS = {"sampp", "sampn", "sambp", "sambn", "cmfb", "cmref"}
+CLOCK_NETS = {"P1", "P1B", "P2", "P2B", "TIE", "tieb", "PD", "pdb"}
+
 # Layers
 ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 VIA4, M5, TOPVIA1, TOPMETAL1, NWELL, PSD = (66, 0), (67, 0), (125, 0), (126, 0), (31, 0), (14, 0)
@@ -340,11 +346,16 @@ class Drawing:
                 seen.setdefault(net, []).append((channel[0][net], straps))
         wanted = [net for net in seen if len(seen[net]) > 1 or net in self.ports]
         order = [net for net in NEAR_NETS if net in wanted] + [net for net in wanted if net not in NEAR_NETS]
+        order = [net for net in order if net not in CLOCK_NETS] + [net for net in order if net in CLOCK_NETS]
         order += [net for net in self.ports if net not in seen]
-        spine_x, x = {}, -SPINE_GAP
+        # keep free columns on both sides of an output or a charge node
+        spine_x, x, spaced = {}, -SPINE_GAP, True
         for net in order:
+            if net in QUIET_NETS | CHARGE_NETS and not spaced:
+                x -= SPINE_PITCH * QUIET_GAP
             spine_x[net] = x
-            x -= SPINE_PITCH * (1 + QUIET_GAP if net in QUIET_NETS else 1)
+            spaced = net in QUIET_NETS | CHARGE_NETS
+            x -= SPINE_PITCH * (1 + QUIET_GAP if spaced else 1)
         for net, uses in seen.items():
             for track_y, straps in uses:
                 left = spine_x.get(net, min(straps)) - 150
