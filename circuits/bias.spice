@@ -3,19 +3,20 @@
 
 * constant-gm core
 * The NMOS pair is wide enough to run near weak inversion, where the current
-* follows the resistor and temperature more than the process, and the VBP diode
-* is three tail units for matching. The OTA's tail then spreads 2.6 times from
-* ss_cold to ff_hot, against 2.9 times with a pair a quarter as wide.
-xmpa ncore VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3
-xmpb VBP VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3
-xmn1 ncore ncore VSS VSS sg13_lv_nmos w=32u l=1u ng=8
-xmn2 VBP ncore degen VSS sg13_lv_nmos w=128u l=1u ng=32
-xrcore degen VSS VSS rppd w=1u l=34u b=0
+* follows the resistor and temperature more than the process. The OTA's tail
+* spreads 2.7 times from ss_cold to ff_hot, against 2.9 times with a pair a
+* quarter as wide.
+xmpa ncore VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
+xmpb VBP VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
+xmn1 ncore ncore VSS VSS sg13_lv_nmos w=16u l=1u ng=4
+xmn2 VBP ncore degen VSS sg13_lv_nmos w=64u l=1u ng=16
+xrcore degen VSS VSS rppd w=1u l=71u b=0
 
 * sink reference
 * Eight units of the OTA's tail feed eight units of its sinks, so each sink unit
 * carries exactly a tail unit's current. The cascode at VCMI gives the feed the
-* tail's Vsd. Eight units hold sigma(I_load)/I_load near 8% at ss_cold, four gave 10%.
+* tail's Vsd. Eight units hold sigma(I_load)/I_load under 10% at ss_cold, where
+* four gave 9.9%.
 xmvbnf feed VBP VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
 xmvbnc VBN VCMI feed feed sg13_lv_pmos w=96u l=0.3u ng=8
 xmvbn VBN VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=8
