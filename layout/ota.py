@@ -14,10 +14,12 @@ SCHEMATIC = "circuits/ota.spice"
 # Each row holds wells (one bulk net each) with taps at both ends. A device
 # is split into as many units as its name appears, each unit taking an equal
 # share of its fingers. A dummy is one finger of the unit beside it, tied to
-# the bulk. The rows that touch the outputs are stacked together around the
-# capacitors, and the folding nodes' rows sit below them, so that both kinds
-# of net run short. Within a row the output devices come first, next to the
-# spine column.
+# the bulk. The outputs touch only three rows: the NMOS cascodes with the
+# output switches, the capacitors and the PMOS cascodes with their switches.
+# A row's third entry lists the nets whose strips are strapped up into its
+# gate channel, so that in each cascode row the drains and the sources leave
+# on opposite sides (the NMOS drains towards the capacitors, the PMOS sources
+# towards the load sources). The other CMFB switches sit in the top rows.
 ROWS = [
     ("pmos", [("VDD", "dummy xtail xtail tap xrtail tap xtail xtail dummy")]),
     ("pmos", [("tail", "dummy xinp xinn xinn xinp tap xinp xinn xinn xinp dummy"),
@@ -42,7 +44,7 @@ CAPS = next(wells for kind, wells, *_ in ROWS if kind == "caps")
 # couple 20 fF, which counts twice in the differential half circuit.
 NEAR_NETS = ["OUTP", "VSS", "OUTN", "VDD", "foldp", "VCM", "foldn", "topp", "cmfb", "topn", "boostp", "VBP", "boostn"]
 
-# Nets whose tracks get a free track on each side
+# Nets whose tracks and spines get free neighbours
 QUIET_NETS = {"OUTP", "OUTN"}
 QUIET_GAP = 2
 
