@@ -111,6 +111,21 @@ substrate and VSS, 5.6 fF to VCM, mostly at the output switches, and 5.3 fF to t
 sources inside the PMOS cascodes. The previous drawing (commit 1860d97) carried 44.5 and 41.1 fF,
 with every output net strapped into the same channels as the cascode sources and folding nodes.
 
+Operating point of the extracted OTA with the bias block (bench ota_op, commit 082a992) and the
+clocked common mode after power-down release (bench startup, commit 6084fe6, same OTA and bias):
+
+| Corner | Load current a side | Tail | Noise factor | Common mode 9 to 10 us after release | Back within 5 mV after release |
+|---|---|---|---|---|---|
+| tt | 23.9 uA | 79.0 uA | 2.57 | +2.05 mV | 1.51 us |
+| ss_cold | 14.8 uA | 48.6 uA | 2.62 | +3.59 mV | 2.30 us |
+| ss_hot | 24.8 uA | 83.5 uA | 2.52 | +2.76 mV | 1.71 us |
+| ff_hot | 36.7 uA | 126.6 uA | 2.43 | -0.43 mV | 1.11 us |
+
+The noise factor is 1 + (gm of a sink + gm of a load source) / gm of an input device, from the
+transconductances at the operating point. The sinks' gm is still about that of the input pair,
+so the sinks add nearly as much noise as the pair. The load current over 30 mismatch samples is
+recorded in "OTA load current with mismatch".
+
 Magic extracts every finger as a device of its own, so the extracted OTA holds 290 MOSFETs where
 the schematic has 64 instances. `make extracted` (part of `make all`) runs `signoff extract` and
 then layout/fold.py, which folds the fingers on the same nets, model and length back into one
