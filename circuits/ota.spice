@@ -5,8 +5,7 @@
 * The tail is 36 units of 4/0.5 um, the unit that feeds the VBN reference in
 * the bias, so the sinks and the tail are set by drawn ratios alone. It is wide
 * so that it stays saturated with about 0.2 V at ss_cold. The wide input pair
-* runs near weak inversion, which buys gain at every corner and keeps its gm
-* above the sinks' (noise factor).
+* runs near weak inversion, which buys gain at every corner.
 xtail tail VBP VDD VDD sg13_lv_pmos w=144u l=0.5u ng=36
 xinp foldn INP tail tail sg13_lv_pmos w=216u l=0.3u ng=24
 xinn foldp INN tail tail sg13_lv_pmos w=216u l=0.3u ng=24
@@ -14,8 +13,8 @@ xinn foldp INN tail tail sg13_lv_pmos w=216u l=0.3u ng=24
 * folding sinks
 * Each sink is 30 units of 3/2 um against 18 tail units for half the tail, so
 * it carries the load current of 12 units (about 15 uA at ss_cold, 37 uA at ff_hot)
-* by construction. The 2 um length halves their gm against 1 um and raises their
-* output resistance, which the folding node needs at ss_hot.
+* by construction. The 2 um length raises their output resistance, which the
+* gain at ss_hot needs.
 xsinkp foldp VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=30
 xsinkn foldn VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=30
 
