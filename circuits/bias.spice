@@ -4,7 +4,7 @@
 * constant-gm core
 * The NMOS pair is wide enough to run near weak inversion, where the current
 * follows the resistor and temperature more than the process. The OTA's tail
-* spreads 2.7 times from ss_cold to ff_hot, against 2.9 times with a pair a
+* spreads 2.6 times from ss_cold to ff_hot, against 2.9 times with a pair a
 * quarter as wide.
 xmpa ncore VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
 xmpb VBP VBP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
@@ -14,8 +14,8 @@ xrcore degen VSS VSS rppd w=1u l=71u b=0
 
 * sink reference
 * Eight units of the OTA's tail feed eight units of its sinks, so each sink unit
-* carries exactly a tail unit's current. The cascode at VCMI gives the feed the
-* tail's Vsd. Eight units hold sigma(I_load)/I_load under 10% at ss_cold, where
+* carries a tail unit's current by ratio. The cascode at VCMI gives the feed the
+* tail's Vsd. Eight units hold sigma(I_load)/I_load at 9.2% at ss_cold, where
 * four gave 9.9%.
 xmvbnf feed VBP VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
 xmvbnc VBN VCMI feed feed sg13_lv_pmos w=96u l=0.3u ng=8
