@@ -1,34 +1,61 @@
 Capacitor network and switch driver transient
 
 * Feed supplies and references
-vdd vdds 0 {vdd}
-vddamp vdda 0 {vdd}
+* The network and the amplifier sit on VDDA and the driver on VDDD, as in the analog core.
+* The bench's own line drivers have a rail of their own, so VDDD carries the driver's current alone.
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddl vddl 0 {vdd}
 vrefp vrefps 0 0.85
 vrefn vrefns 0 0.35
 vcm vcms 0 0.6
-rvdd vdds vdd 1
 rrefp vrefps vrefp 20
 rrefn vrefns vrefn 20
 rcm vcms vcm 20
 
+* Drive each logic line through two inverters
+* The second stage has the size of the line's real driver, so every line gets a gate's edge
+* and output resistance in place of a ramp from an ideal source.
+.subckt linedrv IN OUT VDD VSS wn=0.5u wp=1u
+xn1 mid IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp1 mid IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xn2 OUT mid VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+xp2 OUT mid VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+xwmid mid VSS cparasitic c=2f
+.ends linedrv
+
 * Drive the phases
 * The clock is 200 ns with rising edges at multiples of 200 ns. P1 and P2 leave gaps of 5 and 6 ns.
+* Each pair ends as clkgen's does, the complement from a 2/4 um inverter and the phase from
+* another one on the complement.
 vp1 p1s 0 pulse(0 {vdd} 3n 1n 1n 90n 200n)
-vp1b p1bs 0 pulse({vdd} 0 3n 1n 1n 90n 200n)
 vp1e p1es 0 pulse(0 {vdd} 3n 1n 1n 88n 200n)
-vp1eb p1ebs 0 pulse({vdd} 0 3n 1n 1n 88n 200n)
 vp2 p2s 0 pulse(0 {vdd} 100n 1n 1n 95n 200n)
-vp2b p2bs 0 pulse({vdd} 0 100n 1n 1n 95n 200n)
 vp2e p2es 0 pulse(0 {vdd} 100n 1n 1n 93n 200n)
-vp2eb p2ebs 0 pulse({vdd} 0 100n 1n 1n 93n 200n)
-rp1 p1s p1 200
-rp1b p1bs p1b 200
-rp1e p1es p1e 200
-rp1eb p1ebs p1eb 200
-rp2 p2s p2 200
-rp2b p2bs p2b 200
-rp2e p2es p2e 200
-rp2eb p2ebs p2eb 200
+xdp1 p1s p1h vddl 0 linedrv wn=1u wp=2u
+xdp1e p1es p1eh vddl 0 linedrv wn=1u wp=2u
+xdp2 p2s p2h vddl 0 linedrv wn=1u wp=2u
+xdp2e p2es p2eh vddl 0 linedrv wn=1u wp=2u
+xnp1b p1b p1h 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpp1b p1b p1h vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1
+xnp1 p1 p1b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpp1 p1 p1b vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1
+xnp1eb p1eb p1eh 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpp1eb p1eb p1eh vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1
+xnp1e p1e p1eb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpp1e p1e p1eb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1
+xnp2b p2b p2h 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpp2b p2b p2h vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1
+xnp2 p2 p2b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpp2 p2 p2b vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1
+xnp2eb p2eb p2eh 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpp2eb p2eb p2eh vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1
+xnp2e p2e p2eb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpp2e p2e p2eb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1
+xwp1h p1h 0 cparasitic c=2f
+xwp1eh p1eh 0 cparasitic c=2f
+xwp2h p2h 0 cparasitic c=2f
+xwp2eh p2eh 0 cparasitic c=2f
 
 * Drive the enables, decisions, trim word and input
 * Clocks 0 to 19 reset while the amplifier's common-mode loop settles. Clocks 20 to 35
@@ -101,28 +128,27 @@ vt3 t3s 0 pwl(0 0 8201n 0 8202n {vdd} 9201n {vdd} 9202n 0 13201n 0 13202n {vdd})
 vt4 t4s 0 pwl(0 {vdd} 8201n {vdd} 8202n 0)
 vinp vinps 0 pwl(0 0.700 4201n 0.700 4202n 0.500 4401n 0.500 4402n 0.750 7201n 0.750 7202n 0.550)
 vinn vinns 0 pwl(0 0.500 4201n 0.500 4202n 0.700 4401n 0.700 4402n 0.450 7201n 0.450 7202n 0.650)
-vpd pds 0 0
-renable1 rstfs rstf 1k
-renable2 ints int 1k
-renable3 swaps swap 1k
-renable4 xcfs xcf 1k
-renable5 dbls dbl 1k
-renable6 refs ref 1k
-renable7 terns tern 1k
-renable8 ffs ff 1k
-renable9 rfs rf 1k
-rqh qhs qh 1k
-rqhb qhbs qhb 1k
-rql qls ql 1k
-rqlb qlbs qlb 1k
-rt0 t0s t0 1k
-rt1 t1s t1 1k
-rt2 t2s t2 1k
-rt3 t3s t3 1k
-rt4 t4s t4 1k
+vpd pd 0 0
+xdrstf rstfs rstf vddl 0 linedrv
+xdint ints int vddl 0 linedrv
+xdswap swaps swap vddl 0 linedrv
+xdxcf xcfs xcf vddl 0 linedrv
+xddbl dbls dbl vddl 0 linedrv
+xdref refs ref vddl 0 linedrv
+xdtern terns tern vddl 0 linedrv
+xdff ffs ff vddl 0 linedrv
+xdrf rfs rf vddl 0 linedrv
+xdqh qhs qh vddl 0 linedrv
+xdqhb qhbs qhb vddl 0 linedrv
+xdql qls ql vddl 0 linedrv
+xdqlb qlbs qlb vddl 0 linedrv
+xdt0 t0s t0 vddl 0 linedrv
+xdt1 t1s t1 vddl 0 linedrv
+xdt2 t2s t2 vddl 0 linedrv
+xdt3 t3s t3 vddl 0 linedrv
+xdt4 t4s t4 vddl 0 linedrv
 rinp vinps vinp 500
 rinn vinns vinn 500
-rpd pds pd 1k
 
 * Hold TIE low
 vtie tie 0 0
@@ -131,10 +157,10 @@ vtie tie 0 0
 xdrv rstf int swap xcf dbl ref tern ff rf tie
 + p1 p1b p1e p1eb p2 p2b p2e p2eb qh qhb ql qlb jff jrf
 + inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb cfbx cfbxb cfrst cfrstb
-+ tiec vdd 0 swdrv
++ tiec vddd 0 swdrv
 xnet vinp vinn vrefp vrefn vcm vcmi sp sn outp outn vsp vsn t0 t1 t2 t3 t4 p1e p2
 + inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb cfbx cfbxb cfrst cfrstb
-+ vdd 0 capnet
++ vdda 0 capnet
 xamp sn sp outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd tiec vdda 0 ota
 xbias pd vbp vbpc vbn vbnc vcmi vdda 0 bias
 
@@ -148,8 +174,67 @@ xcmpin vsn vcm cap_cmim w=8u l=8u
 xcmpff jff 0 cap_cmim w=3u l=3u
 xcmprf jrf 0 cap_cmim w=3u l=3u
 
+* Add the routes between the blocks
+* Estimated as in the analog core: phase lines 300 um, switch lines 100 um, the OTA outputs,
+* comparator lines and TIE 150 um, the enables 50 um, all at 0.1 fF/um. The decision
+* complements and the trim lines are taken as long as their true lines.
+xwp1 p1 0 cparasitic c=30f
+xwp1b p1b 0 cparasitic c=30f
+xwp1e p1e 0 cparasitic c=30f
+xwp1eb p1eb 0 cparasitic c=2f
+xwp2 p2 0 cparasitic c=30f
+xwp2b p2b 0 cparasitic c=30f
+xwp2e p2e 0 cparasitic c=20f
+xwp2eb p2eb 0 cparasitic c=20f
+xwoutp outp 0 cparasitic c=15f
+xwoutn outn 0 cparasitic c=15f
+xwvsp vsp 0 cparasitic c=15f
+xwvsn vsn 0 cparasitic c=15f
+xwqh qh 0 cparasitic c=15f
+xwqhb qhb 0 cparasitic c=15f
+xwql ql 0 cparasitic c=15f
+xwqlb qlb 0 cparasitic c=15f
+xwjff jff 0 cparasitic c=15f
+xwjrf jrf 0 cparasitic c=15f
+xwtiec tiec 0 cparasitic c=15f
+xwinx inx 0 cparasitic c=10f
+xwinxb inxb 0 cparasitic c=10f
+xwsmp smp 0 cparasitic c=10f
+xwsmpb smpb 0 cparasitic c=10f
+xwdpos dpos 0 cparasitic c=10f
+xwdposb dposb 0 cparasitic c=10f
+xwdneg dneg 0 cparasitic c=10f
+xwdnegb dnegb 0 cparasitic c=10f
+xwdzero dzero 0 cparasitic c=10f
+xwdzerob dzerob 0 cparasitic c=10f
+xwxsmp xsmp 0 cparasitic c=10f
+xwxsmpb xsmpb 0 cparasitic c=10f
+xwxtop xtop 0 cparasitic c=10f
+xwcfas cfas 0 cparasitic c=10f
+xwcfax cfax 0 cparasitic c=10f
+xwcfbs cfbs 0 cparasitic c=10f
+xwcfbsb cfbsb 0 cparasitic c=10f
+xwcfbx cfbx 0 cparasitic c=10f
+xwcfbxb cfbxb 0 cparasitic c=10f
+xwcfrst cfrst 0 cparasitic c=10f
+xwcfrstb cfrstb 0 cparasitic c=10f
+xwrstf rstf 0 cparasitic c=5f
+xwint int 0 cparasitic c=5f
+xwswap swap 0 cparasitic c=5f
+xwxcf xcf 0 cparasitic c=5f
+xwdbl dbl 0 cparasitic c=5f
+xwref ref 0 cparasitic c=5f
+xwtern tern 0 cparasitic c=5f
+xwff ff 0 cparasitic c=5f
+xwrf rf 0 cparasitic c=5f
+xwt0 t0 0 cparasitic c=10f
+xwt1 t1 0 cparasitic c=10f
+xwt2 t2 0 cparasitic c=10f
+xwt3 t3 0 cparasitic c=10f
+xwt4 t4 0 cparasitic c=10f
+
 .option chgtol=1e-15
-.save v(outp) v(outn) v(vsp) v(vsn) v(vrefp) v(vrefn) i(vdd)
+.save v(outp) v(outn) v(vsp) v(vsn) v(vrefp) v(vrefn) i(vddd)
 
 .control
 set num_threads=1
@@ -174,7 +259,7 @@ meas tran vin2 find vin at=4090n
 meas tran vin3 find vin at=4290n
 meas tran vref4 find vref at=4590n
 meas tran vref5 find vref at=4790n
-meas tran current avg i(vdd) from=3600n to=7200n
+meas tran current avg i(vddd) from=3600n to=7200n
 
 * Report gains and inversion
 let g_in = ((out20 - out19) - (out21 - out20)) / (vin2 - vin3)
