@@ -129,6 +129,8 @@ vt4 t4s 0 pwl(0 {vdd} 8201n {vdd} 8202n 0)
 vinp vinps 0 pwl(0 0.700 4201n 0.700 4202n 0.500 4401n 0.500 4402n 0.750 7201n 0.750 7202n 0.550)
 vinn vinns 0 pwl(0 0.500 4201n 0.500 4202n 0.700 4401n 0.700 4402n 0.450 7201n 0.450 7202n 0.650)
 vpd pd 0 0
+
+* Buffer the logic lines
 xdrstf rstfs rstf vddl 0 linedrv
 xdint ints int vddl 0 linedrv
 xdswap swaps swap vddl 0 linedrv
@@ -147,6 +149,8 @@ xdt1 t1s t1 vddl 0 linedrv
 xdt2 t2s t2 vddl 0 linedrv
 xdt3 t3s t3 vddl 0 linedrv
 xdt4 t4s t4 vddl 0 linedrv
+
+* Feed the input through its source resistance
 rinp vinps vinp 500
 rinn vinns vinn 500
 
