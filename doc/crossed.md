@@ -12,31 +12,31 @@ The locked corners pair the slow process with low supply and weak passives, and 
 | ss_hot_bcs | ss, 1.08 V, 105 C, bcs passives |
 | ff_hot_wcs | ff, 1.32 V, 105 C, wcs passives |
 
-Runs: make crossed on commit 6a6f1d5, its logs judged again by the crossed.py of the next commit, which fails a run that stopped
+Runs: make crossed on commit a66b8c3
 
 | Crossing | Bench | Figure | Value | Limit | Result | Limit from |
 |---|---|---|---|---|---|---|
-| ff_cold | ota_ac | gain_db | 78.21 | >= 60 | met | row ota_gain |
-| ff_cold | ota_ac | ugbw_mhz | 112.7 | >= 70 | met | row ota_ugbw |
-| ff_cold | ota_ac | pm_deg | 90.85 | >= 60 | met | row ota_pm |
-| ff_cold | ota_ac | cm_pm_deg | 87.15 | >= 60 | met | row ota_cm_pm |
-| ff_cold | startup | settle_us | 0.829 | <= 5 | met | row startup |
-| ff_cold | powerdown | current_ua | 0.02285 | <= 5 | met | row powerdown_current |
+| ff_cold | ota_ac | gain_db | 81.1 | >= 60 | met | row ota_gain |
+| ff_cold | ota_ac | ugbw_mhz | 171.7 | >= 70 | met | row ota_ugbw |
+| ff_cold | ota_ac | pm_deg | 90.34 | >= 60 | met | row ota_pm |
+| ff_cold | ota_ac | cm_pm_deg | 84.4 | >= 60 | met | row ota_cm_pm |
+| ff_cold | startup | settle_us | 0.8398 | <= 5 | met | row startup |
+| ff_cold | powerdown | current_ua | 0.03321 | <= 5 | met | row powerdown_current |
 | ff_cold | clkgen_tr | nonoverlap_ns | 2.822 | >= 2 | met | clkgen budget |
 | ff_cold | clkgen_tr | nonoverlap_max_ns | 2.824 | <= 8 | met | clkgen budget |
 | ff_cold | clkgen_tr | stb_after_p1e_ns | 10.06 | 10 to 20 | met | clkgen budget |
 | ff_cold | clkgen_tr | stb_fall_after_p1_ns | 9.839 | >= 0 | met | clkgen budget |
 | ff_cold | clkgen_tr | edge_max_ns | 0.3032 | <= 1 | met | clkgen budget |
-| ff_cold | comparator_dc | thr_ref_mv | 62.93 | 42.5 to 82.5 | met | comparator budget |
+| ff_cold | comparator_dc | thr_ref_mv | 63.89 | 42.5 to 82.5 | met | comparator budget |
 | ff_cold | comparator_dc | thr_zero_mv | 0.4276 | -20 to 20 | met | comparator budget |
-| ff_cold | comparator_dc | ff_gain | 0.4856 | 0.4 to 0.6 | met | comparator budget |
-| ff_cold | capnet_tr | dbl_ratio |  | 1.968 to 2.032 | no figure | trim range |
-| ff_hot_low | ota_ac | gain_db | 71.72 | >= 60 | met | row ota_gain |
-| ff_hot_low | ota_ac | ugbw_mhz | 92.58 | >= 70 | met | row ota_ugbw |
-| ff_hot_low | ota_ac | pm_deg | 81.71 | >= 60 | met | row ota_pm |
-| ff_hot_low | ota_ac | cm_pm_deg | 91.57 | >= 60 | met | row ota_cm_pm |
-| ff_hot_low | startup | settle_us | 0.1002 | <= 5 | met | row startup |
-| ff_hot_low | powerdown | current_ua | 1.633 | <= 5 | met | row powerdown_current |
+| ff_cold | comparator_dc | ff_gain | 0.4952 | 0.4 to 0.6 | met | comparator budget |
+| ff_cold | capnet_tr | dbl_ratio | 2 | 1.968 to 2.032 | met | trim range |
+| ff_hot_low | ota_ac | gain_db | 61.28 | >= 60 | met | row ota_gain |
+| ff_hot_low | ota_ac | ugbw_mhz | 125.3 | >= 70 | met | row ota_ugbw |
+| ff_hot_low | ota_ac | pm_deg | 82.6 | >= 60 | met | row ota_pm |
+| ff_hot_low | ota_ac | cm_pm_deg | 84.83 | >= 60 | met | row ota_cm_pm |
+| ff_hot_low | startup | settle_us | 0.4657 | <= 5 | met | row startup |
+| ff_hot_low | powerdown | current_ua | 2.357 | <= 5 | met | row powerdown_current |
 | ff_hot_low | clkgen_tr | nonoverlap_ns | 3.162 | >= 2 | met | clkgen budget |
 | ff_hot_low | clkgen_tr | nonoverlap_max_ns | 3.171 | <= 8 | met | clkgen budget |
 | ff_hot_low | clkgen_tr | stb_after_p1e_ns | 10.98 | 10 to 20 | met | clkgen budget |
@@ -44,29 +44,29 @@ Runs: make crossed on commit 6a6f1d5, its logs judged again by the crossed.py of
 | ff_hot_low | clkgen_tr | edge_max_ns | 0.4187 | <= 1 | met | clkgen budget |
 | ff_hot_low | comparator_dc | thr_ref_mv | 63.89 | 42.5 to 82.5 | met | comparator budget |
 | ff_hot_low | comparator_dc | thr_zero_mv | 0.4276 | -20 to 20 | met | comparator budget |
-| ff_hot_low | comparator_dc | ff_gain | 0.5192 | 0.4 to 0.6 | met | comparator budget |
-| ff_hot_low | capnet_tr | dbl_ratio | 1.999 | 1.968 to 2.032 | met | trim range |
-| ss_cold_bcs | ota_ac | gain_db | 63.27 | >= 60 | met | row ota_gain |
-| ss_cold_bcs | ota_ac | ugbw_mhz | 240.6 | >= 70 | met | row ota_ugbw |
-| ss_cold_bcs | ota_ac | pm_deg | 110.8 | >= 60 | met | row ota_pm |
-| ss_cold_bcs | ota_ac | cm_pm_deg | 87.88 | >= 60 | met | row ota_cm_pm |
-| ss_cold_bcs | startup | settle_us | 1.106 | <= 5 | met | row startup |
-| ss_cold_bcs | powerdown | current_ua | 0.0009407 | <= 5 | met | row powerdown_current |
+| ff_hot_low | comparator_dc | ff_gain | 0.524 | 0.4 to 0.6 | met | comparator budget |
+| ff_hot_low | capnet_tr | dbl_ratio | 1.998 | 1.968 to 2.032 | met | trim range |
+| ss_cold_bcs | ota_ac | gain_db | 75.51 | >= 60 | met | row ota_gain |
+| ss_cold_bcs | ota_ac | ugbw_mhz | 186.1 | >= 70 | met | row ota_ugbw |
+| ss_cold_bcs | ota_ac | pm_deg | 84.5 | >= 60 | met | row ota_pm |
+| ss_cold_bcs | ota_ac | cm_pm_deg | 86.48 | >= 60 | met | row ota_cm_pm |
+| ss_cold_bcs | startup | settle_us | 0.9704 | <= 5 | met | row startup |
+| ss_cold_bcs | powerdown | current_ua | 0.001045 | <= 5 | met | row powerdown_current |
 | ss_cold_bcs | clkgen_tr | nonoverlap_ns | 4.382 | >= 2 | met | clkgen budget |
 | ss_cold_bcs | clkgen_tr | nonoverlap_max_ns | 4.384 | <= 8 | met | clkgen budget |
 | ss_cold_bcs | clkgen_tr | stb_after_p1e_ns | 14.04 | 10 to 20 | met | clkgen budget |
 | ss_cold_bcs | clkgen_tr | stb_fall_after_p1_ns | 13.45 | >= 0 | met | clkgen budget |
 | ss_cold_bcs | clkgen_tr | edge_max_ns | 0.5621 | <= 1 | met | clkgen budget |
-| ss_cold_bcs | comparator_dc | thr_ref_mv | 65.81 | 42.5 to 82.5 | met | comparator budget |
+| ss_cold_bcs | comparator_dc | thr_ref_mv | 64.85 | 42.5 to 82.5 | met | comparator budget |
 | ss_cold_bcs | comparator_dc | thr_zero_mv | 0.4276 | -20 to 20 | met | comparator budget |
 | ss_cold_bcs | comparator_dc | ff_gain | 0.5865 | 0.4 to 0.6 | met | comparator budget |
-| ss_cold_bcs | capnet_tr | dbl_ratio | 2.001 | 1.968 to 2.032 | met | trim range |
-| ss_hot_bcs | ota_ac | gain_db | 68.59 | >= 60 | met | row ota_gain |
-| ss_hot_bcs | ota_ac | ugbw_mhz | 101.2 | >= 70 | met | row ota_ugbw |
-| ss_hot_bcs | ota_ac | pm_deg | 89.27 | >= 60 | met | row ota_pm |
-| ss_hot_bcs | ota_ac | cm_pm_deg | 90.52 | >= 60 | met | row ota_cm_pm |
-| ss_hot_bcs | startup | settle_us | 0.3655 | <= 5 | met | row startup |
-| ss_hot_bcs | powerdown | current_ua | 0.1319 | <= 5 | met | row powerdown_current |
+| ss_cold_bcs | capnet_tr | dbl_ratio | 2 | 1.968 to 2.032 | met | trim range |
+| ss_hot_bcs | ota_ac | gain_db | 63.53 | >= 60 | met | row ota_gain |
+| ss_hot_bcs | ota_ac | ugbw_mhz | 140.5 | >= 70 | met | row ota_ugbw |
+| ss_hot_bcs | ota_ac | pm_deg | 90.44 | >= 60 | met | row ota_pm |
+| ss_hot_bcs | ota_ac | cm_pm_deg | 85.12 | >= 60 | met | row ota_cm_pm |
+| ss_hot_bcs | startup | settle_us | 0.5472 | <= 5 | met | row startup |
+| ss_hot_bcs | powerdown | current_ua | 0.2582 | <= 5 | met | row powerdown_current |
 | ss_hot_bcs | clkgen_tr | nonoverlap_ns | 4.012 | >= 2 | met | clkgen budget |
 | ss_hot_bcs | clkgen_tr | nonoverlap_max_ns | 4.017 | <= 8 | met | clkgen budget |
 | ss_hot_bcs | clkgen_tr | stb_after_p1e_ns | 12.8 | 10 to 20 | met | clkgen budget |
@@ -76,21 +76,20 @@ Runs: make crossed on commit 6a6f1d5, its logs judged again by the crossed.py of
 | ss_hot_bcs | comparator_dc | thr_zero_mv | 0.4276 | -20 to 20 | met | comparator budget |
 | ss_hot_bcs | comparator_dc | ff_gain | 0.5529 | 0.4 to 0.6 | met | comparator budget |
 | ss_hot_bcs | capnet_tr | dbl_ratio | 1.999 | 1.968 to 2.032 | met | trim range |
-| ff_hot_wcs | ota_ac | gain_db | 74.15 | >= 60 | met | row ota_gain |
-| ff_hot_wcs | ota_ac | ugbw_mhz | 77.78 | >= 70 | met | row ota_ugbw |
-| ff_hot_wcs | ota_ac | pm_deg | 83.98 | >= 60 | met | row ota_pm |
-| ff_hot_wcs | ota_ac | cm_pm_deg | 89.56 | >= 60 | met | row ota_cm_pm |
-| ff_hot_wcs | startup | settle_us | 0.6603 | <= 5 | met | row startup |
-| ff_hot_wcs | powerdown | current_ua | 1.814 | <= 5 | met | row powerdown_current |
+| ff_hot_wcs | ota_ac | gain_db | 72.5 | >= 60 | met | row ota_gain |
+| ff_hot_wcs | ota_ac | ugbw_mhz | 104.8 | >= 70 | met | row ota_ugbw |
+| ff_hot_wcs | ota_ac | pm_deg | 83.81 | >= 60 | met | row ota_pm |
+| ff_hot_wcs | ota_ac | cm_pm_deg | 84.41 | >= 60 | met | row ota_cm_pm |
+| ff_hot_wcs | startup | settle_us | 0.8609 | <= 5 | met | row startup |
+| ff_hot_wcs | powerdown | current_ua | 2.519 | <= 5 | met | row powerdown_current |
 | ff_hot_wcs | clkgen_tr | nonoverlap_ns | 3.964 | >= 2 | met | clkgen budget |
 | ff_hot_wcs | clkgen_tr | nonoverlap_max_ns | 3.972 | <= 8 | met | clkgen budget |
 | ff_hot_wcs | clkgen_tr | stb_after_p1e_ns | 14.71 | 10 to 20 | met | clkgen budget |
 | ff_hot_wcs | clkgen_tr | stb_fall_after_p1_ns | 14.37 | >= 0 | met | clkgen budget |
 | ff_hot_wcs | clkgen_tr | edge_max_ns | 0.4179 | <= 1 | met | clkgen budget |
-| ff_hot_wcs | comparator_dc | thr_ref_mv | 61.97 | 42.5 to 82.5 | met | comparator budget |
+| ff_hot_wcs | comparator_dc | thr_ref_mv | 62.93 | 42.5 to 82.5 | met | comparator budget |
 | ff_hot_wcs | comparator_dc | thr_zero_mv | 0.4276 | -20 to 20 | met | comparator budget |
-| ff_hot_wcs | comparator_dc | ff_gain | 0.4952 | 0.4 to 0.6 | met | comparator budget |
-| ff_hot_wcs | capnet_tr | dbl_ratio |  | 1.968 to 2.032 | no figure | trim range |
+| ff_hot_wcs | comparator_dc | ff_gain | 0.5 | 0.4 to 0.6 | met | comparator budget |
+| ff_hot_wcs | capnet_tr | dbl_ratio | 1.999 | 1.968 to 2.032 | met | trim range |
 
-73 of 75 figures are met.
-Missed or without a figure: capnet_tr dbl_ratio at ff_cold, capnet_tr dbl_ratio at ff_hot_wcs.
+75 of 75 figures are met.
