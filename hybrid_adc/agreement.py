@@ -1,4 +1,4 @@
-"""Agreement bench: the model against one transistor-level conversion at a first-stage residue transition."""
+"""Agreement bench: the model against one transistor-level conversion at a residue transition."""
 
 import os
 import sys
@@ -7,26 +7,53 @@ from . import model, readout, transient
 
 CASES = 8
 LSB = 1.0 / 2048
+FIRST_STAGE = (0, 2, 5, 7)
 
 
-def transition(low, high, steps=40):
-    """The input where the ideal count N steps, between low and high, by bisection."""
-    below = model.convert(low).count
+def transition(low, high, key=lambda x: model.convert(x).count, steps=40):
+    """The input where key of the ideal conversion changes, between low and high, by bisection."""
+    below = key(low)
+    if key(high) == below:
+        raise ValueError(f"nothing changes between x = {low:.6f} and {high:.6f}")
     for _ in range(steps):
         middle = (low + high) / 2
-        if model.convert(middle).count == below:
+        if key(middle) == below:
             low = middle
         else:
             high = middle
     return high
 
 
+def over_range_digit(x):
+    return model.convert(x).digits[0]
+
+
+def over_range_transitions(low=-0.98, high=0.98, step=1.0 / 8192):
+    """Inputs where the ideal over-range digit d0 changes by one while the count N stays, by a sweep of x."""
+    found, x = [], low
+    last = model.convert(x)
+    while x < high:
+        x += step
+        now = model.convert(x)
+        if abs(now.digits[0] - last.digits[0]) == 1 and now.count == last.count:
+            found.append(x)
+        last = now
+    return found
+
+
+def spread(found, count):
+    return [found[round(index * (len(found) - 1) / (count - 1))] for index in range(count)]
+
+
 def inputs():
-    """Eight inputs a quarter LSB above first-stage transitions spread over the range."""
-    found = model.first_stage_transitions()
-    chosen = [found[round(index * (len(found) - 1) / (CASES - 1))] for index in range(CASES)]
+    """Eight inputs, each a quarter LSB above a transition: cases 1 to 4 at first-stage transitions
+    (four of eight spread over the range), cases 5 to 8 at transitions of the over-range digit,
+    where the doubling error of the cyclic stage moves the code."""
     step = 1.0 / 8192
-    return [transition(x - step, x) + LSB / 4 for x in chosen]
+    first_stage = [spread(model.first_stage_transitions(), 8)[index] for index in FIRST_STAGE]
+    over_range = spread(over_range_transitions(), CASES - len(FIRST_STAGE))
+    return ([transition(x - step, x) + LSB / 4 for x in first_stage]
+            + [transition(x - step, x, over_range_digit) + LSB / 4 for x in over_range])
 
 
 def main():
