@@ -271,6 +271,7 @@ def measure_lines(sequence=SEQUENCE):
         if item.kind == "step":
             lines += [
                 f"meas tran step_end find out at={times[index] + CLOCK:.6g}",
+                f"meas tran step_middle find out at={times[index] + CLOCK + item.stretch / 2:.6g}",
                 f"meas tran step_settled find out at={times[index + 1] - EDGE:.6g}",
             ]
     return lines
@@ -412,11 +413,18 @@ def parameters(positive, negative, sequence=SEQUENCE):
     return result
 
 
-def settling(found):
-    """Settling error at the end of the step's transfer phase: (error in V, error over the step)."""
+def settling(found, stretch=STRETCH):
+    """Settling error at the end of the step's transfer phase: (error in V, error over the step).
+
+    The settled value is extrapolated back to the end of the normal phase along the line through
+    the middle and the end of the stretched phase, so that a slow drift (junction leakage at
+    105 C) is not taken for settling."""
     end = readout.one(found, "step_end")
-    settled = readout.one(found, "step_settled")
+    middle = readout.one(found, "step_middle")
+    late = readout.one(found, "step_settled")
     before = readout.one(found, "out_load")
+    span = stretch - EDGE - stretch / 2
+    settled = middle - (late - middle) * (stretch / 2) / span
     step = settled - before
     if abs(step) < 0.4:
         raise StageError(f"the step moved the output by {step * 1e3:.0f} mV, not a full-scale step")

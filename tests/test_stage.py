@@ -245,14 +245,23 @@ def test_least_squares_known_answer_and_a_singular_system():
 # Settling
 
 def test_settling_known_answer():
-    found = {"step_end": [0.250030], "step_settled": [0.250050], "out_load": [-0.244950]}
+    found = {"step_end": [0.250030], "step_middle": [0.250050], "step_settled": [0.250050], "out_load": [-0.244950]}
     volts, relative = stage.settling(found)
     assert volts == pytest.approx(-20e-6)
     assert relative == pytest.approx(-20e-6 / 0.495)
 
 
+def test_settling_takes_out_a_linear_drift():
+    # settled at 0.250050 V at the end of the normal phase, drifting up 10 uV every 100 ns
+    half = stage.STRETCH / 2
+    found = {"step_end": [0.250030], "step_middle": [0.250050 + 10e-6 * half / 100e-9],
+             "step_settled": [0.250050 + 10e-6 * (stage.STRETCH - stage.EDGE) / 100e-9], "out_load": [-0.244950]}
+    volts, _ = stage.settling(found)
+    assert volts == pytest.approx(-20e-6, abs=1e-9)
+
+
 def test_settling_of_a_falling_step_keeps_its_sign():
-    found = {"step_end": [-0.250030], "step_settled": [-0.250050], "out_load": [0.244950]}
+    found = {"step_end": [-0.250030], "step_middle": [-0.250050], "step_settled": [-0.250050], "out_load": [0.244950]}
     volts, relative = stage.settling(found)
     assert volts == pytest.approx(20e-6)
     assert relative == pytest.approx(-20e-6 / 0.495)
@@ -260,9 +269,9 @@ def test_settling_of_a_falling_step_keeps_its_sign():
 
 def test_settling_without_a_full_scale_step_or_a_value_fails():
     with pytest.raises(stage.StageError, match="not a full-scale step"):
-        stage.settling({"step_end": [0.1], "step_settled": [0.1], "out_load": [0.0]})
-    with pytest.raises(readout.ReadError, match="step_settled"):
-        stage.settling({"step_end": [0.25], "out_load": [-0.245]})
+        stage.settling({"step_end": [0.1], "step_middle": [0.1], "step_settled": [0.1], "out_load": [0.0]})
+    with pytest.raises(readout.ReadError, match="step_middle"):
+        stage.settling({"step_end": [0.25], "step_settled": [0.25], "out_load": [-0.245]})
 
 
 def test_worst_settling_in_both_orders():

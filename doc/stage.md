@@ -1,0 +1,63 @@
+# Integrator stage bench
+
+The stage bench (`python3 -m hybrid_adc.stage`, bench `stage` in signoff/hybrid_adc.toml) runs
+the integrator of circuits/adc_core.spice with its real neighbours: capnet, the extracted OTA,
+the bias, both comparators, swdrv, and clkgen driven from the CLK pin. The ten enables that the
+controller's power-down logic passes to swdrv come from bench sources, each through 1 kohm and
+5 fF with 1 ns edges that begin 0.5 ns after the CLK edge, so swdrv latches them as it latches
+the controller's. The comparators decide every digit, and swdrv applies it. The trim pins hold
+the committed nominal word 16, the word that every macro bench and the model use at every
+corner. The transient uses the macro's settings (Gear, 0.5 ns longest step) with reltol 1e-4.
+
+You run it at one corner with
+
+    signoff sim signoff/hybrid_adc.toml stage --corner tt --out build/try/stage_tt
+
+## Clock sequence
+
+Two runs go side by side, one with the inputs below and one with every input negated. The
+operating point is taken with Cf in reset and TIE high, so the CMFB node starts on its
+replica's gate and no settling clocks are needed. Every state is read in the sampling phase of
+the next clock, 90 ns into it, and every decision just before the next CLK edge.
+
+| Clock | Enables | Input x | Ideal digit | Ideal state after (Vrc) |
+|---|---|---|---|---|
+| tie | RSTF, RF, TIE | 0 | | 0 |
+| load | INT | -0.98 | reference off | -0.98 |
+| step | INT, REF, transfer phase 200 ns longer | +0.98 | -1 (zero comparator, no feed-forward) | +1.0 |
+| hold | none | 0 | | +1.0 |
+| inc1 | INT, REF, FF | -0.5 | +1 | -0.5 |
+| inc2 | INT, REF, FF | +0.98 | +1 | -0.52 |
+| inc3 | INT, REF, FF | -0.815 | -1 | -0.335 |
+| cross | XCF | 0 | | +0.335 |
+| over | XCF, REF, TERN, RF | 0 | +1 | -0.665 |
+| double1 | XCF, DBL, REF, TERN, RF | 0 | -1 | -0.33 |
+| double2 | XCF, DBL, REF, TERN, RF | 0 | -1 | +0.34 |
+| final | XCF | 0 | | read only |
+
+Every comparator input keeps at least 0.08 Vrc (20 mV) from its threshold in the ideal stage.
+The bench fails when a run decides otherwise than the ideal stage, when the two runs do not
+mirror, or when the output common mode is more than 50 mV from VCM at any read.
+
+Note that swdrv crosses the plates of Cf in the sampling phase of the cross clock, so the value
+read there is the inverted state, and the bench turns its sign back
+(doc/failures/stage-cross-read.md).
+
+## Parameters
+
+Half the difference of the two runs is free of offsets, and the model's equations are fitted
+to it clock by clock. Half their sum gives the offset.
+
+| Figure | Unit | Method |
+|---|---|---|
+| leak | a clock | one minus the ratio of the state after the hold clock to the state before it, at +1.0 Vrc |
+| alpha, beta | relative | least squares over inc1 to inc3 of s' - (1 - leak) s = (1 + alpha) x - (1 + beta) d |
+| gamma, delta | relative | least squares over the over-range clock, s' - (1 - leak) s = -(1 + delta) d0, and both doublings, s' = (1 - leak) 2 (1 + gamma) s - (1 + delta) d, each with d not zero, at 0.17 and 0.08 V |
+| ratio | | (1 - leak) 2 (1 + gamma), the doubling ratio as cyclic_ratio reads it |
+| offset, offset_mv | Vrc, mV | mean over the incremental, hold, over-range and doubling clocks of the offset added to the mean of the two runs |
+| settling_error_ppm, settling_error_uv | ppm of the step, uV | output at the instant the step's transfer phase would end (200 ns into its clock) against the settled output, the larger of the two runs. The settled output is extrapolated back to that instant along the line through the middle and the end of the stretched phase, so that a slow drift such as junction leakage at 105 C is not counted. |
+
+The step clock moves the differential output from -0.245 V to +0.25 V, the largest transfer of
+the incremental mode (a 0.49 V input against a reference of the opposite sign). The row
+stage_settling of signoff/hybrid_adc.toml holds its settling error to 120 ppm of the step, with
+the derivation beside it.
