@@ -94,7 +94,7 @@ def ideal_states(sequence=SEQUENCE, sign=1):
     for item in sequence:
         x = sign * item.x
         digit = ideal_digit(item.kind, state, x)
-        if item.kind in ("idle",):
+        if item.kind == "idle":
             state = 0.0
         elif item.kind in ("load", "inc", "step"):
             state = state + x - digit
