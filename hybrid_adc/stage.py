@@ -408,8 +408,8 @@ def parameters(positive, negative, sequence=SEQUENCE):
         raise StageError(f"the doubling ratio {doubling:.5g} is far outside the trim range")
     if not abs(result["alpha"]) < 0.1 or not abs(result["beta"]) < 0.1 or not abs(result["delta"]) < 0.1:
         raise StageError("an input or reference gain is more than 10% off, so a transfer failed")
-    if not 0 <= result["leak"] < 0.01:
-        raise StageError(f"the leakage {result['leak']:.3g} a clock is outside 0 to 1%")
+    if not abs(result["leak"]) < 0.01:
+        raise StageError(f"the leakage {result['leak']:.3g} a clock is more than 1% either way")
     return result
 
 

@@ -212,13 +212,16 @@ def test_parameters_known_answer():
 @pytest.mark.parametrize("name", ["alpha", "beta", "gamma", "delta", "leak"])
 def test_each_parameter_is_read_alone_with_its_sign(name):
     for value in (1e-3, -1e-3):
-        if name == "leak" and value < 0:
-            continue
         result = stage.parameters(simulated(1, **{name: value}), simulated(-1, **{name: value}))
         assert result[name] == pytest.approx(value, rel=1e-6)
         for other in ("alpha", "beta", "gamma", "delta"):
             if other != name and name != "leak":
                 assert result[other] == pytest.approx(0.0, abs=1e-9), other
+
+
+def test_leakage_beyond_one_percent_fails():
+    with pytest.raises(stage.StageError, match="leakage"):
+        stage.parameters(simulated(1, leak=0.02), simulated(-1, leak=0.02))
 
 
 def test_swapped_runs_fail():
