@@ -92,12 +92,14 @@ crossed: setup all
 	  --out $(BUILD)/crossed/$$0-$$1 > $(BUILD)/crossed/$$0-$$1.log 2>&1 || echo "$$1 at $$0 failed"'
 	$(PYTHON) -m hybrid_adc.crossed doc/crossed.md "make crossed on commit $$(git rev-parse --short HEAD)" $(BUILD)/crossed
 
-# Doubling ratio of the whole macro against the short runs at tt and ss_cold, in doc/ratio_check.md
+# Doubling ratio of the stage bench against the short runs at tt and ss_cold, in doc/ratio_check.md
+# Each corner runs three ngspice processes, so the corners run one after the other. A corner
+# whose runs stop is still recorded, as a miss.
 ratio-check: setup all
 	rm -rf $(BUILD)/ratio_check
 	for corner in tt ss_cold; do \
-	  signoff sim signoff/hybrid_adc.toml ratio_check --corner $$corner --out $(BUILD)/ratio_check/$$corner & \
-	done; wait
+	  signoff sim signoff/hybrid_adc.toml ratio_check --corner $$corner --out $(BUILD)/ratio_check/$$corner || true; \
+	done
 	$(PYTHON) -m hybrid_adc.ratio_check --record doc/ratio_check.md "make ratio-check on commit $$(git rev-parse --short HEAD)" $(BUILD)/ratio_check
 
 # Datasheet curves in doc/plots, from a transistor-level run at typical
