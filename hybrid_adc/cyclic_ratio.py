@@ -19,7 +19,10 @@ VCM = 0.6
 TYPICAL_VDD = 1.2
 SETTLE_CLOCKS = 15
 BLOCK_CLOCKS = 6
-WORDS = BITS + 1
+# The search starts at the nominal word and predicts from the nominal step of 0.1 %
+START_WORD = 16
+TRIM_STEP = 0.002
+WORDS = 6
 STEP = 5e-9
 RELTOL = 1e-4
 COMMON_LIMIT = 0.1
@@ -51,25 +54,40 @@ def typical_header(text):
     return header
 
 
-def search_word(ratio_of, bits=BITS, target=TARGET):
-    """The trim word whose ratio is nearest target, by successive approximation from the MSB.
+def search_word(ratio_of, bits=BITS, target=TARGET, start=START_WORD, step=TRIM_STEP):
+    """The trim word whose ratio is nearest target.
 
-    A bit is kept while the ratio stays at or below target. The word found and the next one
-    up straddle target, so the nearer of the two is taken."""
+    The word is predicted from the ratio at start and the nominal trim step, and once more from
+    the step measured between the two. The search then walks one word at a time towards target
+    until two neighbours straddle it, so the nearer of the two is taken."""
     ratios = {}
+    last = (1 << bits) - 1
 
     def measured(word):
         if word not in ratios:
             ratios[word] = ratio_of(word)
         return ratios[word]
 
-    word = 0
-    for bit in reversed(range(bits)):
-        trial = word | 1 << bit
-        if measured(trial) <= target:
-            word = trial
-    if word + 1 < 1 << bits and abs(measured(word + 1) - target) < abs(measured(word) - target):
-        word += 1
+    def predicted(word, slope):
+        return min(max(word + round((target - measured(word)) / slope), 0), last)
+
+    # predict from the nominal step, then once more from the measured one
+    word = predicted(start, step)
+    if word != start:
+        slope = (measured(word) - measured(start)) / (word - start)
+        if slope <= 0:
+            raise readout.ReadError(f"the ratio does not rise from word {min(word, start)} to {max(word, start)}")
+        word = predicted(word, slope if slope > step / 4 else step)
+
+    # walk to the neighbour on the other side of target
+    direction = 1 if measured(word) < target else -1
+    while 0 <= word + direction <= last:
+        following = word + direction
+        if (measured(following) - target) * direction >= 0:
+            if abs(ratios[following] - target) < abs(ratios[word] - target):
+                word = following
+            break
+        word = following
     return word, ratios
 
 

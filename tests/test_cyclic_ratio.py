@@ -83,24 +83,51 @@ def test_search_finds_the_word_below_target():
     ratio_of, calls = linear(1.9836)
     word, ratios = cyclic_ratio.search_word(ratio_of)
     assert word == 16
-    assert calls == [16, 24, 20, 18, 17]
+    assert calls == [16, 17]
     assert ratios[16] == pytest.approx(1.9996)
 
 
 def test_search_takes_the_last_step_the_other_way():
-    # R(22) = 1.9994 and R(23) = 2.0004: bit 0 is rejected by the rule but 23 is nearer
+    # R(22) = 1.9994 and R(23) = 2.0004: 23 is nearer, and the step is half the nominal one
     ratio_of, calls = linear(1.9774)
     word, _ = cyclic_ratio.search_word(ratio_of)
     assert word == 23
-    assert len(calls) == len(set(calls)) == 5
+    assert calls == [16, 19, 23, 22]
 
 
-def test_search_steps_up_past_a_row_of_kept_bits():
-    # R(7) = 1.9993 and R(8) = 2.0003, where 8 was the rejected trial of bit 3
+def test_search_walks_down_to_the_nearer_neighbour():
+    # R(7) = 1.9993 and R(8) = 2.0003
     ratio_of, calls = linear(1.9923)
     word, _ = cyclic_ratio.search_word(ratio_of)
     assert word == 8
-    assert len(calls) == 5
+    assert len(calls) == len(set(calls)) == 4
+
+
+@pytest.mark.parametrize("step", [0.001, 0.002, 0.003])
+def test_search_finds_the_nearest_word_within_the_session_room(step):
+    for offset in (1.95, 1.962, 1.9774, 1.9836, 1.9923, 2.0, 2.021, 2.05):
+        ratio_of, calls = linear(offset, step)
+        word, _ = cyclic_ratio.search_word(ratio_of)
+        assert word == min(range(32), key=lambda k: abs(offset + step * k - 2.0))
+        assert len(calls) <= cyclic_ratio.WORDS
+
+
+def test_search_with_uneven_steps_takes_the_nearer_neighbour():
+    # binary-weighted trim with the largest bit 3% long, as a mismatch draw could leave it
+    weights = [0.002 * 2 ** bit for bit in range(5)]
+    weights[4] *= 1.03
+
+    def ratio_of(word):
+        return 1.9702 + sum(weight for bit, weight in enumerate(weights) if word >> bit & 1)
+
+    word, ratios = cyclic_ratio.search_word(ratio_of)
+    assert word == min(range(32), key=lambda k: abs(ratio_of(k) - 2.0))
+    assert len(ratios) <= cyclic_ratio.WORDS
+
+
+def test_search_fails_when_the_ratio_falls_with_the_word():
+    with pytest.raises(readout.ReadError, match="does not rise"):
+        cyclic_ratio.search_word(lambda word: 2.03 - 0.002 * word)
 
 
 def test_search_ends_at_the_range_limits():
@@ -165,3 +192,33 @@ def test_deck_reads_each_block_before_it_pauses():
     for index in range(cyclic_ratio.WORDS):
         reads = [float(value) for value in re.findall(r"at=(\S+)", "\n".join(cyclic_ratio.measure_lines(index)))]
         assert cyclic_ratio.pause_time(index) < min(reads) < max(reads) < cyclic_ratio.pause_time(index + 1)
+
+
+def levels(deck, name):
+    match = re.search(rf"(?m)^v{name} \S+ 0 pwl\(([^)]*)\)", deck)
+    values = match[1].replace("{", "").replace("*vdd}", "").split()
+    return list(zip((float(time) for time in values[::2]), (float(level) for level in values[1::2])))
+
+
+def level_at(points, time):
+    return [level for point_time, level in points if point_time <= time][-1]
+
+
+def test_cf_is_out_of_reset_from_each_transfer_to_its_read():
+    deck = cyclic_ratio.deck("header.spice", "cells.spice", cyclic_ratio.WORDS)
+    reset = levels(deck, "rst")
+    clock = cyclic_ratio.CLOCK
+    for index in range(cyclic_ratio.WORDS):
+        for integrate, double, read in cyclic_ratio.block(index).values():
+            for time in (integrate * clock + cyclic_ratio.P1_RISE, integrate * clock + cyclic_ratio.P2_RISE,
+                         double * clock + cyclic_ratio.READ, read * clock + cyclic_ratio.READ):
+                assert level_at(reset, time) == 0, (index, time)
+            # reset in the transfer half of the read clock, where the run pauses
+            assert level_at(reset, read * clock + cyclic_ratio.PAUSE) == 1
+
+
+def test_blocks_follow_each_other_clock_by_clock():
+    for index in range(cyclic_ratio.WORDS):
+        clocks = [*cyclic_ratio.block(index)["pos"], *cyclic_ratio.block(index)["neg"]]
+        assert clocks == list(range(clocks[0], clocks[0] + cyclic_ratio.BLOCK_CLOCKS))
+        assert cyclic_ratio.block(index + 1)["pos"][0] == clocks[-1] + 1
