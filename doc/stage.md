@@ -61,3 +61,28 @@ The step clock moves the differential output from -0.245 V to +0.25 V, the large
 the incremental mode (a 0.49 V input against a reference of the opposite sign). The row
 stage_settling of signoff/hybrid_adc.toml holds its settling error to 120 ppm of the step, with
 the derivation beside it.
+
+## Results
+
+Each corner was run once with `signoff sim signoff/hybrid_adc.toml stage --corner CORNER` on
+commit 0cf6426, on the schematic blocks with the extracted OTA, without mismatch and with trim
+word 16. Parameters are relative errors, leak a clock, offset in Vrc (and mV), as the model's
+Stage takes them.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| alpha | -1.021e-3 | +8.15e-4 | -1.83e-4 | -5.48e-4 |
+| beta | -4.98e-4 | +4.13e-4 | -1.21e-4 | -3.5e-5 |
+| gamma | -4.98e-4 | +1.514e-3 | +7.95e-5 | -1.75e-5 |
+| delta | -9.65e-4 | +1.823e-3 | -4.02e-5 | -1.62e-4 |
+| leak | 5.27e-4 | -1.01e-4 | 3.58e-5 | 8.32e-5 |
+| offset (Vrc) | -2.27e-5 | -4.6e-6 | -5.5e-6 | -5.95e-5 |
+| offset (mV) | -0.0057 | -0.0011 | -0.0014 | -0.0149 |
+| doubling ratio | 1.997951 | 2.003230 | 2.000087 | 1.999799 |
+| settling error (ppm of the step) | 34.0 | 1596 (missed) | 8.9 | 11.3 |
+| settling error (uV) | 16.8 | 790 | 4.4 | 5.6 |
+| CPU seconds, both runs | 416 | 308 | 300 | 481 |
+
+At ss_cold the step does not settle within the transfer phase (doc/failures/stage-settling-ss-cold.md),
+so every parameter there carries part of that error. A negative leak means that the held state
+grows over a clock.
