@@ -134,30 +134,19 @@ def core_ports(text):
 
 
 def core_nodes(ports):
-    """The bench node of each adc_core port. Ports of the controller's power-down interface, where
-    the core still has them, are held awake."""
+    """The bench node of each adc_core port."""
     direct = {"VINP", "VINN", "VREFP", "VREFN", "VCM", "CLK", "PD", "VDDA", "VDDD", "CMPH", "CMPL",
               *(f"T{bit}" for bit in range(5))}
-    awake = {"RSTN": "rst_n", "AWAKE": "awake"}
-    outputs = {"RSTC", "VDDC", "DRDY", *(f"DOUT{bit}" for bit in range(12))}
-    idle = {"CDRDY", *(f"CD{bit}" for bit in range(12))}
-    aliases = {"INT": "integ", "REF": "ref"}
+    enables = {f"{name.upper()}C": name for name in ENABLES} | {"INTC": "integ"}
     nodes = []
     for port in ports:
         name = port.upper()
-        base = name[:-1] if name.endswith("C") and name[:-1].lower() in ENABLES + ("int",) else name
         if name == "VSS":
             nodes.append("0")
         elif name in direct:
             nodes.append(name.lower())
-        elif base.lower() in ENABLES or base in aliases:
-            nodes.append(aliases.get(base, base.lower()))
-        elif name in awake:
-            nodes.append(awake[name])
-        elif name in outputs:
-            nodes.append(f"core_{name.lower()}")
-        elif name in idle:
-            nodes.append("low")
+        elif name in enables:
+            nodes.append(enables[name])
         else:
             raise StageError(f"adc_core port {port} has no place in the stage bench")
     missing = set(ENABLES) - set(nodes)
@@ -235,11 +224,6 @@ def deck(header, netlist, core, sign, vdd, sequence=SEQUENCE, word=WORD):
         "* enables from the controller's side, each through a gate's output resistance",
         *enable_lines,
     ]
-    if "rst_n" in nodes or "awake" in nodes or "low" in nodes:
-        lines += ["", "* power-down interface held awake",
-                  f"vrstn rst_n_source 0 {vdd:g}", "rrstn rst_n_source rst_n 50",
-                  f"vawake awake_source 0 {vdd:g}", "rawake awake_source awake 1k",
-                  "vlow low 0 0"]
     lines += [
         "",
         "* analog core",

@@ -94,20 +94,23 @@ def test_clock_stretches_only_the_step_transfer():
     assert gaps[[item.name for item in stage.SEQUENCE].index("step")] == pytest.approx(stage.CLOCK + stage.STRETCH)
 
 
-OLD_PORTS = ("VINP VINN VREFP VREFN VCM CLK PD RSTN T0 T1 T2 T3 T4 RSTF INT SWAP XCF DBL REF TERN FF RF TIE AWAKE "
-             "CDRDY CD0 CD1 CD2 CD3 CD4 CD5 CD6 CD7 CD8 CD9 CD10 CD11 CMPH CMPL RSTC DRDY DOUT0 DOUT1 DOUT2 DOUT3 "
-             "DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 VDDA VDDD VDDC VSS").split()
 NEW_PORTS = ("VINP VINN VREFP VREFN VCM CLK PD T0 T1 T2 T3 T4 RSTFC INTC SWAPC XCFC DBLC REFC TERNC FFC RFC TIEC "
              "CMPH CMPL VDDA VDDD VSS").split()
 
 
-@pytest.mark.parametrize("ports", [OLD_PORTS, NEW_PORTS])
-def test_core_ports_reach_the_bench_sources(ports):
-    nodes = stage.core_nodes(ports)
-    assert len(nodes) == len(ports)
+def test_core_ports_reach_the_bench_sources():
+    nodes = stage.core_nodes(NEW_PORTS)
+    assert len(nodes) == len(NEW_PORTS)
     assert set(stage.ENABLES) <= set(nodes)
-    assert nodes[ports.index("VSS")] == "0"
-    assert nodes[[port.upper() for port in ports].index("INT" if "INT" in ports else "INTC")] == "integ"
+    assert nodes[NEW_PORTS.index("VSS")] == "0"
+    assert nodes[NEW_PORTS.index("INTC")] == "integ"
+    assert nodes[NEW_PORTS.index("RSTFC")] == "rstf"
+    assert nodes[NEW_PORTS.index("REFC")] == "ref"
+
+
+def test_deck_reads_the_ports_of_the_committed_core():
+    ports = stage.core_ports((stage.transient.ROOT / "circuits/adc_core.spice").read_text())
+    assert len(stage.core_nodes(ports)) == len(ports)
 
 
 def test_unknown_or_missing_core_port_fails():
