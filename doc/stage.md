@@ -64,10 +64,28 @@ the derivation beside it.
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/hybrid_adc.toml stage --corner CORNER` on
-commit 0cf6426, on the schematic blocks with the extracted OTA, without mismatch and with trim
-word 16. Parameters are relative errors, leak a clock, offset in Vrc (and mV), as the model's
-Stage takes them.
+Each corner was run once with `signoff sim signoff/hybrid_adc.toml stage --corner CORNER`, on
+the schematic blocks with the extracted OTA, without mismatch and with trim word 16. Parameters
+are relative errors, leak a clock, offset in Vrc (and mV), as the model's Stage takes them. A
+negative leak means that the held state grows over a clock.
+
+On commit 68019d3, which holds the OTA whose sinks are drawn as half the tail plus the load
+current:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| alpha | -7.23e-4 | +8.163e-3 | -4.71e-4 | -6.33e-4 |
+| beta | -4.08e-4 | +7.281e-3 | -3.93e-4 | -1.94e-4 |
+| gamma | -4.81e-4 | +2.669e-3 | -1.33e-4 | -8.19e-5 |
+| delta | -7.82e-4 | +2.962e-3 | -4.11e-4 | -3.05e-4 |
+| leak | 3.29e-4 | -6.5e-5 | 1.44e-4 | 9.30e-5 |
+| offset (Vrc) | -1.44e-5 | +1.45e-5 | -5.9e-6 | -3.03e-5 |
+| doubling ratio | 1.998380 | 2.005469 | 1.999446 | 1.999650 |
+| settling error (ppm of the step) | 68.7 | 38854 (missed) | 64.1 | 13.1 |
+| settling error (uV) | 34.0 | 19228 | 31.7 | 6.5 |
+| CPU seconds, both runs | 483 | 441 | 438 | 389 |
+
+On commit 0cf6426, before that change:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -77,12 +95,10 @@ Stage takes them.
 | delta | -9.65e-4 | +1.823e-3 | -4.02e-5 | -1.62e-4 |
 | leak | 5.27e-4 | -1.01e-4 | 3.58e-5 | 8.32e-5 |
 | offset (Vrc) | -2.27e-5 | -4.6e-6 | -5.5e-6 | -5.95e-5 |
-| offset (mV) | -0.0057 | -0.0011 | -0.0014 | -0.0149 |
 | doubling ratio | 1.997951 | 2.003230 | 2.000087 | 1.999799 |
 | settling error (ppm of the step) | 34.0 | 1596 (missed) | 8.9 | 11.3 |
 | settling error (uV) | 16.8 | 790 | 4.4 | 5.6 |
 | CPU seconds, both runs | 416 | 308 | 300 | 481 |
 
-At ss_cold the step does not settle within the transfer phase (doc/failures/stage-settling-ss-cold.md),
-so every parameter there carries part of that error. A negative leak means that the held state
-grows over a clock.
+At ss_cold the step does not settle within the transfer phase on either commit
+(doc/failures/stage-settling-ss-cold.md), so every parameter there carries part of that error.

@@ -18,3 +18,12 @@ Every transfer at ss_cold carries part of this error, so the stage parameters th
 too (alpha +8.2e-4, delta +1.8e-3, and a doubling ratio of 2.00323 with word 16 against about
 1.998 at tt). The fix belongs in the OTA (the load current and the common-mode loop during
 slewing, finding 22 of the review), not in the bench. The row stands as a miss until then.
+
+## After the OTA's load-current change
+
+The same bench on 68019d3, which merges the OTA whose sinks are drawn as half the tail plus the
+load current and its redrawn layout, gave a settling error at ss_cold of 38854 ppm of the step
+(19.2 mV): the output still stood 16.7 mV above its settled value at the end of the phase in the
+positive run, and the transfers of every clock moved with it (alpha +8.2e-3, beta +7.3e-3). The
+waveform of that run was not printed, so whether the overshoot grew or the slewing slowed was
+not separated. The row stays a miss at ss_cold, now by a factor of 320.
