@@ -21,3 +21,9 @@ moves the ratio was not separated.
 Until it is, cyclic_ratio still measures its own way, and the cross-check stands as a miss. The
 next step is to give cyclic_ratio's own deck doublings with d not zero at the stage bench's
 residues, Cf crossed, with its reference lines driven per clock, and to rerun the check.
+
+## After the OTA's load-current change
+
+`make ratio-check` on 680cf06, which holds the OTA whose sinks are drawn as half the tail plus the
+load current, gave the record now in doc/ratio_check.md. The two benches still differ at both
+corners, and ss_cold is dominated by the unsettled transfers of that circuit.
