@@ -25,5 +25,6 @@ residues, Cf crossed, with its reference lines driven per clock, and to rerun th
 ## After the OTA's load-current change
 
 `make ratio-check` on 680cf06, which holds the OTA whose sinks are drawn as half the tail plus the
-load current, gave the record now in doc/ratio_check.md. The two benches still differ at both
-corners, and ss_cold is dominated by the unsettled transfers of that circuit.
+load current, gave the record now in doc/ratio_check.md: 0.044 % at tt (1.998380 against
+1.999267) and 0.336 % at ss_cold (2.005469 against 1.998731). The two benches still differ at
+both corners, and ss_cold is dominated by the unsettled transfers of that circuit.
