@@ -241,3 +241,111 @@ the same form.
      - The phases and the strobe switch in under 1 ns at their loads, four RC-loaded stages
        make the delay, and the non-overlap delays of 2.8 to 5.8 ns stay.
      - clkgen_tr at the four corners (hand runs) and at the five crossings (doc/crossed.md).
+
+Review of the drawn OTA and the corners
+=======================================
+
+A review of the drawn OTA, the corners and the cost of the whole-macro transients read the
+netlists, benches and recorded figures on commit 62821c5, ran short block benches, and measured
+the CPU time of a conversion with several solver settings. Its findings are kept here in the
+same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 22
+     - The OTA's load current existed only through drain-voltage and finger effects (4.7 to
+       11.4 uA over corners, sigma 37 % over mismatch at ss_hot), so the rising output slewed
+       at about 8 V/us after a full-scale transfer step at ss_hot.
+     - serious
+     - Fixed by drawn ratios. The tail has 36 units of 4/0.5 um, each sink 30 units of 3/2 um
+       against the 18 units of half the tail, so 12 units are load current, and the VBN
+       reference is fed from 8 tail units cascoded to the tail's source-drain voltage. The load
+       current is 23.9 / 14.8 / 24.8 / 36.7 uA a side at tt / ss_cold / ss_hot / ff_hot, with
+       sigma/mean 4.9 % at ss_hot and 9.2 % at ss_cold over 30 mismatch samples. At ss_cold the
+       mean is 15.5 uA and 13 of 30 samples fall below 15 uA, after five recorded attempts
+       (doc/failures/ota-load-current.md).
+     - ``make ota-mismatch`` (doc/ota_mismatch.md); bench ota_op at every corner; the stage
+       bench's settling row at every corner.
+   * - 23
+     - ota_ugbw missed at ss_hot on the extracted OTA (62.5 MHz), because of the comparators'
+       200 fF on each output, the passive corner and 41 to 45 fF of output wiring.
+     - serious
+     - Fixed. The comparator's sampling capacitor and injection units are halved together
+       (49 fF and 6 fF), the tail and sinks are raised within finding 22's ratios, and the
+       layout places the output switches in the cascode rows beside the capacitors, with the
+       cascode drains and sources strapped to opposite channels, so each output carries 35.0
+       and 32.6 fF of wiring. The estimated routes between blocks stay. The unity-gain
+       bandwidth is 95.0 / 140.3 / 80.4 / 100.0 MHz on the extracted OTA (15 % margin at
+       ss_hot).
+     - ota_ac rows at every corner on the extracted OTA, ota_dc, DRC and LVS in
+       signoff/ota.toml; comparator_dc at tt by hand (thresholds 0.43 and 62.9 mV,
+       feed-forward gain 0.495). The comparator's offset over mismatch samples has not run.
+   * - 24
+     - One CI run took 118 of CI's 120 minutes, about 900 CPU-minutes, and one conversion
+       27.4 CPU-minutes, with the model, logic and flow benches still to come.
+     - serious
+     - The power-down logic is a block of its own (pdlogic), simulated on transistors in the
+       powerdown and pd_release benches and as its level twin beside the controller in the
+       long transients, so swdrv fell from 265 to 126 MOSFETs and the core of those runs from
+       593 to 458. The conversion bench converts one input, the wake-up bench one input a
+       corner (0.2504 V, whose transfers and reference count the conversion equations show
+       covering both former cases), each as a woken and a settled job, and settled conversions
+       start 1.6 us after the operating point with TIE held through it. cyclic_ratio predicts
+       the trim word from the nominal step and walks to the nearer neighbour, two to four words
+       in place of five or six, with the same words and ratios. No solver setting is changed,
+       because ``make sweep`` has not run at a second setting, and fewer settling clocks or
+       clocks a word in cyclic_ratio moved its figure at ss_cold (doc/failures/ratio-tie-settle.md).
+     - The README's CPU table and wall time of the CI run named there; conversion_cpu_time in
+       signoff/pending. ``make sweep`` has not run on the present circuit.
+   * - 25
+     - No block bench printed the model's parameters, and the eight agreement inputs all sat at
+       first-stage transitions, where the cyclic stage changes no code.
+     - serious
+     - A stage bench (doc/stage.md) runs the integrator with capnet, the extracted OTA, the bias,
+       both comparators, swdrv and clkgen from the CLK pin, and prints alpha, beta, gamma and
+       delta with d not zero, the leakage, the offset and the settling error of a 0.495 V
+       transfer step at every corner, with a settling row of the project's own (120 ppm).
+       Four of the eight agreement cases sit at transitions of the over-range digit, where a
+       gamma of 1.2 % moves their codes in the model. The model does not read the stage
+       bench's parameters yet, and the OTA .noise deck is not built.
+     - stage bench at every corner (stage_settling met at tt, ss_hot and ff_hot, missed at
+       ss_cold, signoff/pending); agreement bench at tt.
+   * - 26
+     - cyclic_ratio drove its phases from sources, doubled with d = 0 from one residue, and had
+       never been compared with the macro.
+     - moderate
+     - The stage bench measures the doubling ratio with d not zero at the converter's swings,
+       with clkgen, swdrv and both comparators, and ``make ratio-check`` compares it with
+       cyclic_ratio's short runs. They differ by 0.044 % at tt and 0.336 % at ss_cold, where
+       the full-scale transfers do not settle, so cyclic_ratio still has to take the stage
+       bench's way of measuring (doc/failures/ratio-check-stage.md).
+     - doc/ratio_check.md (``make ratio-check`` on 680cf06, missed at both corners).
+   * - 27
+     - The folded cascode's noise factor is 2.15 to 2.78 over corners, so the OTA takes about
+       35 uV of the 60 uV noise row.
+     - moderate
+     - Not fixed. On the new OTA the noise factor from the operating point's transconductances,
+       1 + (gm of a sink + gm of a load source) / gm of an input device, is 2.57 / 2.62 / 2.52
+       / 2.43 (bench ota_op), because the sinks' gm is still about that of the input pair.
+     - bench ota_op at every corner; the noise row waits for the model bench and its OTA
+       .noise deck.
+   * - 28
+     - After power-down release the output common mode stayed 4.5 mV (ss_hot) and 8.2 mV
+       (ff_hot) from VCM, the pd_release figures of the last CI run were never read, and on the
+       routed controller PD and RST_N drive an unpowered block.
+     - moderate
+     - On the redrawn OTA the clocked common mode ends +2.05 / +3.59 / +2.76 / -0.43 mV from
+       VCM 9 to 10 us after release at tt / ss_cold / ss_hot / ff_hot, back inside its 5 mV
+       band 1.51 / 2.30 / 1.71 / 1.11 us after release (bench startup on commit 6084fe6). A
+       first redraw had put a clock spine beside a CMFB bottom plate and moved the common mode
+       by 15.7 mV at tt (doc/failures/ota-layout-clock-coupling.md). The pd_release figures are
+       read from their logs and given in the README. The powerdown bench on the flow's netlist
+       waits for the controller's flow, which is not built yet.
+     - startup bench at every corner; pd_release rows at ss_cold and ff_hot in CI.

@@ -136,8 +136,8 @@ every row of the specification. Only a run whose last line is SIGNOFF PASS is si
 SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 Two commands do all the set-up on a fresh machine. This one builds the controller and the OTA
-layout with its extraction, installs the Python packages and converts two DC inputs at typical
-at transistor level, printing each code against the ideal one:
+layout with its extraction, installs the Python packages and converts one DC input (-0.49 V) at typical
+at transistor level, printing its code against the ideal one:
 
     make convert
 
