@@ -157,7 +157,8 @@ reran some of them. Its findings are kept here in the same form.
      - Fixed. An 8/1 um PMOS header switches the controller's rail off in power-down, with
        15 pF of MIM on the rail for the clock edges. Gates on VDDD hold every controller output
        at its idle level and isolate DOUT and DRDY until the controller's AWAKE output rises,
-       and the controller's reset is held until its rail is up.
+       and the controller's reset is held until its rail is up. All of it now sits in the
+       power-down logic block (pdlogic).
      - powerdown row at ff_hot with the pin currents (1.88 uA), and the pd_release rows of the
        project's own at ss_cold and ff_hot (CI run L), met at tt and ss_hot in hand runs.
    * - 14
@@ -177,18 +178,18 @@ reran some of them. Its findings are kept here in the same form.
      - moderate
      - comparator_dc strobes 13 ns after P1 and falls 13 ns after it, as clkgen does at tt.
        The power-down bench sums the magnitudes of the reference, VCM and input pin currents.
-       ``make ratio-check`` compares the first doubling of the whole macro, with clkgen, swdrv
-       and both comparators in place, with the short run of the same word at tt and ss_cold.
-       The start-up window is not changed yet.
-     - comparator_dc and powerdown; ``make ratio-check`` exists but has not run yet
-       (doc/ratio_check.md is not written).
+       The start-up window opens at the end of the supply ramp. The stage bench measures the
+       doubling ratio with clkgen, swdrv and both comparators in place, and ``make
+       ratio-check`` compares it with cyclic_ratio's short runs at tt and ss_cold.
+     - comparator_dc, powerdown and startup; doc/ratio_check.md (missed at both corners, see
+       finding 26).
    * - 16
      - One conversion cost 16 CPU-minutes at tt against a budget of 10 (16.9 in CI run J).
      - serious
-     - Not met: 27.4 CPU-minutes in CI run L. No solver lever survived the sweep trial, and
-       the switched rail and the drawn OTA added devices (doc/failures/sim-conversion-cpu-time.md). The drawn OTA's
-       fingers are folded back into one device each before the macro benches simulate it.
-     - The README records the CPU time of one conversion and the CI wall time of CI run L.
+     - Not met: 21.2 CPU-minutes with the power-down logic as levels (finding 24). No solver
+       lever survived the sweep trial (doc/failures/sim-conversion-cpu-time.md). The drawn
+       OTA's fingers are folded back into one device each before the macro benches simulate it.
+     - The README records the CPU time of one conversion and the CI wall time.
 
 Review of the changed plan
 ==========================
