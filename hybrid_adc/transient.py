@@ -196,8 +196,9 @@ def controller_deck(run, clocks=2, seed=0xACE1):
         f"vcmp cmp_src 0 pwl({' '.join(points)})",
         "rcmph cmp_src cmph 50",
         "rcmpl cmp_src cmpl 50",
-        # The controller draws from vddd, not through the header: behind the header's 15 pF rail the
-        # kit cells took over 25 times longer to simulate, and the header passes the same current.
+        # The controller draws from vddd, not through the header, which passes the same current:
+        # a run behind the header's 15 pF rail had not ended after 1.5 times the CPU time of this
+        # whole run, and the rail needs the stiff options of the pd_release bench.
         f"xctrl clk rstc pd start cmph cmpl {enables} {codes} cdrdy vddd 0 adc_ctrl",
         f"xpdl {enables} cdrdy {codes} {clamped} pd rst_n rstc vddc vddd 0 pdlogic",
         "xwvddc vddc 0 cparasitic c=20f",
