@@ -4,7 +4,7 @@ import sys
 
 from . import model, readout, transient
 
-# Near negative full scale, where the state and the code error are largest
+# Near negative full scale, where gain and leakage errors move the code most
 INPUTS = (-0.49,)
 
 
