@@ -25,15 +25,14 @@ xsinkn foldn VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=30
 * more loop gain at the same node voltage.
 * In a full-scale step the folding node that takes the whole tail rises and
 * the booster pulls the cascode gate to ground. The gate then recovers at the
-* load's current alone, so each load carries six times the old 0.6 uA at
-* ss_cold, with the booster six times as wide to keep the node voltage. Four
-* times left 139 ppm of the step at ss_cold and eight times rang.
+* load's current alone, so each load carries four times the old 0.6 uA at
+* ss_cold, with the booster four times as wide to keep the node voltage.
 xncasp OUTP boostp foldp VSS sg13_lv_nmos w=12u l=0.6u ng=2
 xncasn OUTN boostn foldn VSS sg13_lv_nmos w=12u l=0.6u ng=2
-xboostp boostp foldp VSS VSS sg13_lv_nmos w=24u l=2u ng=6
-xboostn boostn foldn VSS VSS sg13_lv_nmos w=24u l=2u ng=6
-xbloadp boostp VBP VDD VDD sg13_lv_pmos w=10.8u l=0.5u ng=2
-xbloadn boostn VBP VDD VDD sg13_lv_pmos w=10.8u l=0.5u ng=2
+xboostp boostp foldp VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+xboostn boostn foldn VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+xbloadp boostp VBP VDD VDD sg13_lv_pmos w=7.2u l=0.5u ng=1
+xbloadn boostn VBP VDD VDD sg13_lv_pmos w=7.2u l=0.5u ng=1
 
 * PMOS load sources and cascodes
 * Sized for the 25 uA of ss_hot, where 0.33 V is left above a 0.75 V output.
@@ -59,8 +58,8 @@ xrinp rfold INP rtail rtail sg13_lv_pmos w=18u l=0.3u ng=1
 xrinn rfold INN rtail rtail sg13_lv_pmos w=18u l=0.3u ng=1
 xrsink rfold VBN VSS VSS sg13_lv_nmos w=15u l=2u ng=5
 xrncas cmref rboost rfold VSS sg13_lv_nmos w=2u l=0.6u ng=1
-xrboost rboost rfold VSS VSS sg13_lv_nmos w=24u l=2u ng=6
-xrbload rboost VBP VDD VDD sg13_lv_pmos w=10.8u l=0.5u ng=2
+xrboost rboost rfold VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+xrbload rboost VBP VDD VDD sg13_lv_pmos w=7.2u l=0.5u ng=1
 xrpcas cmref VBPC rtop VDD sg13_lv_pmos w=21.33u l=0.6u ng=1
 xrsrc rtop cmref VDD VDD sg13_lv_pmos w=25.6u l=0.6u ng=2
 
