@@ -56,11 +56,13 @@ of the bench's decks, and bench means `signoff sim signoff/hybrid_adc.toml stage
 |---|---|---|---|
 | redrawn OTA | 1.8/0.5, 4/2 um | 38854 ppm | bench, 68019d3 |
 | four times | 7.2/0.5, 16/2 um | 139.41 ppm | bench, a903d50 |
+| five times | 9/0.5, 20/2 um | 28 ppm | scratch, over a903d50 |
 | six times | 10.8/0.5, 24/2 um | 100.21 ppm | bench, 541aaf8 |
 | eight times | 14.4/0.5, 32/2 um | 291 ppm in the positive run, ringing | scratch only |
 
-Four times (commit a903d50) is the one kept. Its ss_hot error is 7.48 ppm on the bench. Its
-ota_ac figures, the same on the schematic and on the extracted OTA to 0.01 dB in gain, are:
+Four times (commit a903d50) is the one kept. On the bench with the extracted OTA its error is
+34.15 ppm at tt and 7.48 ppm at ss_hot. Its ota_ac figures are below, and the gains on the
+schematic agree with the extracted ones to 0.01 dB.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -74,16 +76,33 @@ ota_ac figures, the same on the schematic and on the extracted OTA to 0.01 dB in
 `signoff run signoff/ota.toml` passed on a903d50 (DRC, LVS, extraction, ota_dc at 65.67 dB, the
 layout fault).
 
-Six times (commit 541aaf8, reverted in 03e7293) meets the settling row but breaks two other
-checks. In the same bench run the state read after inc3, which is read while swdrv crosses the
+Six times (commit 541aaf8, reverted in 03e7293) meets the settling row but spoils the stage
+parameters and fails ota_dc. In the same bench run the state read after inc3, which is read while swdrv crosses the
 plates of Cf, was -0.457 Vrc against -0.336 Vrc on four times, so alpha came out at 3.8e-2 and
 beta at -2.5e-2. ota_dc at ss_cold on the extracted OTA printed no gain, because the first point
 of its DC sweep converged only through the transient operating point, with both outputs at
 52 mV. On the schematic ota_dc gave 76.77 dB at ss_cold.
 
+A faster booster also shows a second fault, in the cross clock. There swdrv crosses the plates
+of Cf in the sampling phase, Cf alone closes the loop, and the output steps by 0.17 V. The read
+after inc3 falls 90 ns into that phase, and the read of the next clock shows the settled value.
+The two differ by the following (negative run, extracted OTA, ss_cold):
+
+| Booster | Read after inc3 | Next read | Difference |
+|---|---|---|---|
+| four times, bench | -86.14 mV | -85.63 mV | 0.5 mV |
+| five times, scratch | -91.47 mV | -85.81 mV | 5.7 mV |
+| six times, bench | -118.16 mV | -84.42 mV | 33.7 mV |
+
+The five-times waveform rings there with a period of about 25 ns and 25 mV of amplitude 30 ns
+into the phase, so the booster loop is too fast against the main loop at this feedback factor.
+At four times the difference is 0.04 mV at tt and 0.01 mV at ss_hot. ota_ac measures only the
+cyclic transfer, where the phase margin stays above 84 deg, so it does not see this ringing.
+
 ## Open
 
-The row stays a miss at ss_cold, at 139.41 ppm on commit a903d50. The booster still rails in
-the slew, so the fix that remains is to keep the cascode gate off ground, either with a sink
-that carries the whole tail or with a clamp on the booster's output. Both change more than
-sizes and were not tried.
+The row stays a miss at ss_cold, at 139.41 ppm on commit a903d50. A booster faster than four
+times settles the step but rings in the cross clock, so sizes alone leave no margin between the
+two. The booster still rails in the slew, and the fix that remains is to keep the cascode gate
+off ground, either with a sink that carries the whole tail or with a clamp on the booster's
+output, or to compensate the booster loop. These change more than sizes and were not tried.
