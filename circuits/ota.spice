@@ -25,8 +25,9 @@ xsinkn foldn VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=30
 * more loop gain at the same node voltage.
 * In a full-scale step the folding node that takes the whole tail rises and
 * the booster pulls the cascode gate to ground. The gate then recovers at the
-* load's current alone, so each load carries four times the old 0.6 uA at
-* ss_cold, with the booster four times as wide to keep the node voltage.
+* load's current alone, so each load carries about 2.4 uA at ss_cold and the
+* booster is widened with it to keep the node voltage. A faster booster rings
+* when Cf alone closes the loop in the cross clock.
 xncasp OUTP boostp foldp VSS sg13_lv_nmos w=12u l=0.6u ng=2
 xncasn OUTN boostn foldn VSS sg13_lv_nmos w=12u l=0.6u ng=2
 xboostp boostp foldp VSS VSS sg13_lv_nmos w=16u l=2u ng=4
