@@ -61,7 +61,10 @@ of the bench's decks, and bench means `signoff sim signoff/hybrid_adc.toml stage
 | eight times | 14.4/0.5, 32/2 um | 291 ppm in the positive run, ringing | scratch only |
 
 Four times (commit a903d50) is the one kept. On the bench with the extracted OTA its error is
-34.15 ppm at tt and 7.48 ppm at ss_hot. Its ota_ac figures are below, and the gains on the
+34.15 ppm at tt and 7.48 ppm at ss_hot. On the schematic at ss_cold it gives 244.72 ppm with an
+offset of -0.69 mV, where the redrawn OTA gave 119.68 ppm, because the schematic's booster node
+carries none of the extracted wiring and the same booster is too fast there. Its ota_ac figures
+are below, and the gains on the
 schematic agree with the extracted ones to 0.01 dB.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
