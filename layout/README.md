@@ -74,7 +74,10 @@ the table or sits in a row or well of the wrong type.
 ## Results
 
 The figures below are from commit 6084fe6, with `signoff run signoff/ota.toml -j 2` for the
-cell and `signoff sim signoff/hybrid_adc.toml ota_ac --corner C` for the loop bench.
+cell and `signoff sim signoff/hybrid_adc.toml ota_ac --corner C` for the loop bench. The
+boosters and their loads were later drawn at four times the current, so that the cascode gates
+recover from a full-scale step at ss_cold. The figures of that cell are in the failure note on
+the stage settling at ss_cold and in the README's results.
 
 | Check or figure | Result |
 |---|---|
