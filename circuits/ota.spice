@@ -23,17 +23,12 @@ xsinkn foldn VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=30
 * cascode is regulated by a one-transistor booster. The booster sets the
 * folding node at its own Vgs, which replaces VBNC. A longer booster gives
 * more loop gain at the same node voltage.
-* In a full-scale step the folding node that takes the whole tail rises and
-* the booster pulls the cascode gate to ground. The gate then recovers at the
-* load's current alone, so each load carries about 2.4 uA at ss_cold and the
-* booster is widened with it to keep the node voltage. A faster booster rings
-* when Cf alone closes the loop in the cross clock.
 xncasp OUTP boostp foldp VSS sg13_lv_nmos w=12u l=0.6u ng=2
 xncasn OUTN boostn foldn VSS sg13_lv_nmos w=12u l=0.6u ng=2
-xboostp boostp foldp VSS VSS sg13_lv_nmos w=16u l=2u ng=4
-xboostn boostn foldn VSS VSS sg13_lv_nmos w=16u l=2u ng=4
-xbloadp boostp VBP VDD VDD sg13_lv_pmos w=7.2u l=0.5u ng=1
-xbloadn boostn VBP VDD VDD sg13_lv_pmos w=7.2u l=0.5u ng=1
+xboostp boostp foldp VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+xboostn boostn foldn VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+xbloadp boostp VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
+xbloadn boostn VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
 
 * PMOS load sources and cascodes
 * Sized for the 25 uA of ss_hot, where 0.33 V is left above a 0.75 V output.
@@ -52,15 +47,14 @@ xpcasn OUTN VBPC topn VDD sg13_lv_pmos w=128u l=0.6u ng=16
 * at ff_hot, because the load sources, the sinks and the tail do not track.
 * Each replica device keeps the finger width of the one it copies, because a
 * narrower NMOS finger carries 6 to 9% less current per micron, which the
-* folded difference turns into a 20 mV error. The replica's booster and its
-* load are full size, as in the half circuit.
+* folded difference turns into a 20 mV error.
 xrtail rtail VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3
 xrinp rfold INP rtail rtail sg13_lv_pmos w=18u l=0.3u ng=1
 xrinn rfold INN rtail rtail sg13_lv_pmos w=18u l=0.3u ng=1
 xrsink rfold VBN VSS VSS sg13_lv_nmos w=15u l=2u ng=5
 xrncas cmref rboost rfold VSS sg13_lv_nmos w=2u l=0.6u ng=1
-xrboost rboost rfold VSS VSS sg13_lv_nmos w=16u l=2u ng=4
-xrbload rboost VBP VDD VDD sg13_lv_pmos w=7.2u l=0.5u ng=1
+xrboost rboost rfold VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+xrbload rboost VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
 xrpcas cmref VBPC rtop VDD sg13_lv_pmos w=21.33u l=0.6u ng=1
 xrsrc rtop cmref VDD VDD sg13_lv_pmos w=25.6u l=0.6u ng=2
 
