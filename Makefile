@@ -6,7 +6,7 @@ BUILD := build
 # Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep crossed ratio-check ota-mismatch plots clean
+.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep crossed ratio-check plots clean
 
 all: rtl synth layout extracted
 
@@ -35,9 +35,9 @@ $(BUILD)/layout/ota.gds: layout/ota.py circuits/ota.spice
 # Extracted OTA with its fingers folded, for the macro's benches
 extracted: $(BUILD)/extracted/ota_folded.spice
 
-$(BUILD)/extracted/ota_folded.spice: $(BUILD)/layout/ota.gds layout/fold.py circuits/ota.spice
+$(BUILD)/extracted/ota_folded.spice: $(BUILD)/layout/ota.gds layout/fold.py
 	signoff extract signoff/ota.toml ota
-	$(PYTHON) layout/fold.py $(BUILD)/extracted/ota.spice $@ circuits/ota.spice
+	$(PYTHON) layout/fold.py $(BUILD)/extracted/ota.spice $@
 
 # Picture of the OTA layout in doc/plots
 layout-plot: $(BUILD)/layout/ota.gds
@@ -102,19 +102,6 @@ ratio-check: setup all
 	  signoff sim signoff/hybrid_adc.toml ratio_check --corner $$corner --out $(BUILD)/ratio_check/$$corner || true; \
 	done
 	$(PYTHON) -m hybrid_adc.ratio_check --record doc/ratio_check.md "make ratio-check on commit $$(git rev-parse --short HEAD)" $(BUILD)/ratio_check
-
-# Load current of the OTA over 30 mismatch samples at ss_hot and ss_cold, in doc/ota_mismatch.md
-# A run that stops still leaves its samples, and the record fails on a missing or garbled one.
-OTA_MISMATCH_JOBS ?= 3
-
-ota-mismatch: all
-	rm -rf $(BUILD)/ota_mismatch
-	for corner in ss_hot ss_cold; do \
-	  signoff sim signoff/hybrid_adc.toml ota_op --corner $$corner --samples 30 -j $(OTA_MISMATCH_JOBS) \
-	    --out $(BUILD)/ota_mismatch/$$corner || true; \
-	done
-	$(PYTHON) -m hybrid_adc.ota_mismatch doc/ota_mismatch.md "make ota-mismatch" "$$(git rev-parse --short HEAD)" \
-	  $(BUILD)/ota_mismatch/ss_hot $(BUILD)/ota_mismatch/ss_cold
 
 # Datasheet curves in doc/plots, from a transistor-level run at typical
 plots: setup all

@@ -9,7 +9,7 @@ xm4 jrfb JRF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Sample OUTP on the positive input node
 * A positive OUT lowers inp when the plate returns to VCM, so the inn side wins and sets Q.
-xcsp inp samplep cap_cmim w=5.725u l=5.725u  ; 49 fF
+xcsp inp samplep cap_cmim w=8.1u l=8.1u  ; 100 fF
 xpsp samplep VSS cparasitic c=5f  ; bottom plate and wire
 xm5 samplep P2 OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; both devices are near threshold at 0.6 V and 1.08 V
 xm6 samplep P2B OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=1
@@ -20,7 +20,7 @@ xm10 inp P2EB VCM VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xpip inp VSS cparasitic c=2f
 
 * Sample OUTN on the negative input node
-xcsn inn samplen cap_cmim w=5.725u l=5.725u
+xcsn inn samplen cap_cmim w=8.1u l=8.1u
 xpsn samplen VSS cparasitic c=5f
 xm11 samplen P2 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xm12 samplen P2B OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1
@@ -32,10 +32,10 @@ xpin inn VSS cparasitic c=2f
 
 * Inject into the positive input node
 * Units one to three share a bottom plate. Unit four follows them unless JRF takes it to the reference.
-xcip1 inp injectp cap_cmim w=2.005u l=2.005u  ; 6 fF, an eighth of the sampling capacitor
-xcip2 inp injectp cap_cmim w=2.005u l=2.005u
-xcip3 inp injectp cap_cmim w=2.005u l=2.005u
-xcip4 inp referp cap_cmim w=2.005u l=2.005u
+xcip1 inp injectp cap_cmim w=2.835u l=2.835u  ; 12.5 fF, an eighth of the sampling capacitor
+xcip2 inp injectp cap_cmim w=2.835u l=2.835u
+xcip3 inp injectp cap_cmim w=2.835u l=2.835u
+xcip4 inp referp cap_cmim w=2.835u l=2.835u
 xpjp injectp VSS cparasitic c=3f
 xprp referp VSS cparasitic c=1f
 xm17 injectp jffb VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -48,10 +48,10 @@ xm23 referp JRF REFP VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm24 referp jrfb REFP VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Inject into the negative input node
-xcin1 inn injectn cap_cmim w=2.005u l=2.005u
-xcin2 inn injectn cap_cmim w=2.005u l=2.005u
-xcin3 inn injectn cap_cmim w=2.005u l=2.005u
-xcin4 inn refern cap_cmim w=2.005u l=2.005u
+xcin1 inn injectn cap_cmim w=2.835u l=2.835u
+xcin2 inn injectn cap_cmim w=2.835u l=2.835u
+xcin3 inn injectn cap_cmim w=2.835u l=2.835u
+xcin4 inn refern cap_cmim w=2.835u l=2.835u
 xpjn injectn VSS cparasitic c=3f
 xprn refern VSS cparasitic c=1f
 xm25 injectn jffb VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1

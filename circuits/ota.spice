@@ -2,42 +2,43 @@
 .subckt ota INP INN OUTP OUTN VCM VBP VBPC VBN VBNC P1 P1B P2 P2B PD TIE VDD VSS
 
 * tail and input pair
-* The tail is 36 units of 4/0.5 um, the unit that feeds the VBN reference in
-* the bias, so the sinks and the tail are set by drawn ratios alone. It is wide
-* so that it stays saturated with about 0.2 V at ss_cold. The wide input pair
-* runs near weak inversion, which buys gain at every corner.
-xtail tail VBP VDD VDD sg13_lv_pmos w=144u l=0.5u ng=36
-xinp foldn INP tail tail sg13_lv_pmos w=216u l=0.3u ng=24
-xinn foldp INN tail tail sg13_lv_pmos w=216u l=0.3u ng=24
+* The tail is wide so that it stays saturated with about 0.2 V at ss_cold.
+* Its 25 times VBP's current keeps the unity-gain frequency above 75 MHz at ss_hot.
+xtail tail VBP VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15
+xinp foldn INP tail tail sg13_lv_pmos w=40u l=0.3u ng=8
+xinn foldp INN tail tail sg13_lv_pmos w=40u l=0.3u ng=8
 
 * folding sinks
-* Each sink is 30 units of 3/2 um against 18 tail units for half the tail, so
-* it carries the load current of 12 units (about 15 uA at ss_cold, 37 uA at ff_hot)
-* by construction. The 2 um length raises their output resistance, which the
-* gain at ss_hot needs.
-xsinkp foldp VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=30
-xsinkn foldn VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=30
+* Each sink carries half the tail current plus only 5 to 11 uA for the load.
+* The small load current keeps the PMOS sources and cascodes in weak inversion,
+* where both fit in the 0.28 V left above a 0.8 V output at 1.08 V, and it
+* raises their output resistance.
+xsinkp foldp VBN VSS VSS sg13_lv_nmos w=44u l=1u ng=6
+xsinkn foldn VBN VSS VSS sg13_lv_nmos w=44u l=1u ng=6
 
 * boosted NMOS cascodes
 * The lv NMOS keeps an intrinsic gain near 20 even at long L, so each
 * cascode is regulated by a one-transistor booster. The booster sets the
-* folding node at its own Vgs, which replaces VBNC. A longer booster gives
-* more loop gain at the same node voltage.
+* folding node at its own Vgs, which replaces VBNC. That is 0.22 to 0.34 V
+* over corners, close to the VBN diode's own voltage, so the sinks mirror
+* their reference at nearly equal Vds. A booster of twice the width held the
+* node 33 to 50 mV lower, and the sinks then lost enough current to starve
+* the loads (1 uA at ff_hot).
 xncasp OUTP boostp foldp VSS sg13_lv_nmos w=12u l=0.6u ng=2
 xncasn OUTN boostn foldn VSS sg13_lv_nmos w=12u l=0.6u ng=2
-xboostp boostp foldp VSS VSS sg13_lv_nmos w=4u l=2u ng=1
-xboostn boostn foldn VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+xboostp boostp foldp VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+xboostn boostn foldn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xbloadp boostp VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
 xbloadn boostn VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
 
 * PMOS load sources and cascodes
-* Sized for the 25 uA of ss_hot, where 0.33 V is left above a 0.75 V output.
-* The sources stay short so that their gate capacitance does not divide down
-* the CMFB capacitors.
-xsrcp topp cmfb VDD VDD sg13_lv_pmos w=153.6u l=0.6u ng=12
-xsrcn topn cmfb VDD VDD sg13_lv_pmos w=153.6u l=0.6u ng=12
-xpcasp OUTP VBPC topp VDD sg13_lv_pmos w=128u l=0.6u ng=16
-xpcasn OUTN VBPC topn VDD sg13_lv_pmos w=128u l=0.6u ng=16
+* The sources are short so that their gate capacitance does not divide down
+* the CMFB capacitors, which would slow the common-mode loop at the low load
+* current.
+xsrcp topp cmfb VDD VDD sg13_lv_pmos w=38.4u l=0.6u ng=6
+xsrcn topn cmfb VDD VDD sg13_lv_pmos w=38.4u l=0.6u ng=6
+xpcasp OUTP VBPC topp VDD sg13_lv_pmos w=64u l=0.6u ng=8
+xpcasn OUTN VBPC topn VDD sg13_lv_pmos w=64u l=0.6u ng=8
 
 * common-mode reference replica
 * One sixth of a half circuit with its load source diode-connected through
@@ -45,32 +46,32 @@ xpcasn OUTN VBPC topn VDD sg13_lv_pmos w=128u l=0.6u ng=16
 * folded current, so the CMFB samples VCM against this node instead of VBP.
 * Against VBP the output common mode sat 17 mV low at ss_cold and 19 mV high
 * at ff_hot, because the load sources, the sinks and the tail do not track.
-* Each replica device keeps the finger width of the one it copies, because a
-* narrower NMOS finger carries 6 to 9% less current per micron, which the
-* folded difference turns into a 20 mV error.
-xrtail rtail VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3
-xrinp rfold INP rtail rtail sg13_lv_pmos w=18u l=0.3u ng=1
-xrinn rfold INN rtail rtail sg13_lv_pmos w=18u l=0.3u ng=1
-xrsink rfold VBN VSS VSS sg13_lv_nmos w=15u l=2u ng=5
+* The sink keeps the 7.33 um finger of the real ones, because a 6 um NMOS
+* finger carries 6 to 9% less current per micron, which the folded
+* difference turns into a 20 mV error.
+xrtail rtail VBP VDD VDD sg13_lv_pmos w=12.5u l=0.5u ng=1
+xrinp rfold INP rtail rtail sg13_lv_pmos w=3.33u l=0.3u ng=1
+xrinn rfold INN rtail rtail sg13_lv_pmos w=3.33u l=0.3u ng=1
+xrsink rfold VBN VSS VSS sg13_lv_nmos w=7.33u l=1u ng=1
 xrncas cmref rboost rfold VSS sg13_lv_nmos w=2u l=0.6u ng=1
-xrboost rboost rfold VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+xrboost rboost rfold VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xrbload rboost VBP VDD VDD sg13_lv_pmos w=1.8u l=0.5u ng=1
-xrpcas cmref VBPC rtop VDD sg13_lv_pmos w=21.33u l=0.6u ng=1
-xrsrc rtop cmref VDD VDD sg13_lv_pmos w=25.6u l=0.6u ng=2
+xrpcas cmref VBPC rtop VDD sg13_lv_pmos w=10.67u l=0.6u ng=1
+xrsrc rtop cmref VDD VDD sg13_lv_pmos w=6.4u l=0.6u ng=1
 
 * wide-swing cascode bias
 * A replica of the load source on cmref at half the load density sits in
-* triode, and the cascode diode above VBPC runs at eleven times the cascode
-* density, which splits the 0.33 V of ss_hot best. A quarter W/L is too little in weak inversion, where it lifts Vsg
+* triode, and the cascode diode above VBPC runs at eight times the cascode
+* density. A quarter W/L is too little in weak inversion, where it lifts Vsg
 * by only n Ut ln 4. The branch current is mirrored from cmref at a sixth of
 * the load current, so both densities follow the folded current over corners.
 * The series switch opens the mirror in power-down, where cmref floats.
 xwsw wsw PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xwmir wref cmref wsw VDD sg13_lv_pmos w=25.6u l=0.6u ng=2
+xwmir wref cmref wsw VDD sg13_lv_pmos w=6.4u l=0.6u ng=1
 xwdio wref wref VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xwsink VBPC wref VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-xwsrc wtop cmref VDD VDD sg13_lv_pmos w=51.2u l=0.6u ng=4
-xwcas VBPC VBPC wtop VDD sg13_lv_pmos w=2u l=0.6u ng=1
+xwsrc wtop cmref VDD VDD sg13_lv_pmos w=12.8u l=0.6u ng=2
+xwcas VBPC VBPC wtop VDD sg13_lv_pmos w=1.33u l=0.6u ng=1
 
 * fixed CMFB capacitors
 * Both pairs are 63 fF. With the P2 gates conducting, 96 fF pairs load the

@@ -4,16 +4,13 @@
 Magic extracts every finger of a PCell as its own MOSFET, which more than doubles the devices
 that every macro transient evaluates. Fingers on the same nets, model and length become one
 device with the summed width and junction geometry and ng set to their count. Dummies, whose
-terminals all sit on one net, are dropped, as LVS drops them. Every capacitor is kept. Given the
-schematic, each folded device takes the name of the schematic instance on the same nets, model
-and length, so that a testbench can read a device's operating point by its schematic name."""
+terminals all sit on one net, are dropped, as LVS drops them. Every capacitor is kept."""
 
 import re
 import sys
 from pathlib import Path
 
 MOSFET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_(?:n|p)mos)\s+(.*)$", re.I)
-MODEL = re.compile(r"sg13_(?:lv|hv)_(?:n|p)mos", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -34,32 +31,7 @@ def parameters(text):
     return found
 
 
-def schematic_names(lines, cell="ota"):
-    """{(ends, gate, bulk, model, length): instance} of the MOSFETs in one subcircuit of a schematic."""
-    joined = []
-    for line in lines:
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            joined.append(line)
-    names, inside = {}, False
-    for line in joined:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and len(words) > 5 and words[0][0] in "xX" and MODEL.fullmatch(words[5]):
-            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            key = (tuple(sorted((words[1], words[3]))), words[2], words[4], words[5].lower(), number(params["l"]))
-            names[key] = None if key in names else words[0]
-    if not names:
-        raise ValueError(f"no MOSFET of {cell} in the schematic")
-    return names
-
-
-def fold(lines, names=None):
+def fold(lines):
     """The netlist lines with every group of parallel fingers folded into one device."""
     out, groups, order = [], {}, []
     for line in lines:
@@ -79,8 +51,7 @@ def fold(lines, names=None):
         ends = tuple(sorted((drain, source)))
         key = (ends, gate, bulk, model.lower(), number(params["l"]), params.get("pre_layout", ""))
         if key not in groups:
-            schematic = (names or {}).get(key[:5])
-            groups[key] = {"name": schematic or name, "drain": drain, "source": source, "gate": gate, "bulk": bulk,
+            groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "bulk": bulk,
                            "model": model, "l": params["l"], "pre_layout": params.get("pre_layout"),
                            "w": 0.0, "ng": 0, "area": {}, "perimeter": {}}
             order.append(key)
@@ -107,8 +78,8 @@ def fold(lines, names=None):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: python3 layout/fold.py EXTRACTED.spice FOLDED.spice [SCHEMATIC.spice]", file=sys.stderr)
+    if len(argv) != 2:
+        print("usage: python3 layout/fold.py EXTRACTED.spice FOLDED.spice", file=sys.stderr)
         return 2
     source = Path(argv[0])
     if not source.is_file():
@@ -116,9 +87,8 @@ def main(argv):
         return 1
     lines = source.read_text().splitlines()
     try:
-        names = schematic_names(Path(argv[2]).read_text().splitlines()) if len(argv) == 3 else None
-        folded = fold(lines, names)
-    except (ValueError, OSError) as error:
+        folded = fold(lines)
+    except ValueError as error:
         print(f"fold: {source}: {error}", file=sys.stderr)
         return 1
     before = sum(bool(MOSFET.match(line)) for line in lines)

@@ -14,45 +14,35 @@ SCHEMATIC = "circuits/ota.spice"
 # Each row holds wells (one bulk net each) with taps at both ends. A device
 # is split into as many units as its name appears, each unit taking an equal
 # share of its fingers. A dummy is one finger of the unit beside it, tied to
-# the bulk. The outputs touch only three rows: the NMOS cascodes with the
-# output switches, the capacitors and the PMOS cascodes with their switches.
-# A row's third entry lists the nets whose strips are strapped up into its
-# gate channel, so that in each cascode row the drains and the sources leave
-# on opposite sides (the NMOS drains towards the capacitors, the PMOS sources
-# towards the load sources). The other CMFB switches sit in the top rows.
+# the bulk. The rows that touch the outputs are stacked together around the
+# capacitors, and the folding nodes' rows sit below them, so that both kinds
+# of net run short. Within a row the output devices come first, next to the
+# spine column.
 ROWS = [
-    ("pmos", [("VDD", "dummy xtail xtail tap xrtail tap xtail xtail dummy")]),
-    ("pmos", [("tail", "dummy xinp xinn xinn xinp tap xinp xinn xinn xinp dummy"),
+    ("pmos", [("VDD", "dummy xtail xtail xtail xrtail xtail xtail dummy")]),
+    ("pmos", [("tail", "dummy xinp xinn xinn xinp xinp xinn xinn xinp dummy"),
               ("rtail", "dummy xrinp xrinn dummy")]),
-    ("nmos", [("VSS", "dummy xsinkp xsinkn tap xsinkn xsinkp tap xsinkp xsinkn tap xsinkn xsinkp tap xsinkp xsinkn "
-                      "xrsink xwdio xwsink dummy")]),
-    ("nmos", [("VSS", "dummy xs3p xpdp xtieop xncasp xncasn xncasn xncasp xtieon xpdn xs3n xboostp xboostn xrboost "
-                      "xrncas dummy")], {"OUTP", "OUTN"}),
+    ("nmos", [("VSS", "dummy xsinkp xsinkn xsinkp xsinkn xsinkp xsinkn xrsink xwdio xwsink dummy")]),
+    ("nmos", [("VSS", "dummy xncasp xncasn xncasn xncasp xboostp xboostn xrboost xrncas dummy")]),
+    ("nmos", [("VSS", "dummy xs3p xpdp xtieop xtieon xpdn xs3n xs1p xs1n xs2p xs2n xs4p xs4n xpdc xpdinvn "
+                      "xtie1n xtie2n xtieinvn dummy")]),
+    ("pmos", [("VDD", "dummy xs3pp xpdpp xtieopp xtieopn xpdpn xs3pn xs1pp xs1pn xs2pp xs2pn xs4pp xs4pn xpdpc xpdinvp "
+                      "xtie1p xtie2p xtieinvp xwsw dummy")]),
     ("caps", "xccp xccn xcsp xcsn"),
-    ("pmos", [("VDD", "dummy xs3pp xpdpp xtieopp xpcasp xpcasn xpcasn xpcasp tap xpcasp xpcasn xpcasn xpcasp xtieopn "
-                      "xpdpn xs3pn dummy"),
-              ("VDD", "dummy xrpcas xwcas dummy")], {"topp", "topn", "rtop", "wtop"}),
+    ("pmos", [("VDD", "dummy xpcasp xpcasn xpcasn xpcasp tap xpcasp xpcasn xpcasn xpcasp dummy"),
+              ("VDD", "dummy xrpcas xwcas dummy")]),
     ("pmos", [("VDD", "dummy xsrcp xsrcn tap xsrcn xsrcp dummy"),
               ("VDD", "dummy xrsrc xwsrc xwmir xbloadp xbloadn xrbload dummy")]),
-    ("pmos", [("VDD", "dummy xs1pp xs1pn xs2pp xs2pn xs4pp xs4pn xpdpc xpdinvp xtie1p xtie2p xtieinvp xwsw dummy")]),
-    ("nmos", [("VSS", "dummy xs1p xs1n xs2p xs2n xs4p xs4n xpdc xpdinvn xtie1n xtie2n xtieinvn dummy")]),
 ]
-CAPS = next(wells for kind, wells, *_ in ROWS if kind == "caps")
+CAPS = next(wells for kind, wells in ROWS if kind == "caps")
 
 # Spines nearest the devices, for the nets where wiring load costs most
 # The supplies sit between the outputs because two long neighbouring spines
 # couple 20 fF, which counts twice in the differential half circuit.
 NEAR_NETS = ["OUTP", "VSS", "OUTN", "VDD", "foldp", "VCM", "foldn", "topp", "cmfb", "topn", "boostp", "VBP", "boostn"]
 
-# Nets whose tracks and spines get free neighbours
+# Nets whose tracks get a free track on each side
 QUIET_NETS = {"OUTP", "OUTN"}
-QUIET_GAP = 2
-
-# Nets that hold the CMFB's charge, and the clocks kept away from them
-# A clock spine beside one of them injects charge on every edge. With 2 fF
-# from P2B to one bottom plate the output common mode sat 16 mV off VCM at tt.
-CHARGE_NETS = {"sampp", "sampn", "sambp", "sambn", "cmfb", "cmref"}
-CLOCK_NETS = {"P1", "P1B", "P2", "P2B", "TIE", "tieb", "PD", "pdb"}
 
 # Layers
 ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
@@ -71,8 +61,6 @@ PAD = 310
 SPINE_GAP = 1500
 SPINE_PITCH = 1200
 SPINE_WIDTH = 200
-UP_PAD = 1000
-UP_CLEARANCE = 490
 
 
 def snap(value):
@@ -105,17 +93,15 @@ def read_schematic(path):
     return ports, devices
 
 
-def tracks(nets, base, quiet_on_top=False):
+def tracks(nets, base):
     """Give each net a track in a channel from base up, and return them with the channel's height."""
-    quiet = [net for net in nets if net in QUIET_NETS]
-    others = [net for net in nets if net not in QUIET_NETS]
     positions, slot = {}, 0
-    for net in (others + quiet if quiet_on_top else quiet + others):
-        # keep free tracks on each side of an output, to keep its coupling low
+    for net in nets:
+        # leave a free track on each side of an output, to keep its coupling low
         if net in QUIET_NETS and slot:
-            slot += QUIET_GAP
+            slot += 1
         positions[net] = base + CHANNEL_EDGE + slot * TRACK_PITCH
-        slot += 1 + QUIET_GAP if net in QUIET_NETS else 1
+        slot += 2 if net in QUIET_NETS else 1
     return positions, 2 * CHANNEL_EDGE + max(slot - 1, 0) * TRACK_PITCH
 
 
@@ -197,10 +183,8 @@ class Drawing:
 
     # Rows and channels
 
-    def row(self, kind, wells, base, up=()):
-        """Place one row with its source-drain channel below and gate channel above.
-
-        Strips on a net of up join the gate channel instead, where the unit's pitch leaves room."""
+    def row(self, kind, wells, base):
+        """Place one row with its source-drain channel below and gate channel above."""
         placed, x = [], 0
         self.implants = []
         for well, (bulk, pattern) in enumerate(wells):
@@ -225,11 +209,11 @@ class Drawing:
 
         # channel of sources and drains
         below = []
-        for cell, gate, terminals, _, _ in placed:
+        for cell, _, terminals, _, _ in placed:
             if cell is not None:
-                below += [net for _, net, rises in self.strips(cell, gate, terminals, up) if not rises]
+                below += terminals if len(terminals) == 1 else [terminals[index % 2] for index in range(len(self.shapes(cell, M1)))]
         sd_nets = list(dict.fromkeys(below))
-        sd_tracks, span = tracks(sd_nets, base, quiet_on_top=True)
+        sd_tracks, span = tracks(sd_nets, base)
         row_y = base + span + 600
         sd_channel = (sd_tracks, {net: [] for net in sd_nets})
 
@@ -246,27 +230,20 @@ class Drawing:
                 self.box(NWELL, start - WELL_MARGIN, row_y - WELL_MARGIN, end + WELL_MARGIN, row_y + tall + WELL_MARGIN)
                 continue
             self.place(cell, x, row_y)
-            top = self.shapes(cell, ACTIV)[0].height()
-            for strip, net, rises in self.strips(cell, gate, terminals, up):
+            strips = self.shapes(cell, M1)
+            nets = terminals if len(terminals) == 1 else [terminals[index % 2] for index in range(len(strips))]
+            for strip, net in zip(strips, nets):
                 center = x + strip.center().x
-
-                # up to a pad above the gate contacts
-                if rises:
-                    pad_y = row_y + top + UP_PAD
-                    self.box(M1, center - 80, row_y + strip.top - 100, center + 80, pad_y)
-                    self.square(M1, center, pad_y, PAD)
-                    self.square(VIA1, center, pad_y, 190)
-                    gate_straps.append((center, pad_y - 145, net))
-                    continue
                 self.box(M1, center - 80, row_y - 595, center + 80, row_y + strip.bottom + 100)
                 self.square(M1, center, row_y - 450, PAD)
                 self.square(VIA1, center, row_y - 450, 190)
                 self.box(M2, center - STRAP_WIDTH / 2, sd_tracks[net] - 150, center + STRAP_WIDTH / 2, row_y - 305)
                 self.square(VIA2, center, sd_tracks[net], 190)
                 sd_channel[1][net].append(center)
+            top = self.shapes(cell, ACTIV)[0].height()
             height = max(height, top)
             if gate is not None:
-                gate_straps.append((self.gate(cell, x, row_y, top, bool(up)), row_y + top + 305, gate))
+                gate_straps.append((self.gate(cell, x, row_y, top), row_y + top + 305, gate))
 
         # channel of gates
         gate_nets = list(dict.fromkeys(net for _, _, net in gate_straps))
@@ -274,26 +251,17 @@ class Drawing:
         gate_tracks, span = tracks(gate_nets, gate_base)
         gate_channel = (gate_tracks, {net: [] for net in gate_nets})
         for center, bottom, net in gate_straps:
-            self.box(M2, center - STRAP_WIDTH / 2, bottom, center + STRAP_WIDTH / 2, max(gate_tracks[net] + 150, bottom + 600))
+            self.box(M2, center - STRAP_WIDTH / 2, bottom, center + STRAP_WIDTH / 2, gate_tracks[net] + 150)
             self.square(VIA2, center, gate_tracks[net], 190)
             gate_channel[1][net].append(center)
         self.channels += [sd_channel, gate_channel]
         return gate_base + span
 
-    def strips(self, cell, gate, terminals, up):
-        """(strip, net, rises) for each source and drain strip of a unit, bottom to top of its nets."""
-        shapes = self.shapes(cell, M1)
-        nets = terminals if len(terminals) == 1 else [terminals[index % 2] for index in range(len(shapes))]
-        if gate is None:
-            return [(strip, net, False) for strip, net in zip(shapes, nets)]
-        contact = self.shapes(cell, POLY)[0].center().x
-        return [(strip, net, net in up and abs(strip.center().x - contact) >= UP_CLEARANCE) for strip, net in zip(shapes, nets)]
-
-    def gate(self, cell, x, row_y, top, first=False):
-        """Join the fingers above the active area and contact them at the middle, or over the first finger."""
+    def gate(self, cell, x, row_y, top):
+        """Join the fingers above the active area and contact them at the middle."""
         fingers = self.shapes(cell, POLY)
         left, right = x + fingers[0].left, x + fingers[-1].right
-        center = snap(x + fingers[0].center().x) if first else snap((left + right) / 2)
+        center = snap((left + right) / 2)
         for finger in fingers:
             self.box(POLY, x + finger.left, row_y + top, x + finger.right, row_y + top + 600)
         self.box(POLY, min(left, center - 150), row_y + top + 300, max(right, center + 150), row_y + top + 600)
@@ -348,16 +316,8 @@ class Drawing:
                 seen.setdefault(net, []).append((channel[0][net], straps))
         wanted = [net for net in seen if len(seen[net]) > 1 or net in self.ports]
         order = [net for net in NEAR_NETS if net in wanted] + [net for net in wanted if net not in NEAR_NETS]
-        order = [net for net in order if net not in CLOCK_NETS] + [net for net in order if net in CLOCK_NETS]
         order += [net for net in self.ports if net not in seen]
-        # keep free columns on both sides of an output or a charge node
-        spine_x, x, spaced = {}, -SPINE_GAP, True
-        for net in order:
-            if net in QUIET_NETS | CHARGE_NETS and not spaced:
-                x -= SPINE_PITCH * QUIET_GAP
-            spine_x[net] = x
-            spaced = net in QUIET_NETS | CHARGE_NETS
-            x -= SPINE_PITCH * (1 + QUIET_GAP if spaced else 1)
+        spine_x = {net: -SPINE_GAP - index * SPINE_PITCH for index, net in enumerate(order)}
         for net, uses in seen.items():
             for track_y, straps in uses:
                 left = spine_x.get(net, min(straps)) - 150
@@ -376,7 +336,7 @@ class Drawing:
     def check(self):
         """Stop if a device of the schematic was left out of the table."""
         drawn = set(CAPS.split())
-        for kind, wells, *_ in ROWS:
+        for kind, wells in ROWS:
             for _, pattern in ([] if kind == "caps" else wells):
                 drawn |= set(pattern.split()) - {"dummy", "tap"}
         missing = sorted(set(self.devices) - drawn)
@@ -394,11 +354,11 @@ def main():
 
     # draw the rows from the bottom
     base = 0
-    for index, (kind, wells, *up) in enumerate(ROWS):
+    for index, (kind, wells) in enumerate(ROWS):
         if kind == "caps":
             base = drawing.capacitors(base)
         else:
-            base = drawing.row(kind, wells, base, *up)
+            base = drawing.row(kind, wells, base)
         print(f"ota.py: row {index} ({kind}) placed, top at {base / 1000:.2f} um")
     drawing.spines()
 

@@ -22,7 +22,7 @@ FINGERS = [
 
 
 def devices(lines):
-    return [line.split() for line in lines if line[:1] in ("X", "x")]
+    return [line.split() for line in lines if line.startswith("X")]
 
 
 def test_fingers_on_the_same_nets_fold_with_their_junctions_on_the_right_nets():
@@ -52,38 +52,3 @@ def test_a_garbled_or_incomplete_device_fails():
 
 def test_a_missing_netlist_fails(tmp_path):
     assert fold.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
-
-
-SCHEMATIC = [
-    "* test schematic",
-    ".subckt ota A B",
-    "xpair a g b VSS sg13_lv_nmos w=5u l=0.5u ng=2",
-    "xlong b g a VSS sg13_lv_nmos w=1u",
-    "+ l=1u ng=1",
-    "xtwin c h d VSS sg13_lv_nmos w=1u l=1u ng=1",
-    "xtwin2 d h c VSS sg13_lv_nmos w=1u l=1u ng=1",
-    "xcap a b cap_cmim w=5u l=5u",
-    ".ends ota",
-    ".subckt other A",
-    "xelse a g b VSS sg13_lv_nmos w=5u l=0.5u ng=2",
-    ".ends other",
-]
-
-
-def test_folded_devices_take_their_schematic_names():
-    names = fold.schematic_names(SCHEMATIC)
-    folded = devices(fold.fold(FINGERS, names))
-    assert [device[0] for device in folded] == ["xpair", "xlong"]
-
-
-def test_a_device_that_two_instances_match_keeps_its_extracted_name():
-    names = fold.schematic_names(SCHEMATIC)
-    folded = devices(fold.fold(["X7 c h d VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"], names))
-    assert folded[0][0] == "X7"
-
-
-def test_a_schematic_without_the_cell_fails(tmp_path):
-    with pytest.raises(ValueError, match="no MOSFET"):
-        fold.schematic_names(SCHEMATIC[-3:])
-    (tmp_path / "in.spice").write_text("\n".join(FINGERS) + "\n")
-    assert fold.main([str(tmp_path / "in.spice"), str(tmp_path / "out.spice"), str(tmp_path / "none.spice")]) == 1

@@ -23,12 +23,3 @@ track on either side. The wiring fell to 44.5 and 41.1 fF and the bandwidth at s
 61.7 MHz (ota_ac at ss_hot on commit 1860d97), which is still short of 70 MHz. What is left
 couples mostly to the substrate, to VCM in the switch rows and to the cascode sources inside the
 PMOS cascodes.
-
-The redraw of commit eebc021 moved the output switches into the two cascode rows, so that the
-outputs touch only those rows and the capacitors between them, and strapped the NMOS cascode
-drains and the PMOS cascode sources up into their rows' gate channels, away from the folding
-nodes and the drains. The output tracks and spines got two free neighbours each. With the
-schematic of commit d3759b0 (larger loads and a 216 um input pair), the wiring fell from 54.6
-and 49.7 fF in the old floorplan to 35.0 and 32.6 fF (commit 6084fe6), and ota_ac at ss_hot on
-the extracted OTA gave 80.4 MHz (`signoff sim`, commit 6084fe6), with the halved comparator
-capacitors in place.
