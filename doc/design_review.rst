@@ -295,7 +295,7 @@ same form.
      - The power-down logic is a block of its own (pdlogic), simulated on transistors in the
        powerdown and pd_release benches and as its level twin beside the controller in the
        long transients, so swdrv fell from 265 to 126 MOSFETs and the core of those runs from
-       593 to 458. The conversion bench converts one input, the wake-up bench one input a
+       593 to 454. The conversion bench converts one input, the wake-up bench one input a
        corner (0.2504 V, whose transfers and reference count the conversion equations show
        covering both former cases), each as a woken and a settled job, and settled conversions
        start 1.6 us after the operating point with TIE held through it. cyclic_ratio predicts

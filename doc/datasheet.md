@@ -38,7 +38,7 @@ part keeps it within +/-1 Vrc.
 | Temperature | -40 to 105 C |
 | Comparator strobe | 10.3 to 19.3 ns after the early sampling phase rises, over the four corners (hand runs of benches/clkgen_tr.sp at commit 1e64655) |
 | Capacitor unit | 0.6 pF (Cin = Cr = 1 unit, Cf = Cx = 2 units a side) |
-| Analog core | 458 MOSFETs: OTA 64 (the extraction's 290 fingers folded), comparators 2 x 55, capnet 80, swdrv 126, clkgen 54, bias 24 |
+| Analog core | 454 MOSFETs: OTA 64 (the extraction's 151 fingers folded), comparators 2 x 55, capnet 80, swdrv 126, clkgen 54, bias 20 |
 | Power-down logic | 159 MOSFETs on the always-on supply: the controller's header, rail sense, reset hold, output clamps and DOUT and DRDY isolation |
 | Controller | 345 kit cells after Yosys mapping (make synth on commit abb654d), on a rail that an 8/1 um PMOS header in the power-down logic switches off in power-down |
 

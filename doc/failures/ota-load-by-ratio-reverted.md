@@ -15,7 +15,7 @@ The whole macro at ss_cold did not hold with it:
 | OTA | Run | Result |
 |---|---|---|
 | load by ratios, booster as drawn (1.8/0.5 um load, 4/2 um booster) | stage bench at ss_cold on 68019d3 | 0.495 V step settles to 38854 ppm (19.2 mV) |
-| the same | `signoff sim wakeup --corner ss_cold` on 6d11de3 | settled code 6 LSB from ideal at 0.2504 V, against the conversion_corners row's 4 LSB (wake error 0 LSB) |
+| the same | `signoff sim wakeup --corner ss_cold` on 20f6e0c | settled code 6 LSB from ideal at 0.2504 V, against the conversion_corners row's 4 LSB (wake error 0 LSB) |
 | booster loads and boosters at four times the current | stage bench at ss_cold on a903d50 | 139.41 ppm |
 | the same | cyclic_ratio in a whole `.ci/run` on a clean clone of cb5de2d, stopped by hand once its 120 samples had ended | worst error 0.051 / 0.205 / 0.077 / 0.171 %, with 17 of 30 samples at ss_cold and 6 of 30 at ff_hot over 0.1 % |
 

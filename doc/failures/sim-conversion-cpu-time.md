@@ -86,7 +86,7 @@ cost about as much as its extra fingers.
 The power-down logic on the always-on supply (header, rail sense, reset hold, clamps and the DOUT
 and DRDY isolation) now sits in pdlogic, and the long transients run its level twin beside the
 controller in d_cosim, so swdrv fell from 265 to 126 MOSFETs and the core of those runs from 593
-to 458. The settled conversions start from TIE held through the operating point, 1.6 us before
+to 454. The settled conversions start from TIE held through the operating point, 1.6 us before
 clock 0 in place of 2.4 us.
 
 Two short runs of 0.1234 V at tt side by side, to 3.0 us after clock 0, with `rusage all`, on
@@ -96,7 +96,7 @@ sharing the 8 cores):
 | Circuit | Simulated | Accepted / rejected points | Newton iterations | CPU seconds | Load time per iteration |
 |---|---|---|---|---|---|
 | 62821c5, 593 MOSFETs | 5.4 us | 20,541 / 5,465 | 82,712 | 754 | 7.8 ms |
-| 480eec9, 458 MOSFETs | 4.6 us | 17,576 / 4,688 | 73,708 | 521 | 6.0 ms |
+| 480eec9, 454 MOSFETs | 4.6 us | 17,576 / 4,688 | 73,708 | 521 | 6.0 ms |
 
 The points a simulated microsecond stay at about 3,800, so the saving is the 23 % of load time per
 iteration that the removed devices took, and the shorter start. A whole conversion of -0.49 V at
