@@ -265,29 +265,24 @@ same form.
        11.4 uA over corners, sigma 37 % over mismatch at ss_hot), so the rising output slewed
        at about 8 V/us after a full-scale transfer step at ss_hot.
      - serious
-     - Fixed by drawn ratios. The tail has 36 units of 4/0.5 um, each sink 30 units of 3/2 um
-       against the 18 units of half the tail, so 12 units are load current, and the VBN
-       reference is fed from 8 tail units cascoded to the tail's source-drain voltage. The load
-       current is 23.9 / 14.8 / 24.8 / 36.7 uA a side at tt / ss_cold / ss_hot / ff_hot, with
-       sigma/mean 4.9 % at ss_hot and 9.2 % at ss_cold over 30 mismatch samples. At ss_cold the
-       mean is 15.5 uA and 13 of 30 samples fall below 15 uA, after five recorded attempts
-       (doc/failures/ota-load-current.md).
-     - ``make ota-mismatch`` (doc/ota_mismatch.md); bench ota_op at every corner; the stage
-       bench's settling row at every corner.
+     - Not fixed. An OTA with each sink drawn as half the tail plus 12 load units (tail 36
+       units of 4/0.5 um, sinks 30 units of 3/2 um, the VBN reference fed from 8 tail units)
+       gave 14.8 to 36.7 uA a side over corners and sigma/mean 4.9 % at ss_hot and 9.2 % at
+       ss_cold over 30 samples, but its cascodes turned off after a full-scale step at ss_cold
+       and the settled conversion there missed by 2 LSB. With a faster booster cyclic_ratio
+       missed at ss_cold and ff_hot, so both were taken out again
+       (doc/failures/ota-load-by-ratio-reverted.md, doc/failures/ota-load-current.md).
+     - the stage bench's settling row at every corner (1596 ppm at ss_cold on the present OTA,
+       signoff/pending); ota_load_current_by_ratio in signoff/pending.
    * - 23
      - ota_ugbw missed at ss_hot on the extracted OTA (62.5 MHz), because of the comparators'
        200 fF on each output, the passive corner and 41 to 45 fF of output wiring.
      - serious
-     - Fixed. The comparator's sampling capacitor and injection units are halved together
-       (49 fF and 6 fF), the tail and sinks are raised within finding 22's ratios, and the
-       layout places the output switches in the cascode rows beside the capacitors, with the
-       cascode drains and sources strapped to opposite channels, so each output carries 35.0
-       and 32.6 fF of wiring. The estimated routes between blocks stay. The unity-gain
-       bandwidth is 95.0 / 140.3 / 80.4 / 100.0 MHz on the extracted OTA (15 % margin at
-       ss_hot).
-     - ota_ac rows at every corner on the extracted OTA, ota_dc, DRC and LVS in
-       signoff/ota.toml; comparator_dc at tt by hand (thresholds 0.43 and 62.9 mV,
-       feed-forward gain 0.495). The comparator's offset over mismatch samples has not run.
+     - Not fixed. The redrawn OTA of finding 22, with the comparator's capacitors halved and
+       35.0 and 32.6 fF of wiring on its outputs, gave 80.4 MHz at ss_hot, and went out with
+       it. ota_ugbw is open at 62.5 MHz.
+     - ota_ac rows at every corner on the extracted OTA; hybrid_adc:spec:ota_ugbw in
+       signoff/pending.
    * - 24
      - One CI run took 118 of CI's 120 minutes, about 900 CPU-minutes, and one conversion
        27.4 CPU-minutes, with the model, logic and flow benches still to come.
@@ -332,21 +327,20 @@ same form.
      - The folded cascode's noise factor is 2.15 to 2.78 over corners, so the OTA takes about
        35 uV of the 60 uV noise row.
      - moderate
-     - Not fixed. On the new OTA the noise factor from the operating point's transconductances,
-       1 + (gm of a sink + gm of a load source) / gm of an input device, is 2.57 / 2.62 / 2.52
-       / 2.43 (bench ota_op), because the sinks' gm is still about that of the input pair.
-     - bench ota_op at every corner; the noise row waits for the model bench and its OTA
-       .noise deck.
+     - Not fixed. The redrawn OTA read 2.43 to 2.62 from its operating point's
+       transconductances (1 + (gm of a sink + gm of a load source) / gm of an input device)
+       before it was taken out again.
+     - the noise row waits for the model bench and its OTA .noise deck.
    * - 28
      - After power-down release the output common mode stayed 4.5 mV (ss_hot) and 8.2 mV
        (ff_hot) from VCM, the pd_release figures of the last CI run were never read, and on the
        routed controller PD and RST_N drive an unpowered block.
      - moderate
-     - On the redrawn OTA the clocked common mode ends +2.05 / +3.59 / +2.76 / -0.43 mV from
-       VCM 9 to 10 us after release at tt / ss_cold / ss_hot / ff_hot, back inside its 5 mV
-       band 1.51 / 2.30 / 1.71 / 1.11 us after release (bench startup on commit 6084fe6). A
-       first redraw had put a clock spine beside a CMFB bottom plate and moved the common mode
-       by 15.7 mV at tt (doc/failures/ota-layout-clock-coupling.md). The pd_release figures are
-       read from their logs and given in the README. The powerdown bench on the flow's netlist
-       waits for the controller's flow, which is not built yet.
+     - The pd_release figures are read from their logs and given in the README. The common
+       mode after release is printed by the startup bench on the present OTA and given in the
+       README. The redrawn OTA ended 2.05 to 3.59 mV from VCM at every corner, and a first
+       drawing of it with a clock spine beside a CMFB bottom plate showed how far such
+       coupling moves it (15.7 mV at tt, doc/failures/ota-layout-clock-coupling.md). The
+       powerdown bench on the flow's netlist waits for the controller's flow, which is not
+       built yet.
      - startup bench at every corner; pd_release rows at ss_cold and ff_hot in CI.
