@@ -70,7 +70,7 @@ are relative errors, leak a clock, offset in Vrc (and mV), as the model's Stage 
 negative leak means that the held state grows over a clock.
 
 On commit 68019d3, which holds the OTA whose sinks are drawn as half the tail plus the load
-current:
+current (that OTA was later taken out again, doc/failures/ota-load-by-ratio-reverted.md):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ current:
 | settling error (uV) | 34.0 | 19228 | 31.7 | 6.5 |
 | CPU seconds, both runs | 483 | 441 | 438 | 389 |
 
-On commit 0cf6426, before that change:
+On commit 0cf6426, with the present OTA:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
