@@ -57,51 +57,60 @@ supply current comes from a short run of both.
 
 ## Results
 
-The OTA is drawn and every bench that holds it simulates its extraction; the other blocks are
+The OTA is drawn and every bench that holds it simulates its extraction. The other blocks are
 schematic netlists with estimated wire loads. Each figure names the run that made it, and the
 runs are described below the table. The same benches run in CI on every landing. Figures give
 tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 
 | Row of the specification | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| conversion code error, DC inputs (tt) | <= 4 LSB | 0 LSB at -0.49 V and +0.1234 V (codes 40 and 2553) | extracted OTA | CI run L |
-| supply current while converting (tt) | <= 500 uA | 195.7 uA: core 187.1 uA, controller 8.7 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run L |
-| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | 0 LSB in the 3 of 8 cases that had ended (codes 96, 672 and 1184 equal to the model's); the rest had not ended | extracted OTA | CI run L |
-| wake-up against settled | <= 2 LSB | 0 LSB at ss_hot in both cases (+0.49 V and +1.1 mV); the other corners had not ended | extracted OTA | CI run L |
-| settled code error | <= 4 LSB | 1 LSB at ss_hot (4054 against 4055 at +0.49 V); the other corners had not ended | extracted OTA | CI run L |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run K |
-| OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run K |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run K |
-| OTA phase margin | >= 60 deg | 88.1 / 110.0 / 87.2 / 74.7 deg | extracted | CI run K |
-| CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run K |
-| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run K |
-| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match | extracted | signoff run signoff/ota.toml on 1860d97 |
-| bias start-up, zero state and PD release | <= 5 us | 0.83 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run K |
-| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.83 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run K |
-| controller outputs more than 10% from a rail through PD release (own row) | 0 | not read: its log was not examined before the session ended | schematic, kit-cell controller | CI run L |
-| first START after release and TIE, error of its edges (own row) | <= 5 ns | not read: its log was not examined before the session ended | same | CI run L |
-| output common mode within 5 mV of VCM after PD release | printed | 1.31 / 1.32 us at tt and ss_cold; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run K |
-| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.049 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run K |
+| conversion code error, DC input (tt) | <= 4 LSB | not ended when this was written | extracted OTA | CI run N |
+| supply current while converting (tt) | <= 500 uA | not ended when this was written | extracted OTA | CI run N |
+| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | not ended when this was written | extracted OTA | CI run N |
+| wake-up against settled, 0.2504 V | <= 2 LSB | not ended when this was written | extracted OTA | CI run N |
+| settled code error, 0.2504 V | <= 4 LSB | not ended when this was written | extracted OTA | CI run N |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run N |
+| OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run N |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run N |
+| OTA phase margin | >= 60 deg | 88.1 / 110.0 / 87.2 / 74.7 deg | extracted | CI run N |
+| CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run N |
+| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run N |
+| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match, SIGNOFF PASS | extracted | CI run N |
+| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 us, ff_hot not ended when this was written | extracted OTA | CI run N |
+| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run N |
+| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, kit-cell controller | signoff sim pd_release on 2106e44 and 6d11de3 |
+| first START after release and TIE, error of its edges (own row) | <= 5 ns | 1.73 ns at ss_cold, 0.72 ns at ff_hot | same | signoff sim pd_release on 2106e44 and 6d11de3 |
+| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, ending 3.0 and 2.1 mV from VCM; at ss_hot its mean stays 4.5 mV from VCM and it ends outside the band (5.3 mV) | extracted OTA | CI run N |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.050 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run N |
+| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | signoff sim stage on 0cf6426 |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
-CI run L is a whole `.ci/run` on a clean clone of commit 119f72a, with an empty HOME and nothing
-else running on this machine's 8 cores. It had not ended when this was written, 98 minutes in: its conversion bench, 3 of 8 agreement cases and the wake-up bench at ss_hot had ended, and its eighth agreement case had just started, so the run was heading for about 120 minutes, the hard limit of CI. The CPU time of the macro transients must come down before the next landing. CI run K was the same on commit 8e278d9, which
-holds the same circuits. It was stopped by hand after 30 minutes, because its own cyclic_ratio
-figures had met the row while signoff/pending still listed it, which fails a sign-off. Its
-benches named in the table had ended by then.
+The stage bench also prints the stage parameters that the model will take (alpha, beta, gamma
+and delta with d not zero, the integrator's leakage and the stage offset). Their figures at
+every corner, and how each is measured, are in doc/stage.md.
 
-One transistor-level conversion at tt (17.2 us simulated, 593 MOSFETs with the folded extracted
-OTA, the controller in d_cosim) took 1635 and 1643 CPU-seconds (27.4 CPU-minutes) in CI run L, on one thread while up to 13 ngspice runs
-shared the 8 cores. That is over the budget of 8 CPU-minutes, and the switched rail's 143 devices
-in swdrv and the drawn OTA made it grow from the 16.9 CPU-minutes of CI run J (436 MOSFETs).
-doc/failures/sim-conversion-cpu-time.md gives every lever that was tried. The cyclic_ratio bench
-took 45 to 69 CPU-seconds a sample on average over the four corners in CI run K. The whole CI
-would have taken about 120 minutes in CI run L, twice the 60-minute aim.
+CI run N is a whole `.ci/run` on a clean clone of commit adeb56e, with an empty HOME, started
+at 12:24. For its first 28 minutes it shared the 8 cores with a `make crossed` run of two jobs,
+which was then stopped. It had not ended when this was written. CI run M was the same on
+cb5de2d, which held the redrawn OTA with its faster booster, and was stopped by hand once its
+cyclic_ratio samples had ended, because 17 of 30 missed at ss_cold and 6 of 30 at ff_hot.
 
-Records of runs outside CI are in doc/: doc/crossed.md holds the block benches at the crossed
-corners (`make crossed`). `make sweep` (16 DC inputs at tt and 4 at each other corner, recorded
-in doc/sweep.md) and `make ratio-check` (the first doubling of the whole macro against the short
-runs, in doc/ratio_check.md) exist but have not run on the present circuit.
+One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
+folded extracted OTA, the controller and the power-down logic in d_cosim) took between 1530 and
+1700 CPU-seconds (25.5 to 28.3 CPU-minutes) in a hand run on 2106e44 beside 8 to 10 other runs,
+against the budget of 8 CPU-minutes. Moving the power-down logic out of the long runs cut the
+load time of a Newton iteration by 23 % (doc/failures/sim-conversion-cpu-time.md). The
+cyclic_ratio bench took 39.5 CPU-seconds a sample at tt in CI run N. The last whole CI run that
+ended, on the previous landing, took 7100 seconds.
+
+Records of runs outside CI are in doc/. doc/crossed.md holds the block benches at the crossed
+corners (`make crossed`), all 75 figures met on commit a66b8c3, which held the redrawn OTA that
+was taken out again. A rerun on the present circuit was started and stopped by hand, to leave
+the cores to CI run N. doc/ratio_check.md compares the stage bench's doubling ratio with
+cyclic_ratio's short runs (`make ratio-check`, missed at tt and ss_cold on commit 680cf06, and
+on 0cf6426 with the present OTA by 0.051 and 0.227 %). `make sweep` (16 DC inputs at tt and 4
+at each other corner, recorded in doc/sweep.md) has not run on the present circuit: it was
+started twice and stopped by hand, each time to leave the cores to the circuit work and CI.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.
