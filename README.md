@@ -161,9 +161,9 @@ on each configuration in signoff/, and the list of open items.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and the core that connects them |
+| circuits/ | one SPICE subcircuit a block, the core that connects the analog blocks and the macro that adds the power-down logic |
 | layout/ | the OTA's layout script, the finger folding of its extraction, its plot and its guide |
-| rtl/ | the controller, its d_cosim wrapper and the Yosys script |
+| rtl/ | the controller, the level twin of the power-down logic, their d_cosim wrapper and the Yosys script |
 | benches/ | ngspice decks of the sign-off benches and of the block benches, and the configuration of the crossed corners |
 | hybrid_adc/ | the conversion equations, the command benches and their measurement code |
 | signoff/ | the sign-off configurations of the macro and of the drawn OTA, the specification's limits and the open items |
