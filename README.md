@@ -64,8 +64,8 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 
 | Row of the specification | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| conversion code error, DC input (tt) | <= 4 LSB | not ended when this was written | extracted OTA | CI run N |
-| supply current while converting (tt) | <= 500 uA | not ended when this was written | extracted OTA | CI run N |
+| conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run N |
+| supply current while converting (tt) | <= 500 uA | 195.5 uA: core 187.0 uA, controller and power-down logic 8.5 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run N |
 | model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | not ended when this was written | extracted OTA | CI run N |
 | wake-up against settled, 0.2504 V | <= 2 LSB | not ended when this was written | extracted OTA | CI run N |
 | settled code error, 0.2504 V | <= 4 LSB | not ended when this was written | extracted OTA | CI run N |
@@ -96,9 +96,9 @@ cb5de2d, which held the redrawn OTA with its faster booster, and was stopped by 
 cyclic_ratio samples had ended, because 17 of 30 missed at ss_cold and 6 of 30 at ff_hot.
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
-folded extracted OTA, the controller and the power-down logic in d_cosim) took between 1530 and
-1700 CPU-seconds (25.5 to 28.3 CPU-minutes) in a hand run on 2106e44 beside 8 to 10 other runs,
-against the budget of 8 CPU-minutes. Moving the power-down logic out of the long runs cut the
+folded extracted OTA, the controller and the power-down logic in d_cosim) took 1660 CPU-seconds
+(27.7 CPU-minutes) in CI run N, while 12 to 14 ngspice runs shared the 8 cores, against the
+budget of 8 CPU-minutes. Moving the power-down logic out of the long runs cut the
 load time of a Newton iteration by 23 % (doc/failures/sim-conversion-cpu-time.md). The
 cyclic_ratio bench took 39.5 CPU-seconds a sample at tt in CI run N. The last whole CI run that
 ended, on the previous landing, took 7100 seconds.
