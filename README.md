@@ -67,8 +67,8 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 | conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run N |
 | supply current while converting (tt) | <= 500 uA | 195.5 uA: core 187.0 uA, controller and power-down logic 8.5 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run N |
 | model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | not ended when this was written | extracted OTA | CI run N |
-| wake-up against settled, 0.2504 V | <= 2 LSB | not ended when this was written | extracted OTA | CI run N |
-| settled code error, 0.2504 V | <= 4 LSB | not ended when this was written | extracted OTA | CI run N |
+| wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073) | extracted OTA | CI run N |
+| settled code error, 0.2504 V | <= 4 LSB | 0 LSB at every corner (ideal code 3073) | extracted OTA | CI run N |
 | OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run N |
 | OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run N |
 | OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run N |
@@ -76,11 +76,11 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 | CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run N |
 | OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run N |
 | drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match, SIGNOFF PASS | extracted | CI run N |
-| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 us, ff_hot not ended when this was written | extracted OTA | CI run N |
+| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run N |
 | power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run N |
 | controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, kit-cell controller | signoff sim pd_release on 2106e44 and 6d11de3 |
 | first START after release and TIE, error of its edges (own row) | <= 5 ns | 1.73 ns at ss_cold, 0.72 ns at ff_hot | same | signoff sim pd_release on 2106e44 and 6d11de3 |
-| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, ending 3.0 and 2.1 mV from VCM; at ss_hot its mean stays 4.5 mV from VCM and it ends outside the band (5.3 mV) | extracted OTA | CI run N |
+| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, ending 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run N |
 | cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.050 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run N |
 | integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | signoff sim stage on 0cf6426 |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
