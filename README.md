@@ -66,7 +66,7 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 |---|---|---|---|---|
 | conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run N |
 | supply current while converting (tt) | <= 500 uA | 195.5 uA: core 187.0 uA, controller and power-down logic 8.5 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run N |
-| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | not ended when this was written | extracted OTA | CI run N |
+| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | 0 LSB in cases 1 to 3 (codes 96, 1184 and 2912 equal to the equations'), cases 4 to 8 not ended when this was written | extracted OTA | CI run N |
 | wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073) | extracted OTA | CI run N |
 | settled code error, 0.2504 V | <= 4 LSB | 0 LSB at every corner (ideal code 3073) | extracted OTA | CI run N |
 | OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run N |
@@ -82,7 +82,7 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 | first START after release and TIE, error of its edges (own row) | <= 5 ns | 1.73 ns at ss_cold, 0.72 ns at ff_hot | same | signoff sim pd_release on 2106e44 and 6d11de3 |
 | output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, ending 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run N |
 | cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.050 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run N |
-| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | signoff sim stage on 0cf6426 |
+| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 ppm at tt / ss_cold / ss_hot, missed at ss_cold; 11.3 ppm at ff_hot in `signoff sim stage` on 0cf6426 | extracted OTA | CI run N |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
 The stage bench also prints the stage parameters that the model will take (alpha, beta, gamma
@@ -104,7 +104,8 @@ prints for its ngspice runs:
 | wakeup (a woken and a settled conversion at each corner) | 8 | 227.7 |
 | cyclic_ratio (30 samples at each corner) | 120 | 122.5 |
 | conversion (one conversion) | 1 | 27.7 |
-| agreement (eight conversions, one a case) | 8 | 27.3 for case 1, the rest still running |
+| agreement (eight conversions, one a case) | 8 | 84.1 for cases 1 to 3, the rest still running |
+| stage (two runs at each corner) | 8 | 26.7 for tt, ss_cold and ss_hot |
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
 folded extracted OTA, the controller and the power-down logic in d_cosim) took 1660 CPU-seconds
