@@ -105,7 +105,7 @@ prints for its ngspice runs:
 | cyclic_ratio (30 samples at each corner) | 120 | 122.5 |
 | conversion (one conversion) | 1 | 27.7 |
 | agreement (eight conversions, one a case) | 8 | 84.1 for cases 1 to 3, the rest still running |
-| stage (two runs at each corner) | 8 | 26.7 for tt, ss_cold and ss_hot |
+| stage (two runs at each corner) | 8 | 35.9 |
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
 folded extracted OTA, the controller and the power-down logic in d_cosim) took 1660 CPU-seconds
