@@ -66,7 +66,7 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 |---|---|---|---|---|
 | conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run N |
 | supply current while converting (tt) | <= 500 uA | 195.5 uA: core 187.0 uA, controller and power-down logic 8.5 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run N |
-| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | 0 LSB in cases 1 to 3 (codes 96, 1184 and 2912 equal to the equations'), cases 4 to 8 not ended when this was written | extracted OTA | CI run N |
+| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | 0 LSB in all 8 cases, four at first-stage transitions (codes 96, 1184, 2912, 4000) and four at transitions of the over-range digit (56, 1400, 2696, 4040), each equal to the equations' | extracted OTA | CI run N |
 | wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073) | extracted OTA | CI run N |
 | settled code error, 0.2504 V | <= 4 LSB | 0 LSB at every corner (ideal code 3073) | extracted OTA | CI run N |
 | OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run N |
@@ -91,8 +91,8 @@ every corner, and how each is measured, are in doc/stage.md.
 
 CI run N is a whole `.ci/run` on a clean clone of commit adeb56e, with an empty HOME, started
 at 12:24. For its first 28 minutes it shared the 8 cores with a `make crossed` run of two jobs,
-which was then stopped. It had not ended when this was written, 70 minutes in, with its last
-agreement cases, the stage bench and pd_release still running. CI run M was the same on
+which was then stopped. It had not ended when this was written, 99 minutes in, with pd_release and
+the planted start-up fault still running. CI run M was the same on
 cb5de2d, which held the redrawn OTA with its faster booster, and was stopped by hand once its
 cyclic_ratio samples had ended, because 17 of 30 missed at ss_cold and 6 of 30 at ff_hot.
 
@@ -104,16 +104,15 @@ prints for its ngspice runs:
 | wakeup (a woken and a settled conversion at each corner) | 8 | 227.7 |
 | cyclic_ratio (30 samples at each corner) | 120 | 122.5 |
 | conversion (one conversion) | 1 | 27.7 |
-| agreement (eight conversions, one a case) | 8 | 84.1 for cases 1 to 3, the rest still running |
+| agreement (eight conversions, one a case) | 8 | 223.5 |
 | stage (two runs at each corner) | 8 | 35.9 |
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
 folded extracted OTA, the controller and the power-down logic in d_cosim) took 1660 CPU-seconds
 (27.7 CPU-minutes) in CI run N, while 12 to 14 ngspice runs shared the 8 cores, against the
 budget of 8 CPU-minutes. Moving the power-down logic out of the long runs cut the load time of a
-Newton iteration by 23 % (doc/failures/sim-conversion-cpu-time.md). With the agreement cases,
-pd_release and the stage bench still to add, the whole sign-off of CI run N takes about 700
-CPU-minutes, against the aim of 240, and about 100 minutes on the 8 cores, against the aim of
+Newton iteration by 23 % (doc/failures/sim-conversion-cpu-time.md). With pd_release still to add,
+the whole sign-off of CI run N takes about 700 CPU-minutes, against the aim of 240, and about 100 minutes on the 8 cores, against the aim of
 60. The last whole CI run that ended, on the previous landing, took 7100 seconds.
 
 Records of runs outside CI are in doc/. doc/crossed.md holds the block benches at the crossed
