@@ -78,8 +78,8 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 | drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match, SIGNOFF PASS | extracted | CI run N |
 | bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run N |
 | power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run N |
-| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, kit-cell controller | signoff sim pd_release on 2106e44 and 6d11de3 |
-| first START after release and TIE, error of its edges (own row) | <= 5 ns | 1.73 ns at ss_cold, 0.72 ns at ff_hot | same | signoff sim pd_release on 2106e44 and 6d11de3 |
+| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, kit-cell controller | CI run N |
+| first START after release and TIE, error of its edges (own row) | <= 5 ns | 1.73 ns at ss_cold, 0.72 ns at ff_hot (TIE falls 1.47 and 0.60 ns from its edge) | same | CI run N |
 | output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, ending 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run N |
 | cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.050 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run N |
 | integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | CI run N |
@@ -91,8 +91,8 @@ every corner, and how each is measured, are in doc/stage.md.
 
 CI run N is a whole `.ci/run` on a clean clone of commit adeb56e, with an empty HOME, started
 at 12:24. For its first 28 minutes it shared the 8 cores with a `make crossed` run of two jobs,
-which was then stopped. It had not ended when this was written, 99 minutes in, with pd_release and
-the planted start-up fault still running. CI run M was the same on
+which was then stopped. It had not ended when this was written, 108 minutes in, with only the planted
+start-up fault still running. CI run M was the same on
 cb5de2d, which held the redrawn OTA with its faster booster, and was stopped by hand once its
 cyclic_ratio samples had ended, because 17 of 30 missed at ss_cold and 6 of 30 at ff_hot.
 
