@@ -91,29 +91,32 @@ every corner, and how each is measured, are in doc/stage.md.
 
 CI run N is a whole `.ci/run` on a clean clone of commit adeb56e, with an empty HOME, started
 at 12:24. For its first 28 minutes it shared the 8 cores with a `make crossed` run of two jobs,
-which was then stopped. It had not ended when this was written, 108 minutes in, with only the planted
-start-up fault still running. CI run M was the same on
-cb5de2d, which held the redrawn OTA with its faster booster, and was stopped by hand once its
-cyclic_ratio samples had ended, because 17 of 30 missed at ss_cold and 6 of 30 at ff_hot.
+which was then stopped. It ended with exit status 0 after 6510 s (108.5 minutes, of which the
+sign-off took 6458 s): SIGNOFF OPEN for hybrid_adc, with every failing item in signoff/pending,
+and SIGNOFF PASS for the drawn OTA. Its ngspice runs took 717.8 CPU-minutes (the watcher's 756.2
+less the 38.4 of the crossed run), and the script with everything it ran 726 CPU-minutes. CI run
+M was the same on cb5de2d, which held the redrawn OTA with its faster booster, and was stopped
+by hand once its cyclic_ratio samples had ended, because 17 of 30 missed at ss_cold and 6 of 30
+at ff_hot.
 
-CPU time of the benches of CI run N that had ended, from the CPU seconds that each command bench
-prints for its ngspice runs:
+CPU time of the ngspice runs of CI run N by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
 
 | Bench | ngspice runs | CPU-minutes |
 |---|---|---|
-| wakeup (a woken and a settled conversion at each corner) | 8 | 227.7 |
-| cyclic_ratio (30 samples at each corner) | 120 | 122.5 |
-| conversion (one conversion) | 1 | 27.7 |
-| agreement (eight conversions, one a case) | 8 | 223.5 |
-| stage (two runs at each corner) | 8 | 35.9 |
+| wakeup (a woken and a settled conversion at each corner) | 8 | 227.6 |
+| agreement (eight conversions, one a case) | 8 | 223.3 |
+| cyclic_ratio (30 samples at each corner, typical and corner runs) | 210 | 119.3 |
+| pd_release (ss_cold and ff_hot) | 2 | 61.6 |
+| stage (two runs at each corner) | 8 | 35.7 |
+| conversion (one conversion and the controller's current run) | 2 | 30.6 |
+| startup, the planted start-up fault, powerdown, ota_ac, ota_dc | 17 | 19.8 |
+| total | 255 | 717.8 |
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
 folded extracted OTA, the controller and the power-down logic in d_cosim) took 1660 CPU-seconds
 (27.7 CPU-minutes) in CI run N, while 12 to 14 ngspice runs shared the 8 cores, against the
 budget of 8 CPU-minutes. Moving the power-down logic out of the long runs cut the load time of a
-Newton iteration by 23 % (doc/failures/sim-conversion-cpu-time.md). With pd_release still to add,
-the whole sign-off of CI run N takes about 700 CPU-minutes, against the aim of 240, and about 100 minutes on the 8 cores, against the aim of
-60. The last whole CI run that ended, on the previous landing, took 7100 seconds.
+Newton iteration by 23 % (doc/failures/sim-conversion-cpu-time.md). The whole sign-off is thus three times the aim of 240 CPU-minutes, and its wall time well over the aim of 60 minutes. The last whole CI run that ended, on the previous landing, took 7100 seconds.
 
 Records of runs outside CI are in doc/. doc/crossed.md holds the block benches at the crossed
 corners (`make crossed`), all 75 figures met on commit a66b8c3, which held the redrawn OTA that
