@@ -6,7 +6,7 @@ BUILD := build
 # Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep crossed ratio-check plots clean
+.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep sweep-compare crossed ratio-check plots clean
 
 all: rtl synth layout extracted
 
@@ -60,24 +60,33 @@ pending:
 convert: setup all
 	signoff sim signoff/hybrid_adc.toml conversion --corner tt
 
-# DC sweep of the whole macro at every corner, recorded in doc/sweep.md
+# DC sweep of the whole macro at every corner, at the solver settings SWEEP_SETTINGS (a name of
+# CONVERSION_SETTINGS in hybrid_adc/transient.py), recorded in doc/sweep-SETTINGS.md.
 # Each corner is its own target, so make -j4 sweep runs them side by side. SWEEP_JOBS conversions
 # of the 16 at tt run at a time, and SWEEP_OTHER_JOBS of the 4 at each other corner. A corner whose
-# runs stop still gets recorded.
+# runs stop still gets recorded. make sweep-compare compares the codes of two settings' sweeps.
 SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEP_JOBS ?= 3
 SWEEP_OTHER_JOBS ?= 1
-SWEEP_RUNS = $(SWEEP_CORNERS:%=$(BUILD)/sweep/%.done)
+SWEEP_SETTINGS ?= reference
+SWEEP_COMPARED ?= xtrtol7
+SWEEP_DIR = $(BUILD)/sweep/$(SWEEP_SETTINGS)
+SWEEP_RUNS = $(SWEEP_CORNERS:%=$(SWEEP_DIR)/%.done)
 
 sweep: $(SWEEP_RUNS)
-	$(PYTHON) -m hybrid_adc.sweep --record doc/sweep.md "make sweep on commit $$(git rev-parse --short HEAD)" $(BUILD)/sweep/runs
-	@! grep -l failed $(BUILD)/sweep/*.done
+	$(PYTHON) -m hybrid_adc.sweep --record doc/sweep-$(SWEEP_SETTINGS).md "make sweep on commit $$(git rev-parse --short HEAD)" $(SWEEP_DIR)/runs
+	@! grep -l failed $(SWEEP_DIR)/*.done
 
-$(BUILD)/sweep/%.done: setup all
+$(SWEEP_DIR)/%.done: setup all
 	mkdir -p $(@D)/runs
 	rm -f $@
-	if SWEEP_JOBS=$(if $(filter tt,$*),$(SWEEP_JOBS),$(SWEEP_OTHER_JOBS)) signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
+	if SWEEP_SETTINGS=$(SWEEP_SETTINGS) SWEEP_JOBS=$(if $(filter tt,$*),$(SWEEP_JOBS),$(SWEEP_OTHER_JOBS)) \
+	  signoff sim signoff/hybrid_adc.toml sweep --corner $* --out $(@D)/runs/$*; \
 	then echo ended > $@; else echo failed > $@; fi
+
+sweep-compare:
+	$(PYTHON) -m hybrid_adc.sweep --compare doc/sweep-compare.md "make sweep on commit $$(git rev-parse --short HEAD), at both settings" \
+	  $(BUILD)/sweep/reference/runs $(BUILD)/sweep/$(SWEEP_COMPARED)/runs
 
 # Block benches at the crossed corners, recorded in doc/crossed.md
 CROSSED_CORNERS := ff_cold ff_hot_low ss_cold_bcs ss_hot_bcs ff_hot_wcs

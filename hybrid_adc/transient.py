@@ -20,6 +20,15 @@ CLOCK = 200e-9
 MAX_STEP = 0.5e-9
 # Gear integration, because trapezoidal runs still stopped at strobe edges
 SOLVER = (".option method=gear",)
+# Solver settings that a whole conversion can take. make sweep runs its inputs at any of them, so
+# that a setting is compared code by code with the reference before a bench takes it
+# (doc/sweep.md). CONVERSION names the one that the conversion, agreement and wake-up benches use.
+CONVERSION_SETTINGS = {
+    "reference": SOLVER,
+    # The local truncation error is allowed 7 times the default: fewer time points at the edges
+    "xtrtol7": (".option method=gear xtrtol=7",),
+}
+CONVERSION = "reference"
 # Clocks 1 to 73 read a decision of the conversion
 DECISION_CLOCKS = 73
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted.*|no such vector.*")
@@ -89,11 +98,14 @@ def controller_model(folder):
 
 
 def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisions=False,
-               probes=(), measures=()):
+               probes=(), measures=(), settings=CONVERSION):
     """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses,
     and the average supply currents over the first conversion. waves names vectors to write to waves.txt.
     decisions prints the comparator outputs before clocks 1 to 73 of the first conversion.
-    probes are more vectors to save, and measures more .control lines after the run."""
+    probes are more vectors to save, and measures more .control lines after the run.
+    settings names the solver settings, one of CONVERSION_SETTINGS."""
+    if settings not in CONVERSION_SETTINGS:
+        raise SimulationError(f"unknown solver settings {settings!r}: one of {', '.join(CONVERSION_SETTINGS)}")
     cosim = (ROOT / "benches/include/ctrl_cosim.spice").read_text()
     cosim = cosim.replace("$ROOT/build/rtl/adc_ctrl_cosim.vvp", controller_model(run["folder"]))
     nodes = " ".join(["drdy", *(f"dout{bit}" for bit in range(readout.BITS)), "vdda#branch", "vddd#branch", *waves])
@@ -105,7 +117,7 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisi
         f".param vin={vin:.9g} {timing.params()} {trim_params(trim)}",
         (ROOT / "benches/include/macro.spice").read_text(),
         cosim,
-        *SOLVER,
+        *CONVERSION_SETTINGS[settings],
         ".control",
         f"save {' '.join([nodes, *(['cmph', 'cmpl'] if decisions else []), *probes])}",
         f"tran 1n {timing.drdy(reads) + 0.15e-6:g} 0 {MAX_STEP:g}",

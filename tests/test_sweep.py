@@ -59,9 +59,9 @@ def write_table(folder, rows):
         writer.writerows(rows)
 
 
-def row(corner, vin, decisions, status="ended", code="2048", error="0"):
-    return {"corner": corner, "vin": vin, "code": code, "ideal": "2048", "error_lsb": error,
-            "cpu_s": "100", "status": status, "decisions": decisions}
+def row(corner, vin, decisions, status="ended", code="2048", error="0", settings="reference", cpu="100"):
+    return {"corner": corner, "vin": vin, "settings": settings, "code": code, "ideal": "2048", "error_lsb": error,
+            "cpu_s": cpu, "status": status, "decisions": decisions}
 
 
 def test_record_keeps_a_stopped_run_and_names_the_worst_error(tmp_path):
@@ -95,3 +95,48 @@ def test_a_solver_stop_is_recorded_with_its_time(tmp_path, monkeypatch):
 def test_inputs_span_the_full_scale():
     assert len(sweep.inputs("tt")) == 16 and len(sweep.inputs("ss_cold")) == 4
     assert min(sweep.TYPICAL) == -0.49 and max(sweep.TYPICAL) == 0.49
+
+
+def test_record_names_its_settings_and_refuses_mixed_ones(tmp_path):
+    write_table(tmp_path / "a", [row("tt", "0.1", "+", settings="xtrtol7")])
+    assert "'xtrtol7' (`.option method=gear xtrtol=7`), which no bench" in sweep.record(sweep.read_records([tmp_path / "a"]), "r")
+    write_table(tmp_path / "b", [row("tt", "0.2", "+")])
+    with pytest.raises(ValueError, match="not one"):
+        sweep.record(sweep.read_records([tmp_path]), "r")
+
+
+def test_macro_deck_takes_named_settings_and_refuses_others(tmp_path, monkeypatch):
+    monkeypatch.setattr(transient, "controller_model", lambda folder: "./adc_ctrl_cosim.vvp")
+    run = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "folder": tmp_path, "vdd": 1.2}
+    assert "xtrtol" not in transient.macro_deck("ref", run, 0.1, reads=1, settings="reference")
+    assert ".option method=gear xtrtol=7" in transient.macro_deck("x", run, 0.1, reads=1, settings="xtrtol7")
+    with pytest.raises(transient.SimulationError, match="nokit"):
+        transient.macro_deck("x", run, 0.1, reads=1, settings="nokit")
+
+
+def pair(codes_a, codes_b, status_b="ended"):
+    reference = [row("tt", f"{0.1 * k:.1f}", "", code=str(c), cpu="300") for k, c in enumerate(codes_a)]
+    other = [row("tt", f"{0.1 * k:.1f}", "", code=str(c), settings="xtrtol7", cpu="200", status=status_b)
+             for k, c in enumerate(codes_b)]
+    return reference, other
+
+
+def test_compare_holds_within_one_lsb_in_either_direction():
+    assert sweep.compare(*pair([2048, 3000], [2049, 2999]))[1]
+    assert not sweep.compare(*pair([2048, 3000], [2048, 3002]))[1]
+    assert not sweep.compare(*pair([2050, 3000], [2048, 3000]))[1]
+
+
+def test_compare_fails_a_stop_or_a_missing_input():
+    reference, other = pair([2048], [2048], status_b="stopped: Timestep too small")
+    assert not sweep.compare(reference, other)[1]
+    reference, other = pair([2048, 3000], [2048])
+    rows, holds = sweep.compare(reference, other)
+    assert not holds and rows[1][3] is None
+
+
+def test_comparison_prints_the_cpu_ratio_and_verdict():
+    text = sweep.comparison(*pair([2048, 3000], [2048, 3001]), "test runs")
+    assert "took 0.67 times the CPU time of 'reference'" in text
+    assert text.rstrip().endswith("Verdict: 'xtrtol7' holds.")
+    assert "| tt | +0.1000 | 3000 | 3001 | +1 | 300 | 200 |" in text
