@@ -102,3 +102,28 @@ The points a simulated microsecond stay at about 3,800, so the saving is the 23 
 iteration that the removed devices took, and the shorter start. A whole conversion of -0.49 V at
 tt on 2106e44 took between 1530 and 1700 CPU seconds in a hand run beside 8 to 10 others, with
 the ideal code 40, which is still far over the budget of 8 CPU-minutes.
+
+## xtrtol 7 in the sweep
+
+`make sweep` ran at two settings side by side on commit a6b9916 (the circuit of adeb56e): the
+reference settings of every macro transient (Gear, 0.5 ns longest step) and the same with
+xtrtol = 7. The xtrtol sweep was stopped by hand after 8 of its 28 runs had ended or stopped,
+because two of them stopped on "timestep too small", which already rules the setting out. The
+figures below were labelled by reading each run's log.
+
+| Corner | Input (V) | Code, reference | Code, xtrtol 7 | CPU (s), reference | CPU (s), xtrtol 7 |
+|---|---|---|---|---|---|
+| tt | -0.4900 | 40 | 40 | 1123 | 758 |
+| tt | -0.4247 | 308 | 308 | 1114 | 760 |
+| tt | -0.3593 | 576 | 576 | 1125 | 765 |
+| tt | -0.2940 | 844 | stopped at 1.218 us | 1134 | |
+| ss_cold | -0.4900 | 41 | 41 | 1068 | 685 |
+| ss_hot | -0.4900 | 41 | 41 | 996 | 652 |
+| ff_hot | -0.4900 | 41 | stopped at 8.204 us | 1143 | |
+
+Where both ended, the codes are equal and xtrtol 7 took 0.66 times the CPU time. The stops fall
+18 ns after a clock edge, at the strobe, and 4 ns after one, among the phase edges, the same
+places where longer steps stopped runs before. A retry at the reference settings after a stop
+was considered and not taken: with two stops in eight runs it saves about a quarter of the time
+and adds a 30-minute job wherever it happens. The macro transients stay on the reference
+settings.
