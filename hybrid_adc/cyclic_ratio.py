@@ -1,5 +1,8 @@
 """Cyclic doubling-ratio bench."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import resource
@@ -317,6 +320,43 @@ class Session:
         self.log.close()
 
 
+def shared_search(typical, netlist, folder, search):
+    """The word search of this sample at typical, run once for every corner of a sign-off run.
+
+    A sample's typical header is the same at every corner but for its title, so the first run of
+    the sample searches, under a lock, and the runs at the other corners read its result from
+    beside their run folders. Runs whose header, cells or bench differ never share a search.
+    Returns the word, the ratios measured, and whether they were read."""
+    text = typical.read_text()
+    body = text.split("\n", 1)[1] if text.startswith("*") else text
+    key = hashlib.sha256("\0".join([body, Path(netlist).read_text(), Path(__file__).read_text()]).encode()).hexdigest()[:20]
+    store = Path(folder).parent / "typical_searches"
+    store.mkdir(exist_ok=True)
+    result = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            return (*read_search(result), True)
+        word, ratios = search()
+        partial = result.with_suffix(".part")
+        partial.write_text(json.dumps({"word": word, "ratios": {str(k): v for k, v in ratios.items()}}))
+        partial.replace(result)
+        return word, ratios, False
+
+
+def read_search(path):
+    """Word and ratios of a stored search, refusing anything that is not one."""
+    try:
+        data = json.loads(Path(path).read_text())
+        word = data["word"]
+        ratios = {int(k): float(v) for k, v in data["ratios"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise readout.ReadError(f"{path} is not a stored search: {error}") from None
+    if not isinstance(word, int) or word not in ratios or not all(1.8 < v < 2.2 for v in ratios.values()):
+        raise readout.ReadError(f"{path} holds no valid word and ratios")
+    return word, ratios
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -335,14 +375,20 @@ def main():
         typical = folder / "typical_header.spice"
         typical.write_text(typical_header(corner_text))
 
-        # pick the word at typical
+        # pick the word at typical, once a sample
         print(f"picking the trim word at typical for seed {seed}", flush=True)
-        with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS) as session:
-            def measured(word):
-                value = session.ratio(word)
-                print(f"typical: word {word:2d}, ratio {value:.6f}", flush=True)
-                return value
-            word, ratios = search_word(measured)
+
+        def search():
+            with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS) as session:
+                def measured(word):
+                    value = session.ratio(word)
+                    print(f"typical: word {word:2d}, ratio {value:.6f}", flush=True)
+                    return value
+                return search_word(measured)
+        word, ratios, shared = shared_search(typical, netlist, folder, search)
+        if shared:
+            for tried, value in sorted(ratios.items()):
+                print(f"typical: word {tried:2d}, ratio {value:.6f}, read from this sample's run at another corner", flush=True)
         ratio_typical = ratios[word]
 
         # measure the held word at the corner

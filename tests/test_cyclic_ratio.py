@@ -222,3 +222,60 @@ def test_blocks_follow_each_other_clock_by_clock():
         clocks = [*cyclic_ratio.block(index)["pos"], *cyclic_ratio.block(index)["neg"]]
         assert clocks == list(range(clocks[0], clocks[0] + cyclic_ratio.BLOCK_CLOCKS))
         assert cyclic_ratio.block(index + 1)["pos"][0] == clocks[-1] + 1
+
+
+def shared_setup(tmp_path, corner_title, mos="mos_tt_mismatch"):
+    folder = tmp_path / "spec" / f"{corner_title}_sample_1"
+    folder.mkdir(parents=True, exist_ok=True)
+    typical = folder / "typical_header.spice"
+    text = cyclic_ratio.typical_header(header(mos, "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch",
+                                              "dio_tt", 27, 1.2))
+    typical.write_text(text.replace("* corner sample 7", f"* {corner_title} sample 7"))
+    netlist = tmp_path / f"{corner_title}_cells.spice"
+    netlist.write_text("* cells\n.subckt ota a b\n.ends\n")
+    return typical, netlist, folder
+
+
+def test_search_runs_once_for_a_sample_at_every_corner(tmp_path):
+    calls = []
+
+    def search():
+        calls.append(1)
+        return 17, {16: 1.9981234567891, 17: 2.0003}
+    first = cyclic_ratio.shared_search(*shared_setup(tmp_path, "tt"), search)
+    again = cyclic_ratio.shared_search(*shared_setup(tmp_path, "ss_cold"), search)
+    assert first == (17, {16: 1.9981234567891, 17: 2.0003}, False)
+    assert again == (17, {16: 1.9981234567891, 17: 2.0003}, True)
+    assert len(calls) == 1
+
+
+def test_search_is_not_shared_between_other_cells_or_samples(tmp_path):
+    calls = []
+
+    def search():
+        calls.append(1)
+        return 16, {16: 2.0}
+    typical, netlist, folder = shared_setup(tmp_path, "tt")
+    cyclic_ratio.shared_search(typical, netlist, folder, search)
+    netlist.write_text("* other cells\n")
+    cyclic_ratio.shared_search(typical, netlist, folder, search)
+    typical.write_text(typical.read_text().replace("seed=7", "seed=8"))
+    cyclic_ratio.shared_search(typical, netlist, folder, search)
+    assert len(calls) == 3
+
+
+def test_failed_search_leaves_nothing_to_share(tmp_path):
+    def failing():
+        raise readout.ReadError("stopped")
+    with pytest.raises(readout.ReadError):
+        cyclic_ratio.shared_search(*shared_setup(tmp_path, "tt"), failing)
+    assert cyclic_ratio.shared_search(*shared_setup(tmp_path, "ff_hot"), lambda: (15, {15: 1.999})) == (15, {15: 1.999}, False)
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"word": 16, "ratios": {"17": 2.0}}', '{"word": 16, "ratios": {"16": 4.0}}',
+                                  '{"word": "16", "ratios": {"16": 2.0}}', "[1, 2]"])
+def test_garbled_stored_search_fails(tmp_path, text):
+    path = tmp_path / "search.json"
+    path.write_text(text)
+    with pytest.raises(readout.ReadError):
+        cyclic_ratio.read_search(path)
