@@ -72,10 +72,11 @@ the PWL phases P2 ends before either window closes, and s3 and s3b agree within 
 s7 kept the first windows.
 
 The residue swing, d not zero with its reference lines switched per clock, and Cf crossed each move
-the ratio by less than 0.01 %, and clkgen's phases with the stand-ins by 0.012 %. The real
-comparators lower it by 0.066 % (s4b to s10) when they hang on the phase lines that clkgen also
-drives into capnet and the OTA, strobed or not. On the bench's PWL phase lines the same comparators
-raise it by 0.046 % (s6, s8), and with phase lines of their own they leave it where it was (s11).
+the ratio by less than 0.01 %, and clkgen's phases with the stand-ins by 0.012 % (0.015 % in the
+slope). The real comparators lower it by 0.066 % (0.10 % in the slope, s4b to s10) when they hang on
+the phase lines that clkgen also drives into capnet and the OTA, strobed or not. On the bench's PWL
+phase lines the same comparators raise it by 0.045 % (s6, s8), and with phase lines of their own
+they leave it within 0.002 % (s11).
 The ratio therefore moves through the comparators' load on the phase lines that they share with
 capnet and the OTA, and the sign and size of the shift depend on what drives those lines. The MIM
 stand-ins on the outputs do not show it, and no single difference of the list explains the
