@@ -80,16 +80,21 @@ meas tran pd_final avg ibias from=25.5u to=26u
 meas tran ipd avg ibias from=15.5u to=16u
 meas tran ipd_ota avg iota from=15.5u to=16u
 
-* find the last exit from the 1% band in each window
-* The ramp window opens where the supply ramp ends.
+* find the last time outside the 1% band in each window
+* A time from vecmax, not a crossing measure: a window that starts inside its band has no crossing,
+* and a failed measure would void the run.
 let inramp = (time gt 1u) * (time lt 6u)
 let inpd = time gt 16u
 let err_ramp = inramp * abs(ibias - ramp_final) / ramp_final
 let err_pd = inpd * abs(ibias - pd_final) / pd_final
-let t_ramp = 0
-let t_pd = 0
-meas tran t_ramp when err_ramp = 0.01 cross = last
-meas tran t_pd when err_pd = 0.01 cross = last
+let t_ramp = vecmax((err_ramp ge 0.01) * time)
+let t_pd = vecmax((err_pd ge 0.01) * time)
+meas tran err_ramp_end find err_ramp at=5.99u
+meas tran err_pd_end find err_pd at=25.99u
+
+* A bias that stays near zero current, or settles elsewhere after release than after the ramp,
+* has not started, and gets no figure.
+let started = (ramp_final gt 1u) * (pd_final gt 1u) * (abs(ramp_final - pd_final) lt 0.1 * pd_final)
 
 * report
 let ibias_ua = 1e6 * pd_final
@@ -98,21 +103,24 @@ let pd_ota_ua = 1e6 * ipd_ota
 echo "ibias_ua = $&ibias_ua"
 echo "pd_ua = $&pd_ua"
 echo "pd_ota_ua = $&pd_ota_ua"
-* A bias already inside its band at the end of the ramp has settled in zero time.
-meas tran err_ramp_start find err_ramp at=1.002u
-if (t_ramp < 1u) & (err_ramp_start < 0.01)
+* A bias inside its band all through the window settled when the window opened.
+* A bias outside it at the window's end has not settled, and gets no figure.
+if t_ramp < 1u
   let t_ramp = 1u
 end
-if t_ramp >= 1u
-  let settle_ramp_us = (t_ramp - 1u) * 1e6
+if t_pd < 16u
+  let t_pd = 16u
+end
+let settle_ramp_us = (t_ramp - 1u) * 1e6
+let settle_pd_us = (t_pd - 16u) * 1e6
+if started & (err_ramp_end < 0.01)
   echo "settle_ramp_us = $&settle_ramp_us"
 end
-if t_pd > 16u
-  let settle_pd_us = (t_pd - 16u) * 1e6
+if started & (err_pd_end < 0.01)
   echo "settle_pd_us = $&settle_pd_us"
 end
-if (t_ramp >= 1u) & (t_pd > 16u)
-  let settle_us = vecmax(settle_ramp_us) 
+if started & (err_ramp_end < 0.01) & (err_pd_end < 0.01)
+  let settle_us = settle_ramp_us
   if settle_pd_us > settle_ramp_us
     let settle_us = settle_pd_us
   end
@@ -127,13 +135,15 @@ let inend = time gt 25u
 let cm_end = vecmax(inend * cmerr)
 let cmdev = 0.5 * (v(outp_clk) + v(outn_clk)) - v(vcm_clk)
 meas tran cm_offset avg cmdev from=25u to=26u
-let t_cm = 0
-meas tran t_cm when cmerr_run = 0.005 cross = last
+let t_cm = vecmax((cmerr_run ge 0.005) * time)
 let cm_offset_mv = 1e3 * cm_offset
 let cm_end_mv = 1e3 * cm_end
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "cm_end_mv = $&cm_end_mv"
-if (cm_end < 0.005) & (t_cm > 16u)
+if t_cm < 16u
+  let t_cm = 16u
+end
+if cm_end < 0.005
   let cm_settle_us = (t_cm - 16u) * 1e6
   echo "cm_settle_us = $&cm_settle_us"
 end
@@ -144,11 +154,10 @@ tran 2n 6u
 let cmerr2 = abs(0.5 * (v(outp_clk) + v(outn_clk)) - v(vcm_clk))
 let cm_start_end = vecmax((time gt 5u) * cmerr2)
 let cm_op = cmerr2[0]
-let t_cm2 = 0
-meas tran t_cm2 when cmerr2 = 0.005 cross = last
+let t_cm2 = vecmax((cmerr2 ge 0.005) * time)
 let cm_op_mv = 1e3 * cm_op
 echo "cm_op_mv = $&cm_op_mv"
-if (cm_start_end < 0.005) & (t_cm2 > 0)
+if cm_start_end < 0.005
   let cm_start_us = t_cm2 * 1e6
   echo "cm_start_us = $&cm_start_us"
 end
