@@ -79,8 +79,8 @@ def record(table, runs):
         "",
         "The locked corners pair the slow process with low supply and weak passives, and the fast process with high "
         "supply and strong passives. Each block's shortest bench is run once more at these crossings, and its figures "
-        "are judged against the specification's rows and the blocks' budgets of the architecture. Every block, the OTA "
-        "too, runs as its schematic netlist with its estimated wire loads, because this configuration holds no layout.",
+        "are judged against the specification's rows and the blocks' budgets of the architecture. The OTA is "
+        "its extraction, as in the sign-off, and the other blocks are schematic netlists with estimated wire loads.",
         "",
         "| Crossing | Conditions |",
         "|---|---|",
