@@ -295,11 +295,15 @@ same form.
        covering both former cases), each as a woken and a settled job, and settled conversions
        start 1.6 us after the operating point with TIE held through it. cyclic_ratio predicts
        the trim word from the nominal step and walks to the nearer neighbour, two to four words
-       in place of five or six, with the same words and ratios. No solver setting is changed,
-       because ``make sweep`` has not run at a second setting, and fewer settling clocks or
-       clocks a word in cyclic_ratio moved its figure at ss_cold (doc/failures/ratio-tie-settle.md).
-     - The README's CPU table and wall time of the CI run named there; conversion_cpu_time in
-       signoff/pending. ``make sweep`` has not run on the present circuit.
+       in place of five or six, with the same words and ratios, and a sample's typical search
+       runs once for all four corners, because the typical header of a sample is the same at
+       each of them. Fewer settling clocks or clocks a word in cyclic_ratio moved its figure at
+       ss_cold (doc/failures/ratio-tie-settle.md). No solver setting is changed: ``make sweep``
+       with xtrtol = 7 took 0.66 times the CPU time where it ended, with equal codes, but
+       stopped two of its first eight conversions (doc/failures/sim-conversion-cpu-time.md).
+     - The README's CPU table and wall time of the CI run named there; conversion_cpu_time and
+       ci_time in signoff/pending; ``make sweep`` at the reference settings in
+       doc/sweep-reference.md.
    * - 25
      - No block bench printed the model's parameters, and the eight agreement inputs all sat at
        first-stage transitions, where the cyclic stage changes no code.
@@ -320,8 +324,10 @@ same form.
      - The stage bench measures the doubling ratio with d not zero at the converter's swings,
        with clkgen, swdrv and both comparators, and ``make ratio-check`` compares it with
        cyclic_ratio's short runs. They differ by 0.044 % at tt and 0.336 % at ss_cold, where
-       the full-scale transfers do not settle, so cyclic_ratio still has to take the stage
-       bench's way of measuring (doc/failures/ratio-check-stage.md).
+       the full-scale transfers do not settle. At tt the short-run deck was moved towards the
+       stage bench one difference at a time: only clkgen's phases with the real comparators on
+       them move the ratio far, to 0.027 % from the stage bench's fit, at six times the CPU
+       time, so cyclic_ratio still measures its own way (doc/failures/ratio-check-stage.md).
      - doc/ratio_check.md (``make ratio-check`` on 680cf06, missed at both corners).
    * - 27
      - The folded cascode's noise factor is 2.15 to 2.78 over corners, so the OTA takes about
