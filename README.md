@@ -118,14 +118,19 @@ folded extracted OTA, the controller and the power-down logic in d_cosim) took 1
 budget of 8 CPU-minutes. Moving the power-down logic out of the long runs cut the load time of a
 Newton iteration by 23 % (doc/failures/sim-conversion-cpu-time.md). The whole sign-off is thus three times the aim of 240 CPU-minutes, and its wall time well over the aim of 60 minutes. The last whole CI run that ended, on the previous landing, took 7100 seconds.
 
-Records of runs outside CI are in doc/. doc/crossed.md holds the block benches at the crossed
-corners (`make crossed`), all 75 figures met on commit a66b8c3, which held the redrawn OTA that
-was taken out again. A rerun on the present circuit was started and stopped by hand, to leave
-the cores to CI run N. doc/ratio_check.md compares the stage bench's doubling ratio with
-cyclic_ratio's short runs (`make ratio-check`, missed at tt and ss_cold on commit 680cf06, and
-on 0cf6426 with the present OTA by 0.051 and 0.227 %). `make sweep` (16 DC inputs at tt and 4
-at each other corner, recorded in doc/sweep.md) has not run on the present circuit: it was
-started twice and stopped by hand, each time to leave the cores to the circuit work and CI.
+Records of runs outside CI are in doc/. doc/sweep-reference.md holds `make sweep` on commit
+a6b9916, whose circuits are those of this release: 16 DC inputs at tt and 4 at each other
+corner, each a whole conversion in its own ngspice job at the settings of the macro transients.
+All 28 runs ended, every code within 1 LSB of floor(2048 + 2048 x), and a conversion at tt took
+1054 to 1198 CPU seconds while 7 to 15 ngspice runs shared the 8 cores. The same sweep with
+xtrtol = 7 stopped two of its first eight runs on "timestep too small" and was stopped by hand,
+so no solver setting was changed (doc/failures/sim-conversion-cpu-time.md). doc/crossed.md
+holds the block benches at the crossed corners (`make crossed`, with the extracted OTA): 74 of
+75 figures are met, and the OTA's unity-gain bandwidth misses at the fast process with wcs
+passives (62.87 MHz), as it does at ss_hot. doc/ratio_check.md compares the stage bench's
+doubling ratio with cyclic_ratio's short runs (`make ratio-check`, missed at tt and ss_cold on
+commit 680cf06, and on 0cf6426 with the present OTA by 0.051 and 0.227 %), and
+doc/failures/ratio-check-stage.md separates the difference at tt.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.
@@ -171,6 +176,13 @@ This one builds everything and passes the tests:
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: the tests, `signoff run`
 on each configuration in signoff/, and the list of open items.
+
+The records of doc/ come from targets that CI does not run, because each takes hours of CPU
+time. `make sweep` converts its 28 DC inputs at the solver settings named by SWEEP_SETTINGS
+(`reference` unless set, see CONVERSION_SETTINGS in hybrid_adc/transient.py) into
+doc/sweep-SETTINGS.md, and `make sweep-compare` compares the codes of the reference sweep with
+those of SWEEP_COMPARED, input by input, in doc/sweep-compare.md. `make crossed` and
+`make ratio-check` write doc/crossed.md and doc/ratio_check.md.
 
 ## Layout of the repository
 
