@@ -3,7 +3,7 @@
 `make crossed` on the present circuit stopped the startup bench at ff_hot_low (ff, 1.08 V,
 105 C): "the measure t_ramp found nothing, and other figures rest on it". The bench took the
 settling time from the last crossing of the 1 % band after the ramp window opens at 1 us. At
-that crossing the bias had already settled before the supply ramp ended, so the error never
+that corner the bias had already settled before the supply ramp ended, so the error never
 crossed the band inside the window, the measure failed, and a failed measure voids the run.
 The same measure would also have read a bias that never settled as 5 us, because the window
 closes at 6 us and the error falls to zero there.
