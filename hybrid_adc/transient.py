@@ -22,7 +22,7 @@ MAX_STEP = 0.5e-9
 SOLVER = (".option method=gear",)
 # Solver settings that a whole conversion can take. make sweep runs its inputs at any of them, so
 # that a setting is compared code by code with the reference before a bench takes it
-# (doc/sweep.md). CONVERSION names the one that the conversion, agreement and wake-up benches use.
+# (doc/sweep-compare.md). CONVERSION names the one that the conversion, agreement and wake-up benches use.
 CONVERSION_SETTINGS = {
     "reference": SOLVER,
     # The local truncation error is allowed 7 times the default: fewer time points at the edges
