@@ -186,7 +186,7 @@ reran some of them. Its findings are kept here in the same form.
    * - 16
      - One conversion cost 16 CPU-minutes at tt against a budget of 10 (16.9 in CI run J).
      - serious
-     - Not met: 27.7 CPU-minutes in CI run N with the power-down logic as levels (finding 24). No solver
+     - Not met: 21.3 CPU-minutes in CI run O with the power-down logic as levels (finding 24). No solver
        lever survived the sweep trial (doc/failures/sim-conversion-cpu-time.md). The drawn
        OTA's fingers are folded back into one device each before the macro benches simulate it.
      - The README records the CPU time of one conversion and the CI wall time.

@@ -64,59 +64,67 @@ tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 
 | Row of the specification | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run N |
-| supply current while converting (tt) | <= 500 uA | 195.5 uA: core 187.0 uA, controller and power-down logic 8.5 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run N |
-| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | 0 LSB in all 8 cases, four at first-stage transitions (codes 96, 1184, 2912, 4000) and four at transitions of the over-range digit (56, 1400, 2696, 4040), each equal to the equations' | extracted OTA | CI run N |
-| wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073) | extracted OTA | CI run N |
-| settled code error, 0.2504 V | <= 4 LSB | 0 LSB at every corner (ideal code 3073) | extracted OTA | CI run N |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run N |
-| OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run N |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run N |
-| OTA phase margin | >= 60 deg | 88.1 / 110.0 / 87.2 / 74.7 deg | extracted | CI run N |
-| CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run N |
-| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run N |
-| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match, SIGNOFF PASS | extracted | CI run N |
-| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run N |
-| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run N |
-| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, kit-cell controller | CI run N |
-| first START after release and TIE, error of its edges (own row) | <= 5 ns | 1.73 ns at ss_cold, 0.72 ns at ff_hot (TIE falls 1.47 and 0.60 ns from its edge) | same | CI run N |
-| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, ending 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run N |
-| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.050 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run N |
-| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | CI run N |
+| conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run O |
+| supply current while converting (tt) | <= 500 uA | 195.5 uA: core 187.0 uA, controller and power-down logic 8.5 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run O |
+| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | 0 LSB in all 8 cases, four at first-stage transitions (codes 96, 1184, 2912, 4000) and four at transitions of the over-range digit (56, 1400, 2696, 4040), each equal to the equations' | extracted OTA | CI run O |
+| wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073) | extracted OTA | CI run O |
+| settled code error, 0.2504 V | <= 4 LSB | 0 LSB at every corner (ideal code 3073) | extracted OTA | CI run O |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run O |
+| OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run O |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run O |
+| OTA phase margin | >= 60 deg | 88.1 / 110.0 / 87.2 / 74.7 deg | extracted | CI run O |
+| CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run O |
+| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run O |
+| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match, SIGNOFF PASS | extracted | CI run O |
+| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run O |
+| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run O |
+| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, kit-cell controller | CI run O |
+| first START after release and TIE, error of its edges (own row) | <= 5 ns | 1.73 ns at ss_cold, 0.72 ns at ff_hot (TIE falls 1.47 and 0.60 ns from its edge) | same | CI run O |
+| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, ending 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run O |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.050 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run O |
+| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | CI run O |
 | SNDR, noise, logic, flow | | not built yet | | signoff/pending |
 
 The stage bench also prints the stage parameters that the model will take (alpha, beta, gamma
 and delta with d not zero, the integrator's leakage and the stage offset). Their figures at
 every corner, and how each is measured, are in doc/stage.md.
 
-CI run N is a whole `.ci/run` on a clean clone of commit adeb56e, with an empty HOME, started
-at 12:24. For its first 28 minutes it shared the 8 cores with a `make crossed` run of two jobs,
-which was then stopped. It ended with exit status 0 after 6510 s (108.5 minutes, of which the
-sign-off took 6458 s): SIGNOFF OPEN for hybrid_adc, with every failing item in signoff/pending,
-and SIGNOFF PASS for the drawn OTA. Its ngspice runs took 717.8 CPU-minutes (the watcher's 756.2
-less the 38.4 of the crossed run), and the script with everything it ran 726 CPU-minutes. CI run
-M was the same on cb5de2d, which held the redrawn OTA with its faster booster, and was stopped
-by hand once its cyclic_ratio samples had ended, because 17 of 30 missed at ss_cold and 6 of 30
-at ff_hot.
+CI run O is a whole `.ci/run` on a clean clone of commit 20cb650, with an empty HOME, started at
+17:57 on an otherwise idle machine with 8 cores. It ended with exit status 0 after about 4400 s
+(73 minutes, of which the sign-off took 4370 s): SIGNOFF OPEN for hybrid_adc, with every failing
+item in signoff/pending, and SIGNOFF PASS for the drawn OTA. Its ngspice runs took 490.3
+CPU-minutes, and the script with everything it ran 496 CPU-minutes. The commits after 20cb650
+change only documents and one comment. Every figure of CI run O equals that of CI run N on
+adeb56e, whose circuits are the same, but for the start-up times, whose bench now takes the last
+time outside the band (doc/failures/startup-window-no-crossing.md).
 
-CPU time of the ngspice runs of CI run N by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
+CPU time of the ngspice runs of CI run O by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
 
 | Bench | ngspice runs | CPU-minutes |
 |---|---|---|
-| wakeup (a woken and a settled conversion at each corner) | 8 | 227.6 |
-| agreement (eight conversions, one a case) | 8 | 223.3 |
-| cyclic_ratio (30 samples at each corner, typical and corner runs) | 210 | 119.3 |
-| pd_release (ss_cold and ff_hot) | 2 | 61.6 |
-| stage (two runs at each corner) | 8 | 35.7 |
-| conversion (one conversion and the controller's current run) | 2 | 30.6 |
-| startup, the planted start-up fault, powerdown, ota_ac, ota_dc | 17 | 19.8 |
-| total | 255 | 717.8 |
+| wakeup (a woken and a settled conversion at each corner) | 8 | 180.1 |
+| agreement (eight conversions, one a case) | 8 | 161.7 |
+| pd_release (ss_cold and ff_hot) | 2 | 46.0 |
+| cyclic_ratio (30 samples at each corner, one typical search a sample) | 120 | 42.1 |
+| stage (two runs at each corner) | 8 | 24.2 |
+| conversion (one conversion and the controller's current run) | 2 | 23.4 |
+| startup, the planted start-up fault, powerdown, ota_ac, ota_dc, and one run outside build/signoff | 18 | 12.9 |
+| total | 166 | 490.3 |
+
+Against CI run N (717.8 CPU-minutes, 6510 s), cyclic_ratio fell from 119.3 to 42.1
+CPU-minutes, because a sample's word search at typical now runs once for all four corners, with
+the same words and ratios. The long transients took less CPU time each because fewer runs
+shared the cores. The sign-off starts pd_release, the last of its rows, 47 minutes in, and its
+two runs of about 31 minutes each set the end of the run.
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
-folded extracted OTA, the controller and the power-down logic in d_cosim) took 1660 CPU-seconds
-(27.7 CPU-minutes) in CI run N, while 12 to 14 ngspice runs shared the 8 cores, against the
+folded extracted OTA, the controller and the power-down logic in d_cosim) took 1275 CPU-seconds
+(21.3 CPU-minutes) in CI run O, while 10 to 13 ngspice runs shared the 8 cores, against the
 budget of 8 CPU-minutes. Moving the power-down logic out of the long runs cut the load time of a
-Newton iteration by 23 % (doc/failures/sim-conversion-cpu-time.md). The whole sign-off is thus three times the aim of 240 CPU-minutes, and its wall time well over the aim of 60 minutes. The last whole CI run that ended, on the previous landing, took 7100 seconds.
+Newton iteration by 23 %, and xtrtol = 7 was not kept because it stopped sweep runs
+(doc/failures/sim-conversion-cpu-time.md). The whole sign-off is thus twice the aim of 240
+CPU-minutes, and its wall time over the aim of 60 minutes. The landing of the previous release
+took 6698 s in CI.
 
 Records of runs outside CI are in doc/. doc/sweep-reference.md holds `make sweep` on commit
 a6b9916, whose circuits are those of this release: 16 DC inputs at tt and 4 at each other

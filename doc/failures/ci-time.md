@@ -1,0 +1,18 @@
+# CI over its time
+
+CI must end within 60 minutes on 8 cores and its ngspice runs should head for 240 CPU-minutes.
+The table lists what was tried, each with the whole CI run that measured it where there was one.
+
+| Attempt | Kept | Result |
+|---|---|---|
+| Power-down logic as its level twin in the long transients, one conversion in the conversion bench, one wake-up case a corner, settled conversions from TIE held through the operating point | yes | CI run N (adeb56e): 6510 s, 717.8 CPU-minutes |
+| cyclic_ratio settling for fewer reset clocks from TIE, and four clocks a word | no | moved the ratio at ss_cold by up to 0.024 % (doc/failures/ratio-tie-settle.md, ratio-four-clock-word.md) |
+| xtrtol = 7 in the long transients | no | stopped two of the first eight sweep runs (doc/failures/sim-conversion-cpu-time.md) |
+| cyclic_ratio's word search at typical run once a sample for all four corners | yes | CI run O (20cb650): about 4400 s, 490.3 CPU-minutes, the same words and ratios |
+
+In CI run O the long transients (wake-up, agreement and conversion) took 365 of the 490
+CPU-minutes, 18 to 25 CPU-minutes a conversion. The sign-off starts its jobs in the order of its
+rows, and the project's own rows come after the specification's, so pd_release began 47 minutes
+into the run and its two runs of about 31 minutes each set its end. Neither the order nor the
+cost of a conversion could be changed without a lever that the sweep accepts or fewer devices
+and time points a conversion, so the row stays open with the figures of CI run O.
