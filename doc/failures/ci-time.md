@@ -11,8 +11,8 @@ The table lists what was tried, each with the whole CI run that measured it wher
 | cyclic_ratio's word search at typical run once a sample for all four corners | yes | CI run O (20cb650): about 4400 s, 490.3 CPU-minutes, the same words and ratios |
 
 In CI run O the long transients (wake-up, agreement and conversion) took 365 of the 490
-CPU-minutes, 18 to 25 CPU-minutes a conversion. The sign-off starts its jobs in the order of its
+CPU-minutes, 19 to 25 CPU-minutes a conversion. The sign-off starts its jobs in the order of its
 rows, and the project's own rows come after the specification's, so pd_release began 47 minutes
 into the run and its two runs of about 31 minutes each set its end. Neither the order nor the
 cost of a conversion could be changed without a lever that the sweep accepts or fewer devices
-and time points a conversion, so the row stays open with the figures of CI run O.
+and time points a conversion, so ci_time stays open with the figures of CI run O.
