@@ -185,8 +185,7 @@ This one builds everything and passes the tests:
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: the tests, `signoff run`
 on each configuration in signoff/, and the list of open items.
 
-The records of doc/ come from targets that CI does not run, because each takes hours of CPU
-time. `make sweep` converts its 28 DC inputs at the solver settings named by SWEEP_SETTINGS
+The records of doc/ come from targets that CI does not run, because they take too long for it. `make sweep` converts its 28 DC inputs at the solver settings named by SWEEP_SETTINGS
 (`reference` unless set, see CONVERSION_SETTINGS in hybrid_adc/transient.py) into
 doc/sweep-SETTINGS.md, and `make sweep-compare` compares the codes of the reference sweep with
 those of SWEEP_COMPARED, input by input, in doc/sweep-compare.md. `make crossed` and
