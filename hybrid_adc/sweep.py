@@ -12,6 +12,7 @@ from . import model, readout, transient
 TYPICAL = tuple(round(-0.49 + 0.98 * k / 15, 4) for k in range(16))
 OTHER = (-0.49, -0.1637, 0.1234, 0.49)
 FIELDS = ("corner", "vin", "settings", "code", "ideal", "error_lsb", "cpu_s", "status", "decisions")
+CORNER_ORDER = {"tt": 0, "ss_cold": 1, "ss_hot": 2, "ff_hot": 3}
 
 
 def inputs(corner):
@@ -42,7 +43,6 @@ def convert(run, vin, path, settings=transient.CONVERSION):
 
 def read_records(paths):
     """The rows of the sweep.csv files under the given folders, typical first, inputs in order."""
-    order = {"tt": 0, "ss_cold": 1, "ss_hot": 2, "ff_hot": 3}
     records = []
     for path in paths:
         files = sorted(Path(path).rglob("sweep.csv"))
@@ -54,7 +54,7 @@ def read_records(paths):
             if not rows or set(rows[0]) != set(FIELDS):
                 raise ValueError(f"{name} is not a sweep table")
             records += rows
-    return sorted(records, key=lambda row: (order.get(row["corner"], 9), float(row["vin"])))
+    return sorted(records, key=lambda row: (CORNER_ORDER.get(row["corner"], 9), float(row["vin"])))
 
 
 def one_settings(records):
@@ -107,6 +107,11 @@ def record(records, runs):
     return "\n".join(lines) + "\n"
 
 
+def both_ended(a, b):
+    """Whether the input ran at both settings and both runs ended."""
+    return a is not None and b is not None and a["status"] == "ended" and b["status"] == "ended"
+
+
 def compare(reference, other):
     """Rows of (corner, vin, reference row, other row) for every input run at either setting, and the
     verdict: a setting holds where every input ran at both, every run ended, and each code is within
@@ -114,13 +119,11 @@ def compare(reference, other):
     def keyed(records):
         return {(row["corner"], float(row["vin"])): row for row in records}
     first, second = keyed(reference), keyed(other)
-    order = {"tt": 0, "ss_cold": 1, "ss_hot": 2, "ff_hot": 3}
-    keys = sorted(set(first) | set(second), key=lambda key: (order.get(key[0], 9), key[1]))
+    keys = sorted(set(first) | set(second), key=lambda key: (CORNER_ORDER.get(key[0], 9), key[1]))
     rows, holds = [], True
     for key in keys:
         a, b = first.get(key), second.get(key)
-        ended = a is not None and b is not None and a["status"] == "ended" and b["status"] == "ended"
-        if not ended or abs(int(a["code"]) - int(b["code"])) > 1:
+        if not both_ended(a, b) or abs(int(a["code"]) - int(b["code"])) > 1:
             holds = False
         rows.append((key[0], key[1], a, b))
     return rows, holds
@@ -152,12 +155,10 @@ def comparison(reference, other, runs):
             return row["status"] if field == "code" else row[field]
         return row[field]
     for corner, vin, a, b in rows:
-        both = a is not None and b is not None and a["status"] == "ended" and b["status"] == "ended"
-        difference = f"{int(b['code']) - int(a['code']):+d}" if both else ""
+        difference = f"{int(b['code']) - int(a['code']):+d}" if both_ended(a, b) else ""
         lines.append(f"| {corner} | {vin:+.4f} | {cell(a, 'code')} | {cell(b, 'code')} | {difference} | "
                      f"{cell(a, 'cpu_s')} | {cell(b, 'cpu_s')} |")
-    cpu = [(float(a["cpu_s"]), float(b["cpu_s"])) for _, _, a, b in rows
-           if a is not None and b is not None and a["status"] == "ended" and b["status"] == "ended"]
+    cpu = [(float(a["cpu_s"]), float(b["cpu_s"])) for _, _, a, b in rows if both_ended(a, b)]
     lines.append("")
     if cpu:
         lines.append(f"Over the {len(cpu)} inputs that ended at both, '{names[1]}' took "
