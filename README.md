@@ -94,7 +94,8 @@ CI run O is a whole `.ci/run` on a clean clone of commit 20cb650, with an empty 
 (73 minutes, of which the sign-off took 4370 s): SIGNOFF OPEN for hybrid_adc, with every failing
 item in signoff/pending, and SIGNOFF PASS for the drawn OTA. Its ngspice runs took 490.3
 CPU-minutes, and the script with everything it ran 496 CPU-minutes. The commits after 20cb650
-change documents, one comment and the sweep record's code (one helper, with its tests passing), none of them a bench that CI runs. Every figure of CI run O equals that of CI run N on
+change documents, one comment and the sweep record's code (one helper, with its tests
+passing), none of them a bench that CI runs. Every figure of CI run O equals that of CI run N on
 adeb56e, whose circuits are the same, but for the start-up times, whose bench now takes the last
 time outside the band (doc/failures/startup-window-no-crossing.md).
 
