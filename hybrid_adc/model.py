@@ -43,13 +43,17 @@ class Stage:
 
 @dataclass
 class Conversion:
-    """One conversion: the count N, the RSD digits d0..d5, the final sign and the code."""
+    """One conversion: the count N, the RSD digits d0..d5, the final sign and the code.
+
+    decisions holds the zero comparator's 64 incremental decisions (+1 or -1) in clock order,
+    as the comparator gives them, before the second half's sign is applied to the count."""
 
     count: int
     digits: list = field(default_factory=list)
     final: int = 0
     residue: float = 0.0
     code: int = 0
+    decisions: list = field(default_factory=list)
 
 
 def combine(count, digits, final):
@@ -71,7 +75,7 @@ def convert(x, stage=None, noise=None, transfers=None):
     stage = stage or Stage()
     sample = noise or (lambda: 0.0)
     keep = 1.0 - stage.leak
-    state, count = 0.0, 0
+    state, count, decisions = 0.0, 0, []
 
     # Incremental conversion, the residue inverted halfway
     for half, sign in ((0, 1.0), (1, -1.0)):
@@ -85,6 +89,7 @@ def convert(x, stage=None, noise=None, transfers=None):
                 transfers.append(step)
             state = keep * state + step + stage.offset
             count += int(sign) * decision
+            decisions.append(decision)
     residue = state
 
     # Over-range cycle, then RSD doublings
@@ -95,7 +100,7 @@ def convert(x, stage=None, noise=None, transfers=None):
         state = keep * gain * state - (1 + stage.delta) * digit + stage.offset
         digits.append(digit)
     final = 1 if state > stage.comparator_offset else 0
-    return Conversion(count, digits, final, residue, combine(count, digits, final))
+    return Conversion(count, digits, final, residue, combine(count, digits, final), decisions)
 
 
 def first_stage_transitions(low=-0.98, high=0.98, step=1.0 / 8192):
