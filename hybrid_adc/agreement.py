@@ -1,9 +1,11 @@
-"""Agreement bench: the model against one transistor-level conversion at a residue transition."""
+"""Agreement bench: the model with block parameters against one transistor-level conversion at a residue transition."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from . import model, readout, transient
+from . import blocks, model, model_bench, readout, shared, stage, transient
 
 CASES = 8
 LSB = 1.0 / 2048
@@ -56,6 +58,32 @@ def inputs():
             + [transition(x - step, x, over_range_digit) + LSB / 4 for x in over_range])
 
 
+def check_parameters(result):
+    """Refuse a stored result that does not hold every figure that the model takes."""
+    try:
+        transfers, comparator = result["transfers"], result["comparator"]
+        blocks.model_stage(transfers, comparator)
+        float(result["cpu_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise readout.ReadError(f"the stored block parameters are incomplete: {error}") from None
+
+
+def block_parameters(run):
+    """The model's parameters from the model bench's block runs at this corner, run once for all
+    eight cases of a sign-off run (they share header and cells), beside the case folders."""
+    sources = [Path(module.__file__).read_text() for module in (blocks, model_bench, stage)]
+    run_key = shared.key(Path(run["header"]).read_text(), Path(run["netlist"]).read_text(), *sources)
+
+    def compute():
+        print("running the model's block runs for every case", flush=True)
+        _, comparator, transfers, cpu = model_bench.run_blocks(run, stage.WORD)
+        return {"transfers": transfers, "comparator": comparator, "cpu_s": cpu}
+    result, read = shared.once(run["folder"], "block_parameters", run_key, compute, check_parameters)
+    if read:
+        print("block parameters read from the run of another case", flush=True)
+    return blocks.model_stage(result["transfers"], result["comparator"]), 0.0 if read else result["cpu_s"]
+
+
 def main():
     try:
         run = transient.settings()
@@ -64,21 +92,33 @@ def main():
             raise ValueError(f"case {case} is not 1 to {CASES}")
         x = inputs()[case - 1]
         vin = x * transient.VREF
-        found = transient.simulate(transient.macro_deck(f"agreement case {case}", run, vin, reads=1),
-                                   run["folder"] / f"agreement{case}.sp")
+
+        # the conversion and the block runs side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            conversion = pool.submit(transient.simulate, transient.macro_deck(f"agreement case {case}", run, vin, reads=1),
+                                     run["folder"] / f"agreement{case}.sp")
+            parameters = pool.submit(block_parameters, run)
+        found = conversion.result()
+        stage_parameters, block_cpu = parameters.result()
         code = readout.code(found, "code1_", run["vdd"])
-        predicted = model.convert(x)
+        predicted = model.convert(x, stage_parameters)
+        ideal = model.convert(x)
     except KeyError as missing:
         print(f"agreement: {missing} is not set: run this bench through signoff", file=sys.stderr)
         return 1
-    except (ValueError, transient.SimulationError, readout.ReadError) as error:
+    except (ValueError, OSError, transient.SimulationError, readout.ReadError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
-    print(f"case {case}: vin {vin:+.6f} V, transistors {code}, model {predicted.code} (N {predicted.count})")
+    print(f"case {case}: vin {vin:+.6f} V, transistors {code}, model {predicted.code} (N {predicted.count}), "
+          f"ideal equations {ideal.code}")
+    for name in ("alpha", "beta", "gamma", "delta", "leak", "offset", "comparator_offset", "threshold_high",
+                 "threshold_low", "feedforward"):
+        print(f"  {name} = {getattr(stage_parameters, name):.6g}")
     print(f"code = {code}")
     print(f"model_code = {predicted.code}")
+    print(f"ideal_code = {ideal.code}")
     print(f"error_lsb = {abs(code - predicted.code)}")
-    print(f"cpu_s = {readout.one(found, 'cpu_s'):.0f}")
+    print(f"cpu_s = {readout.one(found, 'cpu_s') + block_cpu:.0f}")
     return 0
 
 

@@ -8,11 +8,18 @@ Principle", Sections II and III. States are in units of Vrc = g Vref.
 
 from dataclasses import dataclass, field
 import math
+import random
+
+import numpy
 
 BITS = 12
 INTEGRATIONS = 32
 DOUBLINGS = 5
 FULL_CODE = 2 ** BITS
+# Bits that the cyclic part resolves (n of Table I): the over-range cycle and five doublings
+CYCLIC_BITS = DOUBLINGS + 1
+VREF = 0.5
+RATE = 62.5e3
 
 
 @dataclass
@@ -114,3 +121,45 @@ def first_stage_transitions(low=-0.98, high=0.98, step=1.0 / 8192):
             found.append(x)
             last = count
     return found
+
+
+def over_range_step(stage):
+    """Code step in LSB where the over-range digit changes by one, first order in gamma.
+
+    The over-range cycle comes before the first doubling (j = 1 of Rossi, Tanner and Farine,
+    Section III-B), so these are the cyclic conversion's major transitions, [0, 1, 0, ...] against
+    [-1, -1, 0, ...] after d0, and Table I gives gamma 3 2^(n-2). The code falls by that much as
+    x rises through the transition when gamma is positive. The first-stage residue transitions
+    carry no gamma here, because the over-range cycle does not double."""
+    return -stage.gamma * 3 * 2 ** (CYCLIC_BITS - 2)
+
+
+def sine_inputs(count=4096, cycles=67, amplitude_dbfs=-0.5, phase=0.1):
+    """A coherent sine, cycles periods over count conversions, as x = Vin / Vref."""
+    amplitude = 10 ** (amplitude_dbfs / 20)
+    return [amplitude * math.sin(2 * math.pi * cycles * k / count + phase) for k in range(count)]
+
+
+def gaussian(sigma_x, seed):
+    """A noise source for convert(): one sample of sigma_x rms (units of Vref) a call, from a fixed seed."""
+    generator = random.Random(seed)
+    return lambda: generator.gauss(0.0, sigma_x)
+
+
+def sndr_db(codes, cycles):
+    """SNDR of a coherent record: the signal bin against every other bin but DC."""
+    spectrum = numpy.abs(numpy.fft.rfft(numpy.asarray(codes, dtype=float) - numpy.mean(codes))) ** 2
+    if len(codes) < 16 or not 0 < cycles < len(spectrum) - 1:
+        raise ValueError(f"{len(codes)} codes hold no bin {cycles}")
+    signal = spectrum[cycles]
+    rest = spectrum[1:].sum() - signal
+    if signal <= 0 or rest <= 0:
+        raise ValueError("the record holds no signal or no error")
+    return 10 * math.log10(signal / rest)
+
+
+def sine_sndr(stage=None, sigma_x=0.0, seed=1, count=4096, cycles=67, amplitude_dbfs=-0.5):
+    """SNDR of the model converting a coherent sine with input-referred noise sigma_x a sample."""
+    noise = gaussian(sigma_x, seed) if sigma_x else None
+    codes = [convert(x, stage, noise).code for x in sine_inputs(count, cycles, amplitude_dbfs)]
+    return sndr_db(codes, cycles), codes
