@@ -6,7 +6,7 @@ BUILD := build
 # Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep sweep-compare crossed ratio-check plots clean
+.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending logic convert sweep sweep-compare crossed ratio-check plots clean
 
 all: rtl synth layout extracted
 
@@ -55,6 +55,11 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# Controller bench against the conversion equations, and its reset test, in Icarus
+logic:
+	signoff sim signoff/hybrid_adc.toml logic --out $(BUILD)/try/logic
+	signoff sim signoff/hybrid_adc.toml logic_reset --out $(BUILD)/try/logic_reset
 
 # One transistor-level conversion at typical
 convert: setup all
