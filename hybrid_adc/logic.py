@@ -25,8 +25,8 @@ TRANSITION_SIDE = 1e-6
 LONGEST_GAP = 3
 BACK_TO_BACK = 4
 
-# A stage with errors of the size the block benches allow, so that the decisions and digits
-# differ from the ideal stage's (1 Vrc is 0.25 V)
+# A stage with a few mV of offset, shifted thresholds and gain errors of a few tenths of a
+# percent, so that the decisions and digits differ from the ideal stage's (1 Vrc is 0.25 V)
 STAGE = model.Stage(alpha=0.002, beta=-0.001, gamma=0.003, delta=0.002, leak=0.001, offset=0.012,
                     comparator_offset=0.02, threshold_high=0.28, threshold_low=-0.22, feedforward=0.9)
 
