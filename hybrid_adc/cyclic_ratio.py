@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import readout
+from . import model, readout, trim
 from .transient import ERRORS, SimulationError
 
 BITS = 5
@@ -22,10 +22,11 @@ VCM = 0.6
 TYPICAL_VDD = 1.2
 SETTLE_CLOCKS = 15
 BLOCK_CLOCKS = 6
-# The search starts at the nominal word and predicts from the nominal step of 0.1 %
-START_WORD = 16
-TRIM_STEP = 0.002
-WORDS = 6
+# The ratio at mid-code and with each trim bit flipped gives the ratio of every word. The
+# session has room for one more word, the one that the procedure picks.
+BASE_WORD = trim.MID_CODE
+MODEL_WORDS = (BASE_WORD, *(BASE_WORD ^ (1 << bit) for bit in range(BITS)))
+WORDS = len(MODEL_WORDS) + 1
 STEP = 5e-9
 RELTOL = 1e-4
 COMMON_LIMIT = 0.1
@@ -57,40 +58,48 @@ def typical_header(text):
     return header
 
 
-def search_word(ratio_of, bits=BITS, target=TARGET, start=START_WORD, step=TRIM_STEP):
-    """The trim word whose ratio is nearest target.
+def ratio_model(ratios, base=BASE_WORD):
+    """Ratio of any word from the measured ratios at base and with each bit of base flipped.
 
-    The word is predicted from the ratio at start and the nominal trim step, and once more from
-    the step measured between the two. The search then walks one word at a time towards target
-    until two neighbours straddle it, so the nearer of the two is taken."""
+    The trim capacitors add to Cx, so each bit adds its own step to the ratio."""
+    missing = [word for word in (base, *(base ^ (1 << bit) for bit in range(BITS))) if word not in ratios]
+    if missing:
+        raise readout.ReadError(f"no ratio was measured at word {', '.join(map(str, missing))}")
+    weights = []
+    for bit in range(BITS):
+        flipped = base ^ (1 << bit)
+        weight = (ratios[flipped] - ratios[base]) * (1 if flipped > base else -1)
+        if weight <= 0:
+            raise readout.ReadError(f"trim bit {bit} lowers the ratio by {-weight:.6f} instead of raising it")
+        weights.append(weight)
+
+    def ratio_of(word):
+        if not 0 <= word < 1 << BITS:
+            raise readout.ReadError(f"word {word} is not a {BITS}-bit trim word")
+        return ratios[base] + sum(((word >> bit & 1) - (base >> bit & 1)) * weight for bit, weight in enumerate(weights))
+    return ratio_of
+
+
+def pick_word(ratios, report=print):
+    """The word that the production procedure picks on the model with these ratios.
+
+    The model's leakage is zero, so gamma carries the whole doubling error."""
+    ratio_of = ratio_model(ratios)
+    part = trim.ModelPart(lambda word: ratio_of(word) / TARGET - 1)
+    return trim.pick_word(part, report=report).word
+
+
+def typical_pick(ratio_at, report=print):
+    """Ratios at the model's words, the word picked on the model, and the ratio at that word."""
     ratios = {}
-    last = (1 << bits) - 1
-
-    def measured(word):
-        if word not in ratios:
-            ratios[word] = ratio_of(word)
-        return ratios[word]
-
-    def predicted(word, slope):
-        return min(max(word + round((target - measured(word)) / slope), 0), last)
-
-    # predict from the nominal step, then once more from the measured one
-    word = predicted(start, step)
-    if word != start:
-        slope = (measured(word) - measured(start)) / (word - start)
-        if slope <= 0:
-            raise readout.ReadError(f"the ratio does not rise from word {min(word, start)} to {max(word, start)}")
-        word = predicted(word, slope if slope > step / 4 else step)
-
-    # walk to the neighbour on the other side of target
-    direction = 1 if measured(word) < target else -1
-    while 0 <= word + direction <= last:
-        following = word + direction
-        if (measured(following) - target) * direction >= 0:
-            if abs(ratios[following] - target) < abs(ratios[word] - target):
-                word = following
-            break
-        word = following
+    for word in MODEL_WORDS:
+        ratios[word] = ratio_at(word)
+        report(f"typical: word {word:2d}, ratio {ratios[word]:.6f}")
+    word = pick_word(ratios, report)
+    if word not in ratios:
+        expected = ratio_model(ratios)(word)
+        ratios[word] = ratio_at(word)
+        report(f"typical: word {word:2d}, ratio {ratios[word]:.6f}, the model's {expected:.6f}")
     return word, ratios
 
 
@@ -321,15 +330,16 @@ class Session:
 
 
 def shared_search(typical, netlist, folder, search):
-    """The word search of this sample at typical, run once for every corner of a sign-off run.
+    """The word pick of this sample at typical, run once for every corner of a sign-off run.
 
     A sample's typical header is the same at every corner but for its title, so the first run of
-    the sample searches, under a lock, and the runs at the other corners read its result from
-    beside their run folders. Runs whose header, cells or bench differ never share a search.
+    the sample picks, under a lock, and the runs at the other corners read its result from
+    beside their run folders. Runs whose header, cells, bench or procedure differ never share a pick.
     Returns the word, the ratios measured, and whether they were read."""
     text = typical.read_text()
     body = text.split("\n", 1)[1] if text.startswith("*") else text
-    key = hashlib.sha256("\0".join([body, Path(netlist).read_text(), Path(__file__).read_text()]).encode()).hexdigest()[:20]
+    sources = [Path(path).read_text() for path in (__file__, trim.__file__, model.__file__)]
+    key = hashlib.sha256("\0".join([body, Path(netlist).read_text(), *sources]).encode()).hexdigest()[:20]
     store = Path(folder).parent / "typical_searches"
     store.mkdir(exist_ok=True)
     result = store / f"{key}.json"
@@ -380,16 +390,17 @@ def main():
 
         def search():
             with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS) as session:
-                def measured(word):
-                    value = session.ratio(word)
-                    print(f"typical: word {word:2d}, ratio {value:.6f}", flush=True)
-                    return value
-                return search_word(measured)
+                return typical_pick(session.ratio, report=lambda line: print(line, flush=True))
+        own = resource.getrusage(resource.RUSAGE_SELF)
         word, ratios, shared = shared_search(typical, netlist, folder, search)
+        if not shared:
+            spent = resource.getrusage(resource.RUSAGE_SELF)
+            print(f"typical: the pick on the model took {spent.ru_utime - own.ru_utime:.1f} CPU seconds", flush=True)
         if shared:
             for tried, value in sorted(ratios.items()):
                 print(f"typical: word {tried:2d}, ratio {value:.6f}, read from this sample's run at another corner", flush=True)
         ratio_typical = ratios[word]
+        print(f"typical: word {word} held, ratio {ratio_typical:.6f}", flush=True)
 
         # measure the held word at the corner
         if typical.read_text() == corner_text:
@@ -400,7 +411,7 @@ def main():
             with Session(header, netlist, folder, "corner", vdd, 1) as session:
                 ratio_corner = session.ratio(word)
             print(f"{corner}: word {word:2d}, ratio {ratio_corner:.6f}", flush=True)
-    except (SimulationError, readout.ReadError, OSError, ValueError) as error:
+    except (SimulationError, readout.ReadError, trim.TrimError, OSError, ValueError) as error:
         print(f"cyclic_ratio: {error}", file=sys.stderr)
         return 1
 

@@ -1,10 +1,10 @@
-"""Cyclic doubling-ratio bench: header, word search, ratio reading and deck."""
+"""Cyclic doubling-ratio bench: header, word pick, ratio reading and deck."""
 
 import re
 
 import pytest
 
-from hybrid_adc import cyclic_ratio, readout
+from hybrid_adc import cyclic_ratio, readout, trim
 
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 
@@ -67,72 +67,74 @@ def test_header_without_temperature_fails():
         cyclic_ratio.typical_header(text)
 
 
-# Word search
+# Word pick on the model
 
-def linear(offset, step=0.001):
+def binary(offset, weights=(0.002, 0.004, 0.008, 0.016, 0.032)):
+    """Ratio of each word of a binary trim: offset at word 0 plus the weights of its bits."""
+    return lambda word: offset + sum(weight for bit, weight in enumerate(weights) if word >> bit & 1)
+
+
+def test_model_words_are_mid_code_and_each_bit_flipped():
+    assert cyclic_ratio.MODEL_WORDS == (16, 17, 18, 20, 24, 0)
+    assert cyclic_ratio.WORDS == 7
+
+
+def test_ratio_model_rebuilds_every_word():
+    # bit 4 3 % long, as a mismatch draw could leave it
+    ratio_of = binary(1.9702, (0.002, 0.004, 0.008, 0.016, 0.03296))
+    model = cyclic_ratio.ratio_model({word: ratio_of(word) for word in cyclic_ratio.MODEL_WORDS})
+    for word in range(32):
+        assert model(word) == pytest.approx(ratio_of(word), abs=1e-12)
+
+
+def test_ratio_model_without_a_bit_fails():
+    ratios = {word: binary(1.97)(word) for word in cyclic_ratio.MODEL_WORDS}
+    del ratios[20]
+    with pytest.raises(readout.ReadError, match="word 20"):
+        cyclic_ratio.ratio_model(ratios)
+
+
+def test_ratio_model_with_a_bit_the_wrong_way_fails():
+    ratios = {word: binary(1.97)(word) for word in cyclic_ratio.MODEL_WORDS}
+    ratios[0] = ratios[16] + 0.001
+    with pytest.raises(readout.ReadError, match="bit 4 lowers"):
+        cyclic_ratio.ratio_model(ratios)
+    with pytest.raises(readout.ReadError, match="not a 5-bit"):
+        cyclic_ratio.ratio_model({word: binary(1.97)(word) for word in cyclic_ratio.MODEL_WORDS})(32)
+
+
+def test_typical_pick_measures_the_model_words_then_the_picked_one():
+    # R(19) = 1.9998, 0.01 % below 2, and R(20) = 2.0018
+    ratio_of = binary(1.9618)
     calls = []
 
-    def ratio_of(word):
+    def measured(word):
         calls.append(word)
-        return offset + step * word
-    return ratio_of, calls
+        return ratio_of(word)
+    print("picking the word on the model of a sample 0.6 % low at mid-code")
+    word, ratios = cyclic_ratio.typical_pick(measured)
+    assert word == 19
+    assert calls == [16, 17, 18, 20, 24, 0, 19]
+    assert ratios[19] == pytest.approx(1.9998)
 
 
-def test_search_finds_the_word_below_target():
-    # R(16) = 1.9996, R(17) = 2.0006, so 16 is nearer
-    ratio_of, calls = linear(1.9836)
-    word, ratios = cyclic_ratio.search_word(ratio_of)
+def test_typical_pick_of_a_model_word_runs_no_more():
+    # R(16) = 2.0002 and the trim step is 0.1 %
+    calls = []
+
+    def measured(word):
+        calls.append(word)
+        return binary(1.9682)(word)
+    print("picking the word on the model of a sample 0.01 % high at mid-code")
+    word, _ = cyclic_ratio.typical_pick(measured)
     assert word == 16
-    assert calls == [16, 17]
-    assert ratios[16] == pytest.approx(1.9996)
+    assert calls == list(cyclic_ratio.MODEL_WORDS)
 
 
-def test_search_takes_the_last_step_the_other_way():
-    # R(22) = 1.9994 and R(23) = 2.0004: 23 is nearer, and the step is half the nominal one
-    ratio_of, calls = linear(1.9774)
-    word, _ = cyclic_ratio.search_word(ratio_of)
-    assert word == 23
-    assert calls == [16, 19, 23, 22]
-
-
-def test_search_walks_down_to_the_nearer_neighbour():
-    # R(7) = 1.9993 and R(8) = 2.0003
-    ratio_of, calls = linear(1.9923)
-    word, _ = cyclic_ratio.search_word(ratio_of)
-    assert word == 8
-    assert len(calls) == len(set(calls)) == 4
-
-
-@pytest.mark.parametrize("step", [0.001, 0.002, 0.003])
-def test_search_finds_the_nearest_word_within_the_session_room(step):
-    for offset in (1.95, 1.962, 1.9774, 1.9836, 1.9923, 2.0, 2.021, 2.05):
-        ratio_of, calls = linear(offset, step)
-        word, _ = cyclic_ratio.search_word(ratio_of)
-        assert word == min(range(32), key=lambda k: abs(offset + step * k - 2.0))
-        assert len(calls) <= cyclic_ratio.WORDS
-
-
-def test_search_with_uneven_steps_takes_the_nearer_neighbour():
-    # binary-weighted trim with the largest bit 3% long, as a mismatch draw could leave it
-    weights = [0.002 * 2 ** bit for bit in range(5)]
-    weights[4] *= 1.03
-
-    def ratio_of(word):
-        return 1.9702 + sum(weight for bit, weight in enumerate(weights) if word >> bit & 1)
-
-    word, ratios = cyclic_ratio.search_word(ratio_of)
-    assert word == min(range(32), key=lambda k: abs(ratio_of(k) - 2.0))
-    assert len(ratios) <= cyclic_ratio.WORDS
-
-
-def test_search_fails_when_the_ratio_falls_with_the_word():
-    with pytest.raises(readout.ReadError, match="does not rise"):
-        cyclic_ratio.search_word(lambda word: 2.03 - 0.002 * word)
-
-
-def test_search_ends_at_the_range_limits():
-    assert cyclic_ratio.search_word(lambda word: 1.95 + 0.001 * word)[0] == 31
-    assert cyclic_ratio.search_word(lambda word: 2.05 + 0.001 * word)[0] == 0
+def test_typical_pick_beyond_the_range_fails():
+    print("picking the word on the model of a sample 2 % low at word 31")
+    with pytest.raises(trim.TrimError, match="outside 0 to 31"):
+        cyclic_ratio.typical_pick(binary(1.898))
 
 
 # Ratio reading
