@@ -6,7 +6,7 @@ BUILD := build
 # Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep sweep-compare crossed ratio-check plots clean
+.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep sweep-compare crossed ratio-check trim-word plots clean
 
 all: rtl synth layout extracted
 
@@ -111,6 +111,13 @@ ratio-check: setup all
 	  signoff sim signoff/hybrid_adc.toml ratio_check --corner $$corner --out $(BUILD)/ratio_check/$$corner || true; \
 	done
 	$(PYTHON) -m hybrid_adc.ratio_check --record doc/ratio_check.md "make ratio-check on commit $$(git rev-parse --short HEAD)" $(BUILD)/ratio_check
+
+# Trim word of the nominal design, picked at tt without mismatch by the production procedure on
+# the model of cyclic_ratio's short runs, into circuits/trim_word.spice. Every bench holds it.
+trim-word: setup all
+	rm -rf $(BUILD)/trim_word
+	signoff sim signoff/hybrid_adc.toml cyclic_ratio --corner tt --samples 0 --out $(BUILD)/trim_word
+	$(PYTHON) -m hybrid_adc.trim --record circuits/trim_word.spice "make trim-word on commit $$(git rev-parse --short HEAD)" $(BUILD)/trim_word
 
 # Datasheet curves in doc/plots, from a transistor-level run at typical
 plots: setup all

@@ -63,12 +63,18 @@ rcfbxb high cfbxb 1k
 rcfrst low cfrst 1k
 rcfrstb high cfrstb 1k
 
-* set the trim word to code 16
-rt0 low t0 1k
-rt1 low t1 1k
-rt2 low t2 1k
-rt3 low t3 1k
-rt4 high t4 1k
+* set the committed trim word
+.include circuits/trim_word.spice
+vt0 t0_level 0 {vdd * trim0}
+rt0 t0_level t0 1k
+vt1 t1_level 0 {vdd * trim1}
+rt1 t1_level t1 1k
+vt2 t2_level 0 {vdd * trim2}
+rt2 t2_level t2 1k
+vt3 t3_level 0 {vdd * trim3}
+rt3 t3_level t3 1k
+vt4 t4_level 0 {vdd * trim4}
+rt4 t4_level t4 1k
 
 * bias and amplifier
 * SN feeds the non-inverting input and SP the inverting one, as in the core.

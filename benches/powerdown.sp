@@ -7,7 +7,7 @@
 
 * PD high and CLK low for the whole run, the controller's rail off
 .param vin=0.2 pd0=1 tpd=1 tclk=1 trst=0.1u tstart=1 tstop=2
-.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.include circuits/trim_word.spice
 
 .control
 save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch vinp#branch vinn#branch vddc

@@ -5,9 +5,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cyclic_ratio, readout, stage, transient
+from . import cyclic_ratio, readout, stage, transient, trim
 
-WORD = stage.WORD
+WORD = trim.nominal_word()
 LIMIT_PCT = 0.02
 
 

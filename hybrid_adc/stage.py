@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import readout, transient
+from . import readout, transient, trim
 
 CLOCK = 200e-9
 HALF = 100e-9
@@ -20,7 +20,7 @@ VCM = 0.6
 VREF = transient.VREF
 VRC = VREF / 2
 # The committed nominal trim word, which every macro bench and the model use at every corner
-WORD = 16
+WORD = trim.nominal_word()
 RELTOL = 1e-4
 ENABLES = ("rstf", "integ", "swap", "xcf", "dbl", "ref", "tern", "ff", "rf", "tie")
 ENABLE_SOURCE = 1000

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import readout
+from .trim import nominal_word
 
 ROOT = Path(__file__).resolve().parent.parent
 VREF = 0.5
@@ -97,13 +98,14 @@ def controller_model(folder):
     return "./adc_ctrl_cosim.vvp"
 
 
-def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisions=False,
+def macro_deck(title, run, vin, reads, timing=SETTLED, trim=None, waves=(), decisions=False,
                probes=(), measures=(), settings=CONVERSION):
     """A deck that converts vin (differential volts) and prints the codes of the first reads DRDY pulses,
     and the average supply currents over the first conversion. waves names vectors to write to waves.txt.
     decisions prints the comparator outputs before clocks 1 to 73 of the first conversion.
     probes are more vectors to save, and measures more .control lines after the run.
-    settings names the solver settings, one of CONVERSION_SETTINGS."""
+    settings names the solver settings, one of CONVERSION_SETTINGS. trim is the trim word, the
+    committed nominal one unless given."""
     if settings not in CONVERSION_SETTINGS:
         raise SimulationError(f"unknown solver settings {settings!r}: one of {', '.join(CONVERSION_SETTINGS)}")
     cosim = (ROOT / "benches/include/ctrl_cosim.spice").read_text()
@@ -114,7 +116,7 @@ def macro_deck(title, run, vin, reads, timing=SETTLED, trim=16, waves=(), decisi
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
         f'.include "{ROOT / "circuits/adc_core.spice"}"',
-        f".param vin={vin:.9g} {timing.params()} {trim_params(trim)}",
+        f".param vin={vin:.9g} {timing.params()} {trim_params(nominal_word() if trim is None else trim)}",
         (ROOT / "benches/include/macro.spice").read_text(),
         cosim,
         *CONVERSION_SETTINGS[settings],

@@ -2,7 +2,7 @@
 
 import pytest
 
-from hybrid_adc import transient
+from hybrid_adc import transient, trim
 
 
 def test_drdy_edges_follow_the_schedule():
@@ -83,3 +83,19 @@ def test_macro_deck_limits_the_step_and_reads_both_conversions(tmp_path):
     assert ".option klu" not in deck
     assert ".param vin=0.49 pd0=1 tpd=2e-07" in deck
     assert (tmp_path / "adc_ctrl_cosim.vvp").is_symlink()
+
+
+def test_macro_deck_holds_the_committed_trim_word_unless_given(tmp_path):
+    run = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "folder": tmp_path, "vdd": 1.2}
+    nominal = trim.nominal_word()
+    assert transient.trim_params(nominal) in transient.macro_deck("nominal", run, 0.1, reads=1)
+    other = nominal ^ 0b10101
+    assert transient.trim_params(other) in transient.macro_deck("other", run, 0.1, reads=1, trim=other)
+    assert transient.trim_params(nominal) not in transient.macro_deck("other", run, 0.1, reads=1, trim=other)
+
+
+def test_decks_include_the_committed_trim_word():
+    for name in ("ota_ac", "powerdown"):
+        text = (transient.ROOT / f"benches/{name}.sp").read_text()
+        assert ".include circuits/trim_word.spice" in text, name
+        assert "trim4=" not in text and "code 16" not in text, name
