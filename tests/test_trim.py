@@ -38,9 +38,16 @@ def test_noise_source_gives_the_working_noise_on_the_code():
     noise = trim.gaussian(trim.NOISE_RMS, seed=3)
     x = 0.3 + 0.37 * trim.LSB
     codes = [model.convert(x, None, noise).code for _ in range(20000)]
-    expected = math.sqrt((trim.NOISE_RMS / trim.LSB_VOLTS) ** 2 + 1 / 12)
-    assert statistics.pstdev(codes) == pytest.approx(expected, rel=0.05)
-    assert statistics.mean(codes) == pytest.approx(model.FULL_CODE / 2 * (1 + x) - 0.5, abs=0.02)
+    sigma = trim.NOISE_RMS / trim.LSB_VOLTS
+    assert statistics.pstdev(codes) == pytest.approx(math.sqrt(sigma ** 2 + 1 / 12), rel=0.05)
+
+    # the mean of floor(v + noise) with v 0.77 LSB above a code edge
+    level = model.FULL_CODE / 2 * (1 + x)
+    edge, fraction = divmod(level, 1)
+    noise = statistics.NormalDist(0, sigma)
+    expected = edge + sum(1 - noise.cdf(step - fraction) - noise.cdf(-step + 1 - fraction) for step in (1, 2, 3))
+    assert fraction == pytest.approx(0.77)
+    assert statistics.mean(codes) == pytest.approx(expected, abs=0.01)
 
 
 @pytest.mark.parametrize("rms", [-1e-6, math.nan, None, "60u"])
