@@ -391,20 +391,20 @@ def main():
         def search():
             with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS) as session:
                 return typical_pick(session.ratio, report=lambda line: print(line, flush=True))
-        own = resource.getrusage(resource.RUSAGE_SELF)
+        before = resource.getrusage(resource.RUSAGE_SELF).ru_utime
         word, ratios, shared = shared_search(typical, netlist, folder, search)
-        if not shared:
-            spent = resource.getrusage(resource.RUSAGE_SELF)
-            print(f"typical: the pick on the model took {spent.ru_utime - own.ru_utime:.1f} CPU seconds", flush=True)
         if shared:
             for tried, value in sorted(ratios.items()):
                 print(f"typical: word {tried:2d}, ratio {value:.6f}, read from this sample's run at another corner", flush=True)
+        else:
+            spent = resource.getrusage(resource.RUSAGE_SELF).ru_utime - before
+            print(f"typical: the pick on the model took {spent:.1f} CPU seconds", flush=True)
         ratio_typical = ratios[word]
         print(f"typical: word {word} held, ratio {ratio_typical:.6f}", flush=True)
 
         # measure the held word at the corner
         if typical.read_text() == corner_text:
-            print(f"{corner} is typical, so the ratio is taken from the search", flush=True)
+            print(f"{corner} is typical, so the ratio is taken from the typical runs", flush=True)
             ratio_corner = ratio_typical
         else:
             print(f"measuring word {word} at {corner}", flush=True)
