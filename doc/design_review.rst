@@ -22,16 +22,17 @@ until it exists. The rows R2.1 to R2.3 come from the second review.
      - serious
      - Input feed-forward to the zero-threshold comparator through its injection capacitors
        (comparator and swdrv), which keeps the state within +/-(Vrc + offset).
-     - conversion bench at -0.49 V (tt) and wakeup bench at +0.49 V (every corner). The model
-       test at x = +/-0.99 with +/-30 mV of comparator offset is pending with the model bench.
+     - conversion bench at -0.49 V (tt) and wakeup bench at +0.49 V (every corner), and
+       tests/test_model.py (x = +/-0.99 and a sweep of the range with +/-30 mV of comparator
+       offset in each combination of signs, no error above 1 LSB).
    * - 2
      - Where the count N steps by 2, d0 steps by 2 and the doublings see the same residue on
        both sides, so a trim search there found no gradient and returned a 1.8 % error.
      - serious
      - The production trim procedure reads codes around a transition of the over-range digit.
-     - Pending: the production trim procedure and its tests with injected doubling errors of
-       +/-0.5 % and +/-1.2 %. The cyclic_ratio bench picks the word by a direct search over
-       the trim bits until then.
+     - hybrid_adc/trim.py reads codes around the over-range transition at Vin = 33/256 Vref.
+       tests/test_trim.py nulls injected doubling errors of +/-0.5 % and +/-1.2 %, and the
+       cyclic_ratio bench holds the word that it picks on the model of each sample.
    * - 3
      - A trim word picked at tt and held at a 60 dB corner leaves 0.15 % of doubling error.
      - serious
@@ -51,9 +52,12 @@ until it exists. The rows R2.1 to R2.3 come from the second review.
      - serious
      - DOUT and DRDY at clock 73 of the conversion that made the code; PD and RST_N clear the
        sequence, so a stopped conversion never raises DRDY.
-     - Controller test against the ideal stage in Icarus (tests/test_controller.py) and the
-       wakeup bench, which reads the DRDY of the woken and of the settled conversion. The logic
-       bench with PD and RST_N in mid-conversion and the reset test are pending.
+     - The logic bench (row logic_bench) drives the controller with the decisions of a
+       non-ideal model stage through single and back-to-back conversions, PD and RST_N in
+       mid-conversion, START held through power-down and the conversion after release, and
+       checks DOUT and DRDY every clock; the reset test (row logic_reset) checks every output
+       for X or Z. The planted fault ctrl_count_direction is caught by the logic bench. The
+       wakeup bench reads the DRDY of the woken and of the settled conversion.
    * - 6
      - A 1,000-device core with a 2,800-transistor controller would cost 1.5 to 5.3
        CPU-hours a conversion.
@@ -65,12 +69,14 @@ until it exists. The rows R2.1 to R2.3 come from the second review.
      - kT/C noise booked for one phase only gave 56 to 58 uV against 60 uV.
      - minor
      - 0.6 pF unit with g = 1/2.
-     - Pending: the noise row of the model bench.
+     - noise row of the model bench at every corner (kT/C of both phases and the OTA's .noise,
+       weighed by the double integration).
    * - 8
      - The RSD threshold tolerance was used up by systematic error and offset.
      - minor
      - g = 1/2 gives +/-62.5 mV of tolerance.
-     - Pending: the model test with the thresholds moved by 55 mV.
+     - tests/test_model.py (both thresholds moved by 55 mV in each combination of signs, no
+       error above 1 LSB).
    * - 9
      - A 300-cell controller leaks 1.4 to 1.7 uA at ff_hot, about 4.5 uA in all against 5 uA.
      - minor
@@ -91,7 +97,10 @@ until it exists. The rows R2.1 to R2.3 come from the second review.
      - The production trim procedure must average over an input sweep of whole LSBs in
        sub-LSB steps on each side of the over-range transition until 0.02 LSB is resolved,
        and CI must run it on rounded codes with noise.
-     - Pending with the production trim procedure.
+     - hybrid_adc/trim.py averages rounded codes with 60 uV of noise over two LSBs on each
+       side of the transition in 1/128-LSB steps, 56,320 conversions a word, which resolves
+       0.0032 LSB, a tenth of a trim step at the 2^5 gamma sensitivity that the noise-averaged
+       step shows (tests/test_trim.py). CI runs it in every cyclic_ratio sample.
    * - R2.2
      - With CLK stopped in power-down, a user who restarts CLK at the conversion leaves the
        switched-capacitor CMFB unclocked during the wake-up, and START held high through
@@ -213,8 +222,8 @@ the same form.
      - The budget is split into 0.05 % of trim step, 0.01 % of pick and 0.03 % of drift. The
        OTA's 1/A over +/-0.3 V moves by at most 8.3e-5 from tt (0.017 % of doubling ratio),
        with 76.7 dB at tt and 72.8 to 74.4 dB at the other corners on the extracted OTA.
-     - ota_ac prints the gain over +/-0.3 V at every corner; cyclic_ratio at four corners. The
-       production trim procedure is not built yet.
+     - ota_ac prints the gain over +/-0.3 V at every corner; cyclic_ratio at four corners
+       holds the word that the production trim procedure picks on the model of each sample.
    * - 18
      - Dropping every wire load of a drawn block would drop the routes between blocks in
        adc_core and capnet, and could turn ota_ugbw green on its own.
@@ -313,10 +322,12 @@ same form.
        delta with d not zero, the leakage, the offset and the settling error of a 0.495 V
        transfer step at every corner, with a settling row of the project's own (120 ppm).
        Four of the eight agreement cases sit at transitions of the over-range digit, where a
-       gamma of 1.2 % moves their codes in the model. The model does not read the stage
-       bench's parameters yet, and the OTA .noise deck is not built.
+       gamma of 1.2 % moves their codes in the model. The model bench feeds the stage bench's
+       parameters, the comparator thresholds and the OTA's gain, offset and .noise into the
+       conversion equations, and the agreement bench compares the transistors with that model.
      - stage bench at every corner (stage_settling met at tt, ss_hot and ff_hot, missed at
-       ss_cold, signoff/pending); agreement bench at tt.
+       ss_cold, signoff/pending); model bench at every corner; agreement bench at tt against
+       the model with the tt block parameters.
    * - 26
      - cyclic_ratio drove its phases from sources, doubled with d = 0 from one residue, and had
        never been compared with the macro.
@@ -336,7 +347,8 @@ same form.
      - Not fixed. The redrawn OTA read 2.43 to 2.62 from its operating point's
        transconductances (1 + (gm of a sink + gm of a load source) / gm of an input device)
        before it was taken out again.
-     - the noise row waits for the model bench and its OTA .noise deck.
+     - noise row of the model bench, which prints the OTA's share (ota_uv) beside the kT/C
+       share (ktc_uv) at every corner.
    * - 28
      - After power-down release the output common mode stayed 4.5 mV (ss_hot) and 8.2 mV
        (ff_hot) from VCM, the pd_release figures of the last CI run were never read, and on the

@@ -1,54 +1,138 @@
-# Hybrid incremental-cyclic ADC macro: datasheet
+# Hybrid incremental-cyclic ADC macro
 
-The macro converts a 1.0 Vppd differential input to a 12-bit offset-binary code in 80 clocks of
-a 5 MHz clock (62.5 kS/s) from 1.2 V. The pins and their rules of use are in the README.
+The macro is a 12-bit analog-to-digital converter for a multi-channel sensor interface on IHP
+SG13G2. It converts a 1.0 Vppd differential input to an offset-binary code in 80 clocks of a
+5 MHz clock (62.5 kS/s) from 1.2 V. One fully differential switched-capacitor integrator first
+converts incrementally over 64 steps and then resolves its own residue as an RSD cyclic
+converter, so one OTA, one capacitor network and two comparators do all the analog work. A
+5-bit trim on the cyclic doubling ratio is set once at test, and a power-down pin turns off
+the analog core and the controller's supply.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | analog in | input, 1.0 Vppd differential full scale around VCM |
+| VREFP, VREFN, VCM | analog in | reference, 0.85 V, 0.35 V and 0.6 V, from a low-impedance source |
+| CLK | in | 5 MHz conversion clock |
+| RST_N | in | asynchronous reset, active low |
+| PD | in | power-down, active high |
+| START | in | a conversion begins at the first rising CLK edge with START high |
+| TRIM[4:0] | in | cyclic doubling-ratio trim, 0.1 % a step |
+| DOUT[11:0] | out | offset-binary code |
+| DRDY | out | high for one clock when DOUT holds a new code |
+| VDDA, VDDD, VSS | supply | 1.2 V analog, 1.2 V logic, ground |
 
 ## Conversion
 
-A conversion starts at the first rising CLK edge with START high. The integrator leaves reset
-in clock 0 and integrates +Vin for 32 clocks with the reference sign chosen by the
-zero-threshold comparator, which sees the state plus the present input sample. In clock 33 the
-residue is inverted by crossing the two Cf plates, and clocks 34 to 65 integrate -Vin with the
-input swapped at Cin and at the feed-forward, so that the OTA offset cancels. Clock 66
-subtracts d0 Vrc without doubling, clocks 67 to 71 double the residue through Cx and subtract
-d Vrc, and clock 72 takes the final sign. With N the up/down count of the first stage,
+A conversion starts at the first rising CLK edge with START high, and conversions follow back
+to back while START stays high. Every controller output changes at the rising CLK edge.
+
+| Clock | Action |
+|---|---|
+| 0 | Cf leaves reset, Cin acquires the input |
+| 1 to 32 | integrate +Vin, reference sign from the zero-threshold comparator, which sees the state plus the input sample |
+| 33 | invert the residue by crossing the Cf plates |
+| 34 to 65 | integrate -Vin, the input swapped at Cin and at the feed-forward |
+| 66 | over-range cycle: subtract d0 Vrc, no doubling |
+| 67 to 71 | double the residue through Cx and subtract d Vrc |
+| 72 | final sign of the residue |
+| 73 | DOUT loaded, DRDY high for one clock |
+| 73 to 79 | Cf held in reset, as while idle |
+
+With N the up/down count of clocks 1 to 65 and d0 to d5 the RSD digits,
 
     DOUT = clamp(2048 + 32 N - 32 d0 - 16 d1 - 8 d2 - 4 d3 - 2 d4 - d5 - [r6 > 0], 0, 4095)
 
-which equals floor(2048 + 2048 Vin/Vref) for an ideal stage. DOUT and DRDY change at clock 73,
-and Cf is held in reset through clock 79 and while idle. While idle and in clock 0, whose
-decisions are not used, the comparators decide on the RSD thresholds, so they never strobe on an
-exactly balanced input.
+which equals floor(2048 + 2048 Vin / Vref) for an ideal stage, with Vref = VREFP - VREFN. The
+inversion at clock 33 cancels the OTA offset in the first stage. While idle and in clock 0,
+whose decisions are not used, the comparators decide on the RSD thresholds.
 
-![Integrator output through one conversion at tt](plots/conversion_tt.png)
+```
+CLK     _/~\_/~\_/~\_/~\_ ... _/~\_/~\_/~\_ ... _/~\_/~\_/~\_/~\_
+START   _/~~~~~\_________ ... ________________________________________
+clock    idle | 0 | 1 | 2  ...  71 | 72 | 73 | 74 ... 79 | idle
+Cf reset ~~~~~~~\_______________________________/~~~~~~~~~~~~~~~~~~~~
+DRDY    ________________________________________/~~~~\________________
+DOUT    ==== previous code ====================X==== new code ========
+```
 
-The plot is drawn by `make plots` (hybrid_adc/datasheet.py) from a transistor-level run at tt
-with the controller in d_cosim. The state stays within about +/-1 Vrc during the incremental
-part because of the input feed-forward, flips sign at clock 33, and each doubling of the cyclic
-part keeps it within +/-1 Vrc.
+A START held high at clock 79 begins the next conversion at the following edge. A conversion
+stopped by PD or RST_N never raises DRDY. A reset clears DOUT, and DOUT and DRDY are held low in
+power-down.
 
-## Electrical characteristics
+## Power-down and wake-up
 
-| Parameter | Value |
-|---|---|
-| Resolution | 12 bits, offset binary |
-| Conversion rate | 62.5 kS/s with a 5 MHz clock, 80 clocks a conversion |
-| Full scale | 1.0 Vppd differential around VCM = 0.6 V, from VREFP = 0.85 V and VREFN = 0.35 V |
-| Supplies | VDDA and VDDD, 1.08 to 1.32 V |
-| Temperature | -40 to 105 C |
-| Comparator strobe | 10.3 to 19.3 ns after the early sampling phase rises, over the four corners (hand runs of benches/clkgen_tr.sp at commit 1e64655) |
-| Capacitor unit | 0.6 pF (Cin = Cr = 1 unit, Cf = Cx = 2 units a side) |
-| Analog core | 454 MOSFETs: OTA 64 (the extraction's 151 fingers folded), comparators 2 x 55, capnet 80, swdrv 126, clkgen 54, bias 20 |
-| Power-down logic | 159 MOSFETs on the always-on supply: the controller's header, rail sense, reset hold, output clamps and DOUT and DRDY isolation |
-| Controller | 345 kit cells after Yosys mapping (make synth on commit abb654d), on a rail that an 8/1 um PMOS header in the power-down logic switches off in power-down |
+PD high turns off the bias, the OTA, the clock phases and, through a PMOS header, the
+controller's supply. The controller's outputs are clamped to their idle levels while it is
+off, DOUT and DRDY are held low, and its reset is held until its rail is back. Power-down
+resets the controller, so nothing is lost.
 
-The measured rows of the specification, each with the run that made it, are in the results
-table of the README, and the rows still open are in signoff/pending.
+```
+PD      ~~~~~~~~\___________________________________________________
+CLK     ________/~\_/~\_/~\_/~\_/~\_/~\_ ... _/~\_/~\_/~\_/~\_/~\_/~\_
+TIE     ________/~~~~~~~~~~~~~~~~~~~\______________________________
+START   __________________________________ ... ______/~~~~~\_______
+                |<--- 5 clocks ---->|                  |
+                |<------------- at least 5 us -------->| first conversion
+```
+
+After PD is released, CLK must run and START must stay low for 5 us, so that the bias, the
+OTA and its switched-capacitor common-mode feedback settle before the first conversion. For 5
+clocks after every reset, PD release included, the controller raises TIE, which holds the
+OTA's common-mode feedback node on its replica's gate and its outputs on VCM. A START in that
+time waits for TIE to fall. The clamps on the controller's outputs open at the second CLK
+edge after the release.
 
 ## Trim
 
 TRIM[4:0] adds 2.4 fF to 38.4 fF to Cx in binary steps, so that one step moves the doubling
-ratio 1 + Cx/Cf by 0.1 % and the range is +/-1.6 % around code 16. The word is picked once at
-typical and held at every corner. Until the production trim procedure exists, the cyclic_ratio
-bench picks it by a successive-approximation search over the trim bits on the transistor
-doubling ratio at typical.
+ratio 1 + Cx/Cf by 0.1 % and the range is +/-1.6 % around word 16. The word is picked once,
+at typical, by the production trim procedure below and held at every supply and temperature.
+The nominal design's word is 16 (circuits/trim_word.spice, written by `make trim-word`).
+
+The procedure (hybrid_adc/trim.py) converts inputs around a transition of the over-range digit
+d0 (Vin = 33/256 Vref, where d0 steps at N = 8). A doubling error gamma moves the codes on the
+two sides of that transition apart, and with the converter's own noise as dither the averaged
+step is about 2^5 gamma LSB, 0.032 LSB a trim step. You sweep the input over two whole LSBs on
+each side in steps of 1/128 LSB and average the codes, 56,320 conversions a word, which
+resolves a tenth of a trim step at 60 uV rms of noise. The procedure predicts the word from
+the step at word 16, then from the slope measured between two words, and keeps the nearer of
+the two neighbouring words where the step changes sign. On the model it nulls injected
+doubling errors of +/-0.5 % and +/-1.2 % to within 0.001 % (tests/test_trim.py). The
+cyclic_ratio bench runs the same procedure on the model of each mismatch sample, built from
+the short-run doubling ratios of that sample at typical, and holds the word at the row's
+corner.
+
+## Performance model
+
+SNDR and noise come from the conversion equations (hybrid_adc/model.py), which take their
+parameters from block runs at the row's corner (the `model` bench, hybrid_adc/model_bench.py):
+
+| Parameter | Block run |
+|---|---|
+| alpha, beta, gamma, delta, leakage, stage offset | stage bench: the integrator with capnet, the extracted OTA, the bias, both comparators, swdrv and clkgen, trim word held from typical |
+| OTA DC gain and offset, OTA noise | the extracted OTA loaded by capnet in its incremental transfer state and both comparators, DC sweep and .noise |
+| Cin and Cr | the kit's cap_cmim of the drawn size at the corner |
+| comparator offset, RSD thresholds, feed-forward gain | comparator threshold deck with the strobe timed as clkgen gives it at tt |
+
+The low RSD threshold is taken as the mirror of the high one about the zero-mode threshold,
+because the two comparators are the same circuit with the references swapped.
+
+The noise is an estimate, because ngspice has no periodic noise analysis. Each of the 64
+incremental samples carries the kT/C noise of Cin and Cr on both sides in both phases, and
+the OTA's thermal noise at the summing nodes from .noise in the transfer state, which leaves
+(Cin + Cr) v of charge on Cf when the transfer ends. Flicker noise is left out, because the
+inversion at clock 33 cancels it as it cancels the offset, as far as it stays constant over a
+conversion. The double integration weighs each sample by
+1/64, so the converter's input-referred noise is the sample noise over 8. The cyclic cycles add
+under 1 % of the variance and are left out. SNDR is taken from 4096 conversions of a coherent
+sine of 67 periods (1022 Hz) at -0.5 dBFS with that noise added from a fixed seed.
+
+In the conversion equations a doubling error gamma shows where the over-range digit changes,
+as a code step of gamma 3 2^(n-2) LSB with n = 6 (Table I of Rossi, Tanner and Farine,
+"Performance Analysis of a Hybrid Incremental and Cyclic A/D Conversion Principle", Section
+III, the cyclic conversion's major transition, because the over-range cycle comes first). At
+the first stage's residue transitions beta and delta enter through the same reference
+capacitor and cancel to first order, and gamma does not enter, because the over-range cycle
+does not double.
