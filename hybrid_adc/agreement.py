@@ -111,9 +111,7 @@ def main():
         return 1
     print(f"case {case}: vin {vin:+.6f} V, transistors {code}, model {predicted.code} (N {predicted.count}), "
           f"ideal equations {ideal.code}")
-    for name in ("alpha", "beta", "gamma", "delta", "leak", "offset", "comparator_offset", "threshold_high",
-                 "threshold_low", "feedforward"):
-        print(f"  {name} = {getattr(stage_parameters, name):.6g}")
+    blocks.print_stage(stage_parameters)
     print(f"code = {code}")
     print(f"model_code = {predicted.code}")
     print(f"ideal_code = {ideal.code}")

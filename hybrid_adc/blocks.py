@@ -171,6 +171,13 @@ def model_stage(transfers, comparator):
         feedforward=comparator["feedforward_gain"] / FEEDFORWARD)
 
 
+def print_stage(stage):
+    """Print every parameter of a model.Stage, one a line."""
+    for name in ("alpha", "beta", "gamma", "delta", "leak", "offset", "comparator_offset",
+                 "threshold_high", "threshold_low", "feedforward"):
+        print(f"  {name} = {getattr(stage, name):.6g}")
+
+
 def sample_noise_v(temp_c, cin, cr, summing_v):
     """Input-referred rms noise of one incremental sample, in V.
 

@@ -49,9 +49,7 @@ def main():
     for name, value in {**ota, **comparator}.items():
         print(f"  {name} = {value:.6g}")
     print("model parameters (relative, leak a clock, offsets and thresholds in Vrc):")
-    for name in ("alpha", "beta", "gamma", "delta", "leak", "offset", "comparator_offset",
-                 "threshold_high", "threshold_low", "feedforward"):
-        print(f"  {name} = {getattr(parameters, name):.6g}")
+    blocks.print_stage(parameters)
     print(f"over-range step (Table I, gamma 3 2^(n-2)) = {model.over_range_step(parameters):.4f} LSB")
     print("Clocked noise is an estimate: kT/C of Cin and Cr in both phases plus the OTA's noise at the")
     print("summing nodes from .noise in the incremental transfer state, each sample weighed 1/64.")
