@@ -117,7 +117,8 @@ ratio-check: setup all
 	done
 	$(PYTHON) -m hybrid_adc.ratio_check --record doc/ratio_check.md "make ratio-check on commit $$(git rev-parse --short HEAD)" $(BUILD)/ratio_check
 
-# Datasheet curves in doc/plots, from a transistor-level run at typical
+# Datasheet curves in doc/plots at typical: the OTA's loop gain, the model with the block runs'
+# parameters, and one transistor-level conversion
 plots: setup all
 	$(PYTHON) -m pip install -q matplotlib
 	signoff sim signoff/hybrid_adc.toml datasheet --corner tt
