@@ -124,7 +124,8 @@ trim-word: setup all
 	signoff sim signoff/hybrid_adc.toml cyclic_ratio --corner tt --samples 0 --out $(BUILD)/trim_word
 	$(PYTHON) -m hybrid_adc.trim --record circuits/trim_word.spice "make trim-word on commit $$(git rev-parse --short HEAD)" $(BUILD)/trim_word
 
-# Datasheet curves in doc/plots, from a transistor-level run at typical
+# Datasheet curves in doc/plots at typical: the OTA's loop gain, the model with the block runs'
+# parameters, and one transistor-level conversion
 plots: setup all
 	$(PYTHON) -m pip install -q matplotlib
 	signoff sim signoff/hybrid_adc.toml datasheet --corner tt
