@@ -136,3 +136,48 @@ III, the cyclic conversion's major transition, because the over-range cycle come
 the first stage's residue transitions beta and delta enter through the same reference
 capacitor and cancel to first order, and gamma does not enter, because the over-range cycle
 does not double.
+
+## Typical performance curves
+
+The curves are drawn by `make plots` (the `datasheet` bench at tt, hybrid_adc/datasheet.py)
+and each names its run in its footer. Those below come from commit fae4290, whose circuits and
+trim word are those of this release.
+
+![Output spectrum of the model at tt](plots/spectrum_tt.png)
+
+The output spectrum of the conversion equations, with the stage parameters, comparator
+thresholds and noise that the block runs measure at tt, for a coherent 1022.3 Hz sine at
+-0.5 dBFS over 4096 conversions without a window. SNDR is 72.2 dB, the figure of the model
+bench, and SFDR is 94.9 dB.
+
+![SNDR of the model against input amplitude at tt](plots/sndr_amplitude_tt.png)
+
+SNDR of the same model and sine from -60 to 0 dBFS in 3 dB steps, beside ideal 12-bit
+quantization. It stays within about 3 dB of the ideal line and reaches 72.5 dB at 0 dBFS.
+
+![INL and DNL of the model at tt](plots/inl_dnl_tt.png)
+
+DNL and endpoint INL of the model with the tt block parameters and the noise off, from the code
+transitions of an input sweep in 1/16-LSB steps refined by halving. The largest errors sit at
+mid-scale, INL +0.52 LSB at code 2047 and DNL -0.70 LSB at code 2048, and come from the
+integrator's leakage (finite OTA gain, 5.27e-4 a clock): with the leakage set to zero the worst
+DNL falls to 0.035 LSB. Elsewhere the DNL stays within about 0.2 LSB.
+
+![Loop gain of the extracted OTA at tt](plots/ota_loop_gain_tt.png)
+
+The loop gain of the extracted OTA at tt in the cyclic transfer state, with capnet as feedback
+and both comparators as load, from the ota_ac testbench, which combines a voltage and a current
+injection. The loop crosses 0 dB at 26.5 MHz with 88.1 degrees of phase margin, and the loaded
+open-loop gain reaches unity at 79.0 MHz, the figure of the OTA unity-gain bandwidth row.
+
+![Integrator output through one conversion at tt](plots/conversion_tt.png)
+
+The integrator output through one transistor-level conversion of 0.1234 V at tt, with the
+controller in d_cosim, which gave code 2553 against an ideal 2553. The state stays within about
++/-1 Vrc during the incremental part because of the input feed-forward, flips sign at clock 33,
+and each doubling of the cyclic part keeps it within +/-1 Vrc.
+
+![Layout of the OTA](plots/ota_layout.png)
+
+The OTA with its common-mode feedback, drawn by layout/ota.py from the kit's PCells
+(`make layout-plot`).
