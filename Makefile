@@ -6,9 +6,9 @@ BUILD := build
 # Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup rtl synth layout extracted layout-plot test signoff pending convert sweep sweep-compare crossed ratio-check plots clean
+.PHONY: all setup rtl flow layout extracted layout-plot test signoff pending convert sweep sweep-compare crossed ratio-check plots clean
 
-all: rtl synth layout extracted
+all: rtl flow layout extracted
 
 # Controller and power-down logic for d_cosim
 rtl: $(BUILD)/rtl/adc_ctrl_cosim.vvp
@@ -17,14 +17,18 @@ $(BUILD)/rtl/adc_ctrl_cosim.vvp: rtl/adc_ctrl.sv rtl/pdlogic.sv rtl/adc_ctrl_cos
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s adc_ctrl_cosim $^
 
-# Controller in kit cells, as SPICE
-synth: $(BUILD)/synth/adc_ctrl.spice
+# Controller through the stock OpenROAD flow, and its routed netlist in kit cells as SPICE
+flow: $(BUILD)/flow/adc_ctrl.spice
 
-$(BUILD)/synth/adc_ctrl.spice: rtl/adc_ctrl.sv rtl/synth.ys hybrid_adc/netlist.py
-	mkdir -p $(@D)
-	cp $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(BUILD)/synth/cells.lib
-	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log rtl/synth.ys
-	$(PYTHON) -m hybrid_adc.netlist $(BUILD)/synth/adc_ctrl.json $(KIT)/spice/sg13g2_stdcell.spice $@ --top adc_ctrl --power VDDD --ground VSS
+FLOW_NETLIST := $(BUILD)/flow/results/ihp-sg13g2/adc_ctrl/base/6_final.v
+
+$(FLOW_NETLIST): rtl/adc_ctrl.sv $(wildcard flow/*) hybrid_adc/flow.py
+	mkdir -p $(BUILD)/flow
+	$(PYTHON) -m hybrid_adc.flow $(BUILD)/flow || { rm -f $@; exit 1; }
+
+$(BUILD)/flow/adc_ctrl.spice: $(FLOW_NETLIST) hybrid_adc/netlist.py
+	TMPDIR=/tmp $(PYTHON) -m hybrid_adc.netlist $< $(KIT)/spice/sg13g2_stdcell.spice $@ --top adc_ctrl \
+	  --liberty $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib --rtl rtl/adc_ctrl.sv --power VDDD --ground VSS
 
 # OTA layout from the kit's PCells
 layout: $(BUILD)/layout/ota.gds

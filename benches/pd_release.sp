@@ -1,5 +1,5 @@
 * Kit-cell controller through power-down release
-.include build/synth/adc_ctrl.spice
+.include build/flow/adc_ctrl.spice
 
 * Controller as kit-cell transistors on its switched rail
 xctrl clk rstc pd start cmph cmpl rstf integ swap xcf dbl ref tern ff rf tie awake

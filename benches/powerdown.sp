@@ -1,7 +1,7 @@
 * Power-down current with the clock stopped
 .include circuits/adc_core.spice
 .include circuits/adc_macro.spice
-.include build/synth/adc_ctrl.spice
+.include build/flow/adc_ctrl.spice
 .include benches/include/macro.spice
 .include benches/include/ctrl_cells.spice
 

@@ -192,13 +192,13 @@ def controller_deck(run, clocks=2, seed=0xACE1):
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
         f'.include "{Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}"',
-        f'.include "{ROOT / "build/synth/adc_ctrl.spice"}"',
+        f'.include "{ROOT / "build/flow/adc_ctrl.spice"}"',
         # KLU: about ten times faster than the default solver on 2,800 kit-cell transistors
         ".option klu",
         f"vddd vddd 0 {vdd:g}",
         f"vclk clk_src 0 pulse(0 {vdd:g} 0 1n 1n 99n 200n)",
-        # The unbuffered clock net of the synthesized netlist stalls the time step behind a
-        # 50 ohm source at its first busy edge; 500 ohm is about the kit's smallest clock buffer.
+        # Drive CLK through 500 ohm, about the kit's smallest buffer. Behind 50 ohm the synthesized
+        # netlist's unbuffered clock net stalled the time step at its first busy edge.
         "rclk clk_src clk 500",
         f"vrst rst_src 0 pwl(0 0 50n 0 {50e-9 + edge:g} {vdd:g})",
         "rrst rst_src rst_n 50",
