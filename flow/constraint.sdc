@@ -21,14 +21,16 @@ set_input_delay -clock clk -max 40.0 $decisions
 set_input_delay -clock clk -min 10.0 $decisions
 
 # Enables gated with the sampling phase
-# swdrv ANDs these with the sampling phase itself, which rises at least 2 ns after CLK, so
-# they must settle within 1.5 ns of the edge at the macro's CLK pin, the clock tree included.
+# swdrv ANDs these with the sampling phase itself, which rises at least 2 ns after CLK. They
+# must settle within 1.5 ns of the edge at the macro's CLK pin, the clock tree included, and the
+# power-down clamps between the controller and swdrv take part of the rest.
 set gated [get_ports {integ dbl ff rf}]
 set_output_delay -clock clk -max [expr $clk_period - 1.5] $gated
 set_output_delay -clock clk -min 0.0 $gated
 
 # Levels and latched enables
-# swdrv's latches close when the sampling phase falls, half a period after CLK.
+# swdrv's latches close when the sampling phase falls, half a period after CLK. These settle
+# within a quarter period, well before that.
 set levels [get_ports {rstf swap xcf ref_en tern tie awake}]
 set_output_delay -clock clk -max [expr 0.75 * $clk_period] $levels
 set_output_delay -clock clk -min 0.0 $levels
