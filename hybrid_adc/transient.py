@@ -195,7 +195,7 @@ def controller_deck(run, clocks=2, seed=0xACE1):
         f'.include "{run["netlist"]}"',
         f'.include "{Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}"',
         f'.include "{ROOT / "build/flow/adc_ctrl.spice"}"',
-        # KLU: about ten times faster than the default solver on 2,800 kit-cell transistors
+        # KLU: about ten times faster than the default solver on the routed controller's kit-cell transistors
         ".option klu",
         f"vddd vddd 0 {vdd:g}",
         f"vclk clk_src 0 pulse(0 {vdd:g} 0 1n 1n 99n 200n)",
