@@ -51,9 +51,10 @@ controller is out of reset, and DOUT and DRDY leave through isolation gates ther
 In the long transients (conversion, agreement, wake-up, sweep) the controller and the power-down
 logic run as levels in ngspice's d_cosim with Icarus (rtl/pdlogic.sv is the level twin of
 circuits/pdlogic.spice, and tests/test_pdlogic.py compares the two on transistors), because
-there the block only passes levels. The powerdown and pd_release benches simulate pdlogic on
-transistors with Yosys's kit-cell mapping of the controller, and the controller's share of the
-supply current comes from a short run of both.
+there the block only passes levels. The controller is placed and routed by the kit's stock
+OpenROAD flow (flow/), and the powerdown and pd_release benches simulate pdlogic on transistors
+with the flow's routed netlist of the controller, in kit cells, as does the short run that gives
+the controller's share of the supply current.
 
 ## Results
 
@@ -169,7 +170,8 @@ RST_N never raises DRDY.
 ## Using the project
 
 You need the tools of the chip machine image (ngspice 45 with d_cosim and Icarus, Yosys with
-read_slang, the IHP SG13G2 kit under PDK_ROOT) and the sign-off command `signoff`, which judges
+read_slang, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME, KLayout, the IHP
+SG13G2 kit under PDK_ROOT) and the sign-off command `signoff`, which judges
 every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
@@ -192,13 +194,20 @@ doc/sweep-SETTINGS.md, and `make sweep-compare` compares the codes of the refere
 those of SWEEP_COMPARED, input by input, in doc/sweep-compare.md. `make crossed` and
 `make ratio-check` write doc/crossed.md and doc/ratio_check.md.
 
+`make flow` places and routes the controller and writes its kit-cell netlist (part of `make
+all`), and `make logic` runs the controller's Icarus testbench. `make trim-word` picks the trim
+word of the nominal design at typical with the production trim procedure and writes
+circuits/trim_word.spice, which every bench includes. `make plots` draws the datasheet's curves
+in doc/plots from runs at typical.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the core that connects the analog blocks and the macro that adds the power-down logic |
 | layout/ | the OTA's layout script, the finger folding of its extraction, its plot and its guide |
-| rtl/ | the controller, the level twin of the power-down logic, their d_cosim wrapper and the Yosys script |
+| rtl/ | the controller, the level twin of the power-down logic and their d_cosim wrapper |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks of the sign-off benches and of the block benches, and the configuration of the crossed corners |
 | hybrid_adc/ | the conversion equations, the command benches and their measurement code |
 | signoff/ | the sign-off configurations of the macro and of the drawn OTA, the specification's limits and the open items |

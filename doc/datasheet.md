@@ -104,6 +104,39 @@ cyclic_ratio bench runs the same procedure on the model of each mismatch sample,
 the short-run doubling ratios of that sample at typical, and holds the word at the row's
 corner.
 
+## Controller
+
+The controller (rtl/adc_ctrl.sv) sequences the 80 clocks, counts N up and down, combines the
+RSD digits into DOUT and handles START, PD and RST_N. It is placed and routed by the kit's stock
+OpenROAD flow (`make flow`, flow/config.mk), which repairs and times the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) corners with a 5 % early and late derate, and the benches simulate
+its routed netlist (build/flow/adc_ctrl.spice) on transistors. Timing counts from the macro's
+CLK pin at 200 ns.
+
+| Ports | Budget in flow/constraint.sdc |
+|---|---|
+| START, PD, RST_N | arrive 0 to 60 ns after CLK |
+| CMPH, CMPL | arrive 10 to 40 ns after CLK |
+| INTEG, DBL, FF, RF | settled 1.5 ns after CLK, because swdrv gates them with the sampling phase directly |
+| RSTF, SWAP, XCF, REF_EN, TERN, TIE, AWAKE | settled within 50 ns |
+| DOUT, DRDY | settled within 100 ns |
+
+The clock tree uses clusters of at most 8 sinks, because of the Liberty's fanout limit, and
+the rows are filled without decaps, because the benches would not see a decap's leakage on
+the switched rail. The kit's DRC deck also reports 15 whole-chip density and fill-tile items
+(M1 to M5 density, fill and TopMetal coverage over 800 um tiles), which a 166 um block cannot
+meet alone and the top level's fill must. The flow bench prints them as density_items and does
+not count them among the violations.
+
+The `logic` bench drives the RTL in Icarus with the comparator decisions that the conversion
+equations make for 150 inputs, through a stage with a few mV of offset, shifted RSD thresholds
+and gain errors of a few tenths of a percent, and checks DOUT, DRDY, the Cf reset, TIE and AWAKE
+every clock. Its sequences are single conversions, back-to-back conversions with START held,
+PD and RST_N in mid-conversion (clocks 0 to 72) with START held through the power-down, and
+the conversion after release. The `logic_reset` bench checks every output bit of the
+controller and of its power-down clamps for X or Z after reset and in power-down, from
+registers that start unknown.
+
 ## Performance model
 
 SNDR and noise come from the conversion equations (hybrid_adc/model.py), which take their
