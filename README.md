@@ -195,10 +195,10 @@ those of SWEEP_COMPARED, input by input, in doc/sweep-compare.md. `make crossed`
 `make ratio-check` write doc/crossed.md and doc/ratio_check.md.
 
 `make flow` places and routes the controller and writes its kit-cell netlist (part of `make
-all`), and `make logic` runs the controller's Icarus testbench. `make trim-word` picks the trim
-word of the nominal design at typical with the production trim procedure and writes
-circuits/trim_word.spice, which every bench includes. `make plots` draws the datasheet's curves
-in doc/plots from runs at typical.
+all`), and `make logic` runs the controller's Icarus testbench and reset test. `make trim-word`
+picks the trim word of the nominal design at typical with the production trim procedure and
+writes circuits/trim_word.spice, which every bench includes. `make plots` draws the datasheet's
+curves in doc/plots from runs at typical.
 
 ## Layout of the repository
 
