@@ -195,7 +195,8 @@ reran some of them. Its findings are kept here in the same form.
    * - 16
      - One conversion cost 16 CPU-minutes at tt against a budget of 10 (16.9 in CI run J).
      - serious
-     - Not met: 21.3 CPU-minutes in CI run O with the power-down logic as levels (finding 24). No solver
+     - Not met: 12.8 CPU-minutes in CI run P and 21.3 in CI run O with the power-down logic as
+       levels (finding 24). No solver
        lever survived the sweep trial (doc/failures/sim-conversion-cpu-time.md). The drawn
        OTA's fingers are folded back into one device each before the macro benches simulate it.
      - The README records the CPU time of one conversion and the CI wall time.
@@ -359,6 +360,8 @@ same form.
        README. The redrawn OTA ended 2.05 to 3.59 mV from VCM at every corner, and a first
        drawing of it with a clock spine beside a CMFB bottom plate showed how far such
        coupling moves it (15.7 mV at tt, doc/failures/ota-layout-clock-coupling.md). The
-       powerdown bench on the flow's netlist waits for the controller's flow, which is not
-       built yet.
+       powerdown and pd_release benches simulate the stock OpenROAD flow's routed netlist of the
+       controller, clock tree included: 1.86 uA at ff_hot, and at release 0 undefined outputs,
+       start errors of 2.46 and 1.10 ns and header drops of 14.8 and 32.6 mV at ss_cold and
+       ff_hot (CI run P).
      - startup bench at every corner; pd_release rows at ss_cold and ff_hot in CI.

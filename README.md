@@ -59,77 +59,83 @@ the controller's share of the supply current.
 ## Results
 
 The OTA is drawn and every bench that holds it simulates its extraction. The other blocks are
-schematic netlists with estimated wire loads. Each figure names the run that made it, and the
-runs are described below the table. The same benches run in CI on every landing. Figures give
-tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
+schematic netlists with estimated wire loads, and the controller is the routed netlist of the
+stock OpenROAD flow in kit cells. SNDR and noise come from the conversion equations with the
+block parameters that the model bench measures at the same corner. Each figure names the run
+that made it, and the runs are described below the table. The same benches run in CI on every
+landing. Figures give tt / ss_cold / ss_hot / ff_hot where a row binds at every corner.
 
-| Row of the specification | Limit | Result | Netlist | Run |
+| Row of the specification | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run O |
-| supply current while converting (tt) | <= 500 uA | 195.5 uA: core 187.0 uA, controller and power-down logic 8.5 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run O |
-| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | 0 LSB in all 8 cases, four at first-stage transitions (codes 96, 1184, 2912, 4000) and four at transitions of the over-range digit (56, 1400, 2696, 4040), each equal to the equations' | extracted OTA | CI run O |
-| wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073) | extracted OTA | CI run O |
-| settled code error, 0.2504 V | <= 4 LSB | 0 LSB at every corner (ideal code 3073) | extracted OTA | CI run O |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run O |
-| OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run O |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run O |
-| OTA phase margin | >= 60 deg | 88.1 / 110.0 / 87.2 / 74.7 deg | extracted | CI run O |
-| CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run O |
-| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run O |
-| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | 75.7 / 67.1 / 70.2 / 74.7 dB; DRC clean, LVS match, SIGNOFF PASS | extracted | CI run O |
-| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run O |
-| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA with the reference, VCM and input pin currents as magnitudes | schematic, kit-cell controller | CI run O |
-| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, kit-cell controller | CI run O |
-| first START after release and TIE, error of its edges (own row) | <= 5 ns | 1.73 ns at ss_cold, 0.72 ns at ff_hot (TIE falls 1.47 and 0.60 ns from its edge) | same | CI run O |
-| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, ending 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run O |
-| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.050 / 0.088 / 0.059 / 0.057 %, every sample met | extracted OTA | CI run O |
-| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | CI run O |
-| SNDR, noise, logic, flow | | not built yet | | signoff/pending |
+| SNDR at 1 kHz after trim | >= 68 dB (stretch 71 dB) | 72.21 / 72.25 / 72.01 / 72.07 dB, stretch met | model, block parameters from the extracted OTA and the schematic blocks | CI run P |
+| input-referred rms noise | <= 60 uV | 40.29 / 39.73 / 43.31 / 44.25 uV, an estimate from kT/C and .noise | model, same | CI run P |
+| conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run P |
+| supply current while converting (tt) | <= 500 uA | 196.3 uA: core 187.0 uA, routed controller and power-down logic 9.3 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run P |
+| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | at most 1 LSB: transistors 96, 1184, 2912, 4000 at first-stage transitions and 56, 1400, 2696, 4040 at transitions of the over-range digit, each the ideal code; the model with the tt block parameters gives 97, 1184, 2911, 3999, 57, 1400, 2695, 4039 | extracted OTA | CI run P |
+| wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073) | extracted OTA | CI run P |
+| settled code error, 0.2504 V | <= 4 LSB | 0 LSB at every corner (ideal code 3073) | extracted OTA | CI run P |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run P |
+| OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run P |
+| OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run P |
+| OTA phase margin | >= 60 deg | 88.1 / 110.0 / 87.2 / 74.7 deg | extracted | CI run P |
+| CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run P |
+| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run P |
+| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | DRC clean, LVS match, SIGNOFF PASS | extracted | CI run P |
+| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run P |
+| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA (analog 0.78, logic 0.75, reference, VCM and input pins 0.34 as magnitudes) | schematic, routed controller | CI run P |
+| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, routed controller | CI run P |
+| first START after release and TIE, error of its edges (own row) | <= 5 ns | 2.46 ns at ss_cold, 1.10 ns at ff_hot; the header drops 14.8 and 32.6 mV on average with 562 and 1264 uA of inrush | same | CI run P |
+| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run P |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.051 / 0.088 / 0.060 / 0.070 %, every sample met, the word picked by the production trim procedure (16 or 17) | extracted OTA | CI run P |
+| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | CI run P |
+| controller testbench against the model | 0 failures | 0 in 150 records, 141 codes checked | RTL in Icarus | CI run P |
+| controller outputs unknown after reset and in power-down | 0 | 0 | RTL in Icarus | CI run P |
+| routed controller, setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | setup 0.583 ns, hold 0.114 ns | stock OpenROAD flow | CI run P |
+| routed controller, routing and DRC violations | 0 | 0 (the kit's 15 whole-chip density items are printed apart, see the datasheet) | stock OpenROAD flow | CI run P |
+| planted faults | caught | 4 of 4: bias_kick_net (startup), cx_unit_length (sndr, 64.3 dB at tt in a hand run), ctrl_count_direction (logic_bench), ota_top_via (OTA LVS) | | CI run P |
 
-The stage bench also prints the stage parameters that the model will take (alpha, beta, gamma
-and delta with d not zero, the integrator's leakage and the stage offset). Their figures at
-every corner, and how each is measured, are in doc/stage.md.
+The model bench's block runs, their parameters at every corner and the noise estimate are
+described in doc/datasheet.md, with the datasheet's curves. The stage bench prints the
+transfer parameters that the model takes, and doc/stage.md describes how each is measured.
 
-CI run O is a whole `.ci/run` on a clean clone of commit 20cb650, with an empty HOME, started at
-17:57 on an otherwise idle machine with 8 cores. It ended with exit status 0 after about 4400 s
-(73 minutes, of which the sign-off took 4370 s): SIGNOFF OPEN for hybrid_adc, with every failing
-item in signoff/pending, and SIGNOFF PASS for the drawn OTA. Its ngspice runs took 490.3
-CPU-minutes, and the script with everything it ran 496 CPU-minutes. The commits after 20cb650
-change documents, one comment and the sweep record's code (one helper, with its tests
-passing), none of them a bench that CI runs. Every figure of CI run O equals that of CI run N on
-adeb56e, whose circuits are the same, but for the start-up times, whose bench now takes the last
-time outside the band (doc/failures/startup-window-no-crossing.md).
+CI run P is a whole `.ci/run` on a clean clone of commit 81d30c1, with an empty HOME, started
+at 21:40 on an otherwise idle machine with 8 cores. It ended with exit status 0 after about
+3870 s (65 minutes, of which the sign-off took 3615 s): SIGNOFF OPEN for hybrid_adc, with the
+two failing rows (ota_ugbw at ss_hot and stage_settling at ss_cold) in signoff/pending, every
+planted fault caught, and SIGNOFF PASS for the drawn OTA. Its ngspice runs took 355.3
+CPU-minutes, and the script with everything it ran 370 CPU-minutes. The commits after 81d30c1
+change documents only.
 
-CPU time of the ngspice runs of CI run O by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
+CPU time of the ngspice runs of CI run P by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
 
 | Bench | ngspice runs | CPU-minutes |
 |---|---|---|
-| wakeup (a woken and a settled conversion at each corner) | 8 | 180.1 |
-| agreement (eight conversions, one a case) | 8 | 161.7 |
-| pd_release (ss_cold and ff_hot) | 2 | 46.0 |
-| cyclic_ratio (30 samples at each corner, one typical search a sample) | 120 | 42.1 |
-| stage (two runs at each corner) | 8 | 24.2 |
-| conversion (one conversion and the controller's current run) | 2 | 23.4 |
-| startup, the planted start-up fault, powerdown, ota_ac, ota_dc, and one run outside build/signoff | 18 | 12.9 |
-| total | 166 | 490.3 |
+| wakeup (a woken and a settled conversion at each corner) | 8 | 106.2 |
+| agreement (eight conversions, one a case, and one set of block runs) | 12 | 99.2 |
+| pd_release (ss_cold and ff_hot) | 2 | 39.1 |
+| cyclic_ratio (30 samples at each corner, one typical pick a sample) | 120 | 29.6 |
+| model (block runs at each corner) | 16 | 21.7 |
+| the planted Cx fault (the model bench at each corner) | 16 | 21.2 |
+| conversion (one conversion and the controller's current run) | 2 | 15.0 |
+| stage (two runs at each corner) | 8 | 13.9 |
+| startup, the planted start-up fault, powerdown, ota_ac, ota_dc | 17 | 9.5 |
+| total | 201 | 355.3 |
 
-Against CI run N (717.8 CPU-minutes, 6510 s), cyclic_ratio fell from 119.3 to 42.1
-CPU-minutes, because a sample's word search at typical now runs once for all four corners, with
-the same words and ratios. The long transients took less CPU time each because fewer runs
-shared the cores. The sign-off starts pd_release, the last of its rows, 47 minutes in, and its
-two runs of about 31 minutes each set the end of the run.
+The long transients took less CPU time each than in CI run O (490.3 CPU-minutes), because
+fewer runs shared the cores at a time. The sign-off starts its jobs in the order of its rows, so
+pd_release, the last of them, began about 32 minutes in, and its two runs of about 20 minutes
+each set the end of the run together with the planted faults.
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
-folded extracted OTA, the controller and the power-down logic in d_cosim) took 1275 CPU-seconds
-(21.3 CPU-minutes) in CI run O, while 10 to 13 ngspice runs shared the 8 cores, against the
-budget of 8 CPU-minutes. Moving the power-down logic out of the long runs cut the load time of a
-Newton iteration by 23 %, and xtrtol = 7 was not kept because it stopped sweep runs
-(doc/failures/sim-conversion-cpu-time.md). The whole sign-off is thus twice the aim of 240
-CPU-minutes, and its wall time over the aim of 60 minutes. The landing of the previous release
-took 6698 s in CI.
+folded extracted OTA, the controller and the power-down logic in d_cosim) took 767
+CPU-seconds (12.8 CPU-minutes) in CI run P, against the budget of 8 CPU-minutes, and 1275
+CPU-seconds in CI run O, when more runs shared the cores. xtrtol = 7 was not kept because it
+stopped sweep runs (doc/failures/sim-conversion-cpu-time.md). The whole sign-off is thus about
+one and a half times the aim of 240 CPU-minutes, and its wall time just over the aim of 60
+minutes.
 
 Records of runs outside CI are in doc/. doc/sweep-reference.md holds `make sweep` on commit
-a6b9916, whose circuits are those of this release: 16 DC inputs at tt and 4 at each other
+a6b9916, whose analog circuits are those of this release: 16 DC inputs at tt and 4 at each other
 corner, each a whole conversion in its own ngspice job at the settings of the macro transients.
 All 28 runs ended, every code within 1 LSB of floor(2048 + 2048 x), and a conversion at tt took
 1054 to 1198 CPU seconds while 7 to 15 ngspice runs shared the 8 cores. The same sweep with

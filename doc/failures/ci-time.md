@@ -9,6 +9,7 @@ The table lists what was tried, each with the whole CI run that measured it wher
 | cyclic_ratio settling for fewer reset clocks from TIE, and four clocks a word | no | moved the ratio at ss_cold by up to 0.024 % (doc/failures/ratio-tie-settle.md, ratio-four-clock-word.md) |
 | xtrtol = 7 in the long transients | no | stopped two of the first eight sweep runs (doc/failures/sim-conversion-cpu-time.md) |
 | cyclic_ratio's word search at typical run once a sample for all four corners | yes | CI run O (20cb650): about 4400 s, 490.3 CPU-minutes, the same words and ratios |
+| The agreement bench's eight cases share one set of the model's block runs at tt, run beside the first case's conversion | yes | CI run P (81d30c1): about 3870 s, sign-off 3615 s, 355.3 CPU-minutes, with the model, logic and flow benches and two more planted faults added |
 
 In CI run O the long transients (wake-up, agreement and conversion) took 365 of the 490
 CPU-minutes, 19 to 25 CPU-minutes a conversion. The sign-off starts its jobs in the order of its
@@ -16,3 +17,12 @@ rows, and the project's own rows come after the specification's, so pd_release b
 into the run and its two runs of about 31 minutes each set its end. Neither the order nor the
 cost of a conversion could be changed without a lever that the sweep accepts or fewer devices
 and time points a conversion, so ci_time stays open with the figures of CI run O.
+
+CI run P added the model bench at every corner (21.7 CPU-minutes), its planted Cx fault
+(21.2), the agreement cases' block runs (once for all eight) and the controller's flow and
+Icarus benches, and still took less than CI run O: 355.3 CPU-minutes and a sign-off of 3615 s.
+A conversion at tt took 12.8 CPU-minutes there against 21.3 in CI run O, with the same circuit
+and settings, which points to the number of runs that shared the cores while the long
+transients ran. pd_release began about 32 minutes in. The wall time is thus near the
+60-minute aim, and the CPU time one and a half times the 240 CPU-minutes, so ci_time stays open
+with the figures of CI run P.
