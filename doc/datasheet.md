@@ -162,13 +162,13 @@ conversion. The double integration weighs each sample by
 under 1 % of the variance and are left out. SNDR is taken from 4096 conversions of a coherent
 sine of 67 periods (1022 Hz) at -0.5 dBFS with that noise added from a fixed seed.
 
-In the conversion equations a doubling error gamma shows where the over-range digit changes,
-as a code step of gamma 3 2^(n-2) LSB with n = 6 (Table I of Rossi, Tanner and Farine,
-"Performance Analysis of a Hybrid Incremental and Cyclic A/D Conversion Principle", Section
-III, the cyclic conversion's major transition, because the over-range cycle comes first). At
-the first stage's residue transitions beta and delta enter through the same reference
-capacitor and cancel to first order, and gamma does not enter, because the over-range cycle
-does not double.
+In the noiseless conversion equations a doubling error gamma shows where the over-range digit
+changes, as a code step of gamma 3 2^(n-2) LSB with n = 6 (Table I of Rossi, Tanner and Farine,
+"Performance Analysis of a Hybrid Incremental and Cyclic A/D Conversion Principle", Section III,
+the cyclic conversion's major transition, because the over-range cycle comes first), and
+averaged over noise as the trim procedure sees it, about 2^5 gamma LSB. At the first stage's
+residue transitions beta and delta enter through the same reference capacitor and cancel to
+first order, and gamma does not enter, because the over-range cycle does not double.
 
 ## Electrical characteristics
 
