@@ -79,14 +79,9 @@ def conversion_plot(run, footer):
 
 def model_parameters(run, temp_c):
     """The model's stage and input-referred noise a sample (units of Vref) from the block runs, as the model bench."""
-    ota, comparator, transfers, cpu = model_bench.run_blocks(run, stage.WORD)
-    parameters = blocks.model_stage(transfers, comparator)
-    kt_c, ota_sample = blocks.sample_noise_v(temp_c, ota["cin_ff"] * 1e-15, ota["cr_ff"] * 1e-15,
-                                             ota["ota_noise_uv"] * 1e-6)
+    _, parameters, kt_c, ota_sample, cpu = model_bench.stage_and_noise(run, temp_c, stage.WORD)
     print("model parameters:")
-    for name in ("alpha", "beta", "gamma", "delta", "leak", "offset", "comparator_offset",
-                 "threshold_high", "threshold_low", "feedforward"):
-        print(f"  {name} = {getattr(parameters, name):.6g}")
+    blocks.print_stage(parameters)
     sample = math.hypot(kt_c, ota_sample)
     print(f"  sample_noise_uv = {sample * 1e6:.2f}")
     print(f"block runs: {cpu:.0f} CPU seconds", flush=True)

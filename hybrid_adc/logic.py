@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import model
+from . import agreement, model
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/adc_ctrl.sv", "rtl/pdlogic.sv", "rtl/adc_ctrl_cosim.sv", "benches/logic/tb_logic.sv")
@@ -80,22 +80,10 @@ def clock_decisions(conversion, rng):
 
 def count_transitions(stage, number):
     """number inputs, spread over the full scale, at which the stage's count N steps."""
-    found = []
-    x = -1.0
-    last = model.convert(x, stage).count
-    while x < 1.0:
-        step = min(x + SWEEP_STEP, 1.0)
-        count = model.convert(step, stage).count
-        if count != last:
-            low, high = x, step
-            for _ in range(40):
-                middle = (low + high) / 2
-                if model.convert(middle, stage).count == last:
-                    low = middle
-                else:
-                    high = middle
-            found.append((low + high) / 2)
-        x, last = step, count
+    def count(x):
+        return model.convert(x, stage).count
+    found = [agreement.transition(x - SWEEP_STEP, x, count)
+             for x in model.first_stage_transitions(-1.0, 1.0, SWEEP_STEP, stage)]
     if len(found) < number:
         raise BenchError(f"the stage's count steps at {len(found)} inputs, fewer than {number}")
     return [found[round(index * (len(found) - 1) / (number - 1))] for index in range(number)]
@@ -162,18 +150,25 @@ def parse(lines, records):
     return failures
 
 
-def simulate(root, folder, records):
-    """Failures of the testbench on the controller under root, run in folder."""
+def compile_testbench(root, folder, sources, top, label, include=None):
+    """The vvp image of the testbench top from sources under root, built in folder."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} is not installed")
-    folder = Path(folder)
-    image = folder / "tb_logic.vvp"
-    print(f"logic: compiling {', '.join(SOURCES)}", flush=True)
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", TOP, *(str(Path(root) / source) for source in SOURCES)],
-                           capture_output=True, text=True)
+    image = Path(folder) / f"{top}.vvp"
+    print(f"{label}: compiling {', '.join(sources)}", flush=True)
+    includes = ["-I", str(include)] if include else []
+    built = subprocess.run(["iverilog", "-g2012", *includes, "-o", str(image), "-s", top,
+                            *(str(Path(root) / source) for source in sources)], capture_output=True, text=True)
     if built.returncode or not image.is_file():
         raise BenchError(f"iverilog failed:\n{built.stdout}{built.stderr}")
+    return image
+
+
+def simulate(root, folder, records):
+    """Failures of the testbench on the controller under root, run in folder."""
+    folder = Path(folder)
+    image = compile_testbench(root, folder, SOURCES, TOP, "logic")
 
     lines = []
     with subprocess.Popen(["vvp", "-n", str(image), "+stimulus=stimulus.txt"], cwd=folder, stdout=subprocess.PIPE,

@@ -2,10 +2,11 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from .logic import BenchError, compile_testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/adc_ctrl.sv", "rtl/pdlogic.sv", "rtl/adc_ctrl_cosim.sv", "benches/logic/tb_reset.sv")
@@ -19,10 +20,6 @@ PORT = re.compile(r"(?:(input|output|inout)\s+)?(?:(?:logic|wire|reg|bit)\s+)?(?
 CHECK = re.compile(r"check (\w+)")
 UNKNOWN = re.compile(r"unknown (\w+) ([\w.]+(?:\[\d+\])?)")
 SUMMARY = re.compile(r"summary checks (\d+) unknown (\d+)")
-
-
-class BenchError(Exception):
-    pass
 
 
 def output_bits(text, module):
@@ -91,17 +88,9 @@ def parse(lines):
 
 def simulate(root, folder):
     """Output bits of the controller and its clamps that were unknown at any check, over both power-ups."""
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise BenchError(f"{tool} is not installed")
     folder = Path(folder)
     (folder / "outputs.svh").write_text(checks_include(root))
-    image = folder / "tb_reset.vvp"
-    print(f"logic_reset: compiling {', '.join(SOURCES)}", flush=True)
-    built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image), "-s", TOP,
-                            *(str(Path(root) / source) for source in SOURCES)], capture_output=True, text=True)
-    if built.returncode or not image.is_file():
-        raise BenchError(f"iverilog failed:\n{built.stdout}{built.stderr}")
+    image = compile_testbench(root, folder, SOURCES, TOP, "logic_reset", include=folder)
 
     unknown = set()
     for power_up in POWER_UPS:

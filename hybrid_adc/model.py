@@ -110,13 +110,13 @@ def convert(x, stage=None, noise=None, transfers=None):
     return Conversion(count, digits, final, residue, combine(count, digits, final), decisions)
 
 
-def first_stage_transitions(low=-0.98, high=0.98, step=1.0 / 8192):
-    """Inputs where the ideal count N steps, found by a sweep of x."""
+def first_stage_transitions(low=-0.98, high=0.98, step=1.0 / 8192, stage=None):
+    """Inputs where the count N of the stage (ideal unless given) steps, found by a sweep of x."""
     found, x = [], low
-    last = convert(x).count
+    last = convert(x, stage).count
     while x < high:
         x += step
-        count = convert(x).count
+        count = convert(x, stage).count
         if count != last:
             found.append(x)
             last = count

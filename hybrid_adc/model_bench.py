@@ -24,15 +24,21 @@ def run_blocks(run, word):
     return blocks.ota_figures(ota, ota_log), blocks.comparator_figures(comparator), transfers, cpu
 
 
+def stage_and_noise(run, temp_c, word):
+    """The block runs' figures, the model's stage, the kT/C and OTA noise of one sample in V, and the CPU seconds."""
+    ota, comparator, transfers, cpu = run_blocks(run, word)
+    parameters = blocks.model_stage(transfers, comparator)
+    kt_c, ota_sample = blocks.sample_noise_v(temp_c, ota["cin_ff"] * 1e-15, ota["cr_ff"] * 1e-15,
+                                             ota["ota_noise_uv"] * 1e-6)
+    return {**ota, **comparator}, parameters, kt_c, ota_sample, cpu
+
+
 def main():
     try:
         run = transient.settings()
         temp = float(os.environ["SIGNOFF_TEMP"])
         word = stage.WORD
-        ota, comparator, transfers, cpu = run_blocks(run, word)
-        parameters = blocks.model_stage(transfers, comparator)
-        kt_c, ota_sample = blocks.sample_noise_v(temp, ota["cin_ff"] * 1e-15, ota["cr_ff"] * 1e-15,
-                                                 ota["ota_noise_uv"] * 1e-6)
+        figures, parameters, kt_c, ota_sample, cpu = stage_and_noise(run, temp, word)
         sample = math.hypot(kt_c, ota_sample)
         print(f"sine of {CYCLES} periods in 4096 conversions ({CYCLES * model.RATE / 4096:.1f} Hz) "
               f"at {AMPLITUDE_DBFS} dBFS, noise seed {SEED}", flush=True)
@@ -46,7 +52,7 @@ def main():
 
     print(f"trim word {word}, held from typical")
     print("block figures:")
-    for name, value in {**ota, **comparator}.items():
+    for name, value in figures.items():
         print(f"  {name} = {value:.6g}")
     print("model parameters (relative, leak a clock, offsets and thresholds in Vrc):")
     blocks.print_stage(parameters)
