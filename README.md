@@ -92,7 +92,7 @@ landing. Figures give tt / ss_cold / ss_hot / ff_hot where a row binds at every 
 | controller outputs unknown after reset and in power-down | 0 | 0 | RTL in Icarus | CI run P |
 | routed controller, setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | setup 0.583 ns, hold 0.114 ns | stock OpenROAD flow | CI run P |
 | routed controller, routing and DRC violations | 0 | 0 (the kit's 15 whole-chip density items are printed apart, see the datasheet) | stock OpenROAD flow | CI run P |
-| planted faults | caught | 4 of 4: bias_kick_net (startup), cx_unit_length (sndr, 64.3 dB at tt in a hand run), ctrl_count_direction (logic_bench), ota_top_via (OTA LVS) | | CI run P |
+| planted faults | caught | 4 of 4: bias_kick_net (startup), cx_unit_length (sndr; 64.26 dB with gamma +4.95 % in `signoff sim ... model --corner tt` on a patched copy of e4a6814), ctrl_count_direction (logic_bench), ota_top_via (OTA LVS) | | CI run P |
 
 The model bench's block runs, their parameters at every corner and the noise estimate are
 described in doc/datasheet.md, with the datasheet's curves. The stage bench prints the

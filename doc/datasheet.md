@@ -230,8 +230,10 @@ quantization. It stays within about 3 dB of the ideal line and reaches 72.5 dB a
 DNL and endpoint INL of the model with the tt block parameters and the noise off, from the code
 transitions of an input sweep in 1/16-LSB steps refined by halving. The largest errors sit at
 mid-scale, INL +0.52 LSB at code 2047 and DNL -0.70 LSB at code 2048, and come from the
-integrator's leakage (finite OTA gain, 5.27e-4 a clock): with the leakage set to zero the worst
-DNL falls to 0.035 LSB. Elsewhere the DNL stays within about 0.2 LSB.
+integrator's leakage (finite OTA gain, 5.27e-4 a clock). The same model with the leakage set to
+zero, swept in 1/4-LSB steps by hand with linearity.transitions on the parameters of CI run P,
+gave a worst DNL of 0.031 LSB and a worst INL of 0.021 LSB. Elsewhere the DNL stays within about
+0.2 LSB.
 
 ![Loop gain of the extracted OTA at tt](plots/ota_loop_gain_tt.png)
 
