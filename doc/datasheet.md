@@ -121,12 +121,12 @@ CLK pin at 200 ns.
 | RSTF, SWAP, XCF, REF_EN, TERN, TIE, AWAKE | settled within 50 ns |
 | DOUT, DRDY | settled within 100 ns |
 
-The clock tree uses clusters of at most 8 sinks, because of the Liberty's fanout limit, and
-the rows are filled without decaps, because the benches would not see a decap's leakage on
-the switched rail. The kit's DRC deck also reports 15 whole-chip density and fill-tile items
-(M1 to M5 density, fill and TopMetal coverage over 800 um tiles), which a 166 um block cannot
-meet alone and the top level's fill must. The flow bench prints them as density_items and does
-not count them among the violations.
+The clock tree uses clusters of at most 8 sinks, because of the Liberty's fanout limit, and the
+rows are filled without decaps, because the benches would not see a decap's leakage on the
+switched rail. The kit's DRC deck also reports 15 whole-chip density and fill-tile items in CI
+run P (M1 to M5 density, fill and TopMetal coverage over 800 um tiles), which a block of 166 um
+a side (the flow's die on commit 09908bf) cannot meet alone and the top level's fill must. The
+flow bench prints them as density_items and does not count them among the violations.
 
 The `logic` bench drives the RTL in Icarus with the comparator decisions that the conversion
 equations make for 150 inputs, through a stage with a few mV of offset, shifted RSD thresholds
