@@ -104,7 +104,16 @@ at 21:40 on an otherwise idle machine with 8 cores. It ended with exit status 0 
 two failing rows (ota_ugbw at ss_hot and stage_settling at ss_cold) in signoff/pending, every
 planted fault caught, and SIGNOFF PASS for the drawn OTA. Its ngspice runs took 355.3
 CPU-minutes, and the script with everything it ran 370 CPU-minutes. The commits after 81d30c1
-change documents only.
+change documents and three shared functions, run whole again in CI run Q.
+
+CI run Q repeated the whole `.ci/run` in a fresh clone of commit 4ed9bc0 in an empty folder,
+with an empty HOME, started at 23:00 on the otherwise idle machine, after the commits that made
+the logic benches, the model bench and the datasheet share one transition sweep, one Icarus
+compile step and one parameter-and-noise function. It ended with exit status 0 after 3328 s (55
+minutes, of which the sign-off took 3083 s), with the same verdicts and every figure of the
+table equal to CI run P's. Its ngspice runs took 302.8 CPU-minutes, the script with everything
+it ran 316.6 CPU-minutes, and one conversion at tt 630 CPU-seconds (10.5 CPU-minutes). The
+commits after 4ed9bc0 change documents and pending reasons only.
 
 CPU time of the ngspice runs of CI run P by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
 
@@ -127,12 +136,12 @@ pd_release, the last of them, began about 32 minutes in, and its two runs of abo
 each set the end of the run together with the planted faults.
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
-folded extracted OTA, the controller and the power-down logic in d_cosim) took 767
-CPU-seconds (12.8 CPU-minutes) in CI run P, against the budget of 8 CPU-minutes, and 1275
-CPU-seconds in CI run O, when more runs shared the cores. xtrtol = 7 was not kept because it
-stopped sweep runs (doc/failures/sim-conversion-cpu-time.md). The whole sign-off is thus about
-one and a half times the aim of 240 CPU-minutes, and its wall time just over the aim of 60
-minutes.
+folded extracted OTA, the controller and the power-down logic in d_cosim) took 767 CPU-seconds
+(12.8 CPU-minutes) in CI run P, against the budget of 8 CPU-minutes, and 1275 CPU-seconds in CI
+run O, when more runs shared the cores. xtrtol = 7 was not kept because it stopped sweep runs
+(doc/failures/sim-conversion-cpu-time.md). In CI run P the sign-off thus took about one and a
+half times the aim of 240 CPU-minutes and just over the 60-minute aim of wall time, and in CI
+run Q about 1.3 times the CPU aim within the wall-time aim.
 
 Records of runs outside CI are in doc/. doc/sweep-reference.md holds `make sweep` on commit
 a6b9916, whose analog circuits are those of this release: 16 DC inputs at tt and 4 at each other

@@ -26,3 +26,7 @@ and settings, which points to the number of runs that shared the cores while the
 transients ran. pd_release began about 32 minutes in. The wall time is thus near the
 60-minute aim, and the CPU time one and a half times the 240 CPU-minutes, so ci_time stays open
 with the figures of CI run P.
+
+CI run Q (4ed9bc0, the same benches) ended in 3328 s with a sign-off of 3083 s, inside the
+60-minute aim, and took 302.8 CPU-minutes of ngspice and 316.6 in all, one conversion at tt
+10.5 CPU-minutes. The CPU time is still over 240, so ci_time stays open.
