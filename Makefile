@@ -111,7 +111,7 @@ crossed: setup all
 	  --out $(BUILD)/crossed/$$0-$$1 > $(BUILD)/crossed/$$0-$$1.log 2>&1 || echo "$$1 at $$0 failed"'
 	$(PYTHON) -m hybrid_adc.crossed doc/crossed.md "make crossed on commit $$(git rev-parse --short HEAD)" $(BUILD)/crossed
 
-# Doubling ratio of the stage bench against the short runs at tt and ss_cold, in doc/ratio_check.md
+# Doubling ratio of the stage bench against cyclic_ratio at tt and ss_cold, in doc/ratio_check.md
 # Each corner runs three ngspice processes, so the corners run one after the other. A corner
 # whose runs stop is still recorded, as a miss.
 ratio-check: setup all
@@ -122,7 +122,7 @@ ratio-check: setup all
 	$(PYTHON) -m hybrid_adc.ratio_check --record doc/ratio_check.md "make ratio-check on commit $$(git rev-parse --short HEAD)" $(BUILD)/ratio_check
 
 # Trim word of the nominal design, picked at tt without mismatch by the production procedure on
-# the model of cyclic_ratio's short runs, into circuits/trim_word.spice. Every bench holds it.
+# cyclic_ratio's ratios of the analog core, into circuits/trim_word.spice. Every bench holds it.
 trim-word: setup all
 	rm -rf $(BUILD)/trim_word
 	signoff sim signoff/hybrid_adc.toml cyclic_ratio --corner tt --samples 0 --out $(BUILD)/trim_word

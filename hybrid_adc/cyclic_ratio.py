@@ -10,38 +10,53 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import model, readout, trim
+from . import model, readout, stage, transient, trim
 from .transient import ERRORS, SimulationError
 
 BITS = 5
 TARGET = 2.0
-VIN = 0.2
 CLOCK = 200e-9
-EDGE = 1e-9
+CLOCK_EDGE = 0.5e-9
 VCM = 0.6
 TYPICAL_VDD = 1.2
-SETTLE_CLOCKS = 15
-BLOCK_CLOCKS = 6
-# The ratio at mid-code and with each trim bit flipped gives the ratio of every word. The
-# session has room for one more word, the one that the procedure picks.
-BASE_WORD = trim.MID_CODE
-MODEL_WORDS = (BASE_WORD, *(BASE_WORD ^ (1 << bit) for bit in range(BITS)))
-WORDS = len(MODEL_WORDS) + 1
-STEP = 5e-9
-RELTOL = 1e-4
-COMMON_LIMIT = 0.1
+# +/-40 mV on each input, 80 mV differential: a state of 0.16 Vrc (40 mV at the output), which
+# the doubling takes to 0.32 Vrc with both comparators deciding 0 at +/-Vrc/4
+VIN = 0.08
+# The steps of both signs must lie at least half of their ideal 80 mV apart
+VA_MIN = 0.04
+# Room for the words that the trim procedure visits at typical; it usually needs two or three
+WORDS = 6
+# Reltol 3e-4 read the ratio within 0.003 % of 1e-4 and 1e-3 read it 0.018 % high at ss_cold
+RELTOL = 3e-4
+# VCMI climbs for microseconds after the start, at ss_cold by about 50 mV with the ratio 0.06 %
+# below its settled value in the first block. Every session starts with VCMI held at its settled
+# level, which a run without mismatch finds once a corner by repeating blocks until the ratio
+# holds within SETTLED_PCT, and a session repeats its first block while VCMI still moves.
+SETTLED_PCT = 0.003
+SETTLE_BLOCKS = 6
+VCMI_SETTLED = 2e-3
+COMMON_LIMIT = 0.05
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
 LIB_LINE = re.compile(r"(?im)^(\s*\.lib\s+\S+\s+)(mos|res|cap|hbt|dio)_([a-z]+)(_mismatch|_stat)?(\s*)$")
 DONE = "cyclic_ratio_done"
 
-# Phase edges within a clock: P1 3 to 94 ns, P1E 3 to 92 ns, P2 100 to 196 ns
-P1_RISE, P1_FALL, P1E_FALL = 3e-9, 94e-9, 92e-9
-P2_RISE, P2_FALL = 100e-9, 196e-9
-READ = 90e-9
-RESET = 97e-9
-PAUSE = 150e-9
-PD_RELEASE = 150e-9
-PHASES = ("p1", "p1b", "p1e", "p2", "p2b")
+# Enables of each clock, as the controller steps them
+# After a clock of TIE, each word's block resets Cf, samples the input with Cf crossed,
+# as the second integration does, and doubles once, for each input sign. The comparators sample
+# the outputs as in a conversion, and the residue stays inside +/-Vrc/4, so both decide 0 and
+# no reference charge enters the doubling. The ratio is (Vb+ - Vb-) / (Va+ - Va-), read 1 ns
+# before the edges that end the sampling and the doubling clocks, so offsets cancel between
+# the signs.
+START = (("tie", "rstf rf tie"),)
+BLOCK = (("reset", "rstf rf"), ("sample", "integ xcf"), ("double", "xcf dbl ref tern rf"))
+SIGNS = (("pos", 1), ("neg", -1))
+BLOCK_CLOCKS = len(BLOCK) * len(SIGNS)
+# Reads 1 ns before a clock's last edge; the comparator outputs 5 ns before it
+READ_BEFORE = 1e-9
+DECISION_BEFORE = 5e-9
+# The trim word changes 40 ns into a block's first clock, inside P1, where P1E holds the Cx
+# top plates and the trim capacitors on VCMI and Cf is in reset
+PAUSE = 40e-9
 
 
 def typical_header(text):
@@ -58,212 +73,186 @@ def typical_header(text):
     return header
 
 
-def ratio_model(ratios, base=BASE_WORD):
-    """Ratio of any word from the measured ratios at base and with each bit of base flipped.
-
-    The trim capacitors add to Cx, so each bit adds its own step to the ratio."""
-    missing = [word for word in (base, *(base ^ (1 << bit) for bit in range(BITS))) if word not in ratios]
-    if missing:
-        raise readout.ReadError(f"no ratio was measured at word {', '.join(map(str, missing))}")
-    weights = []
-    for bit in range(BITS):
-        flipped = base ^ (1 << bit)
-        weight = (ratios[flipped] - ratios[base]) * (1 if flipped > base else -1)
-        if weight <= 0:
-            raise readout.ReadError(f"trim bit {bit} lowers the ratio by {-weight:.6f} instead of raising it")
-        weights.append(weight)
-
-    def ratio_of(word):
-        if not 0 <= word < 1 << BITS:
-            raise readout.ReadError(f"word {word} is not a {BITS}-bit trim word")
-        return ratios[base] + sum(((word >> bit & 1) - (base >> bit & 1)) * weight for bit, weight in enumerate(weights))
-    return ratio_of
-
-
-def pick_word(ratios, report=print):
-    """The word that the production procedure picks on the model with these ratios.
-
-    The model's leakage is zero, so gamma carries the whole doubling error."""
-    ratio_of = ratio_model(ratios)
-    part = trim.ModelPart(lambda word: ratio_of(word) / TARGET - 1)
-    return trim.pick_word(part, report=report).word
-
-
 def typical_pick(ratio_at, report=print):
-    """Ratios at the model's words, the word picked on the model, and the ratio at that word."""
+    """The word that the production procedure picks at typical, and the ratios of the words that it visited.
+
+    The procedure reads its code steps from the conversion equations, whose doubling error at each
+    word it visits is the ratio measured at that word on this sample. The model's leakage is zero,
+    so gamma carries the whole doubling error."""
     ratios = {}
-    for word in MODEL_WORDS:
-        ratios[word] = ratio_at(word)
-        report(f"typical: word {word:2d}, ratio {ratios[word]:.6f}")
-    word = pick_word(ratios, report)
-    if word not in ratios:
-        expected = ratio_model(ratios)(word)
-        ratios[word] = ratio_at(word)
-        report(f"typical: word {word:2d}, ratio {ratios[word]:.6f}, the model's {expected:.6f}")
+
+    def gamma(word):
+        if word not in ratios:
+            ratios[word] = ratio_at(word)
+            report(f"typical: word {word:2d}, ratio {ratios[word]:.6f}")
+        return ratios[word] / TARGET - 1
+    word = trim.pick_word(trim.ModelPart(gamma), report=report).word
     return word, ratios
 
 
-def ratio(found):
-    """Doubling ratio from the outputs read before and after one doubling, for both input signs."""
-    before = readout.one(found, "out_before_pos") - readout.one(found, "out_before_neg")
-    after = readout.one(found, "out_after_pos") - readout.one(found, "out_after_neg")
-    if abs(before) < VIN / 4:
-        raise readout.ReadError(f"the integrated step is {before * 1e3:.1f} mV, so the input never reached Cf")
+def schedule(blocks):
+    """(clock name, enables, input sign) of every clock of a run of this many blocks."""
+    clocks = [(name, frozenset(enables.split()), 0) for name, enables in START]
+    for index in range(blocks):
+        for sign_name, sign in SIGNS:
+            clocks += [(f"{name}_{sign_name}{index}", frozenset(enables.split()), sign) for name, enables in BLOCK]
+    return clocks
+
+
+def block_start(index):
+    """Time of the CLK edge that begins block index."""
+    return (len(START) + BLOCK_CLOCKS * index) * CLOCK
+
+
+def clock_end(index, sign_name, name):
+    """Time of the CLK edge that ends the named clock of block index."""
+    offset = [f"{clock}_{sign}" for sign, _ in SIGNS for clock, _ in BLOCK].index(f"{name}_{sign_name}")
+    return block_start(index) + (offset + 1) * CLOCK
+
+
+def pause_time(index):
+    """Where the run stops before block index; pause_time(blocks) ends a run of that many blocks."""
+    return block_start(index) + PAUSE
+
+
+def deck(header, netlist, core, vdd, blocks, vcmi=None):
+    """The analog core with CLK, the enables and the input from bench sources, the trim word set by alter.
+
+    vcmi, where given, holds VCMI through the operating point."""
+    clocks = schedule(blocks)
+    times = [number * CLOCK for number in range(len(clocks))]
+    nodes = stage.core_nodes(stage.core_ports(Path(core).read_text()))
+
+    # enables from the controller's side, each through a gate's output resistance
+    enable_lines = []
+    for name in stage.ENABLES:
+        levels = [vdd if name in enables else 0.0 for _, enables, _ in clocks]
+        enable_lines += [
+            f"ven{name} {name}_source 0 pwl({stage.steps_pwl(levels, times, stage.ENABLE_DELAY, levels[0])})",
+            f"ren{name} {name}_source {name} {stage.ENABLE_SOURCE}",
+            f"xwen{name} {name} 0 cparasitic c=5f"]
+
+    # input of each block's sign from the start of its reset clock
+    inputs = [VCM + sign * VIN / 2 for _, _, sign in clocks]
+    stop = pause_time(blocks)
+    lines = [
+        f"* cyclic doubling ratio of the stage as the macro builds it, {blocks} blocks",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{core}"',
+        *transient.SOLVER,
+        "* The ratio moved by 1.4e-5 between reltol 1e-3 and 1e-4, so the tighter one is set here.",
+        f".option reltol={RELTOL:g}",
+        "",
+        "* supplies, and the references through 10 ohm",
+        f"vdda vdda 0 {vdd:g}",
+        f"vddd vddd 0 {vdd:g}",
+        "vrefp refp_source 0 0.85",
+        "vrefn refn_source 0 0.35",
+        "vcm cm_source 0 0.6",
+        "rrefp refp_source vrefp 10",
+        "rrefn refn_source vrefn 10",
+        "rcm cm_source vcm 10",
+        "",
+        "* input through 100 ohm a side",
+        f"vinp inp_source 0 pwl({stage.steps_pwl(inputs, times, 0.0, inputs[0])})",
+        f"vinn inn_source 0 pwl({stage.steps_pwl([2 * VCM - level for level in inputs], times, 0.0, 2 * VCM - inputs[0])})",
+        "rinp inp_source vinp 100",
+        "rinn inn_source vinn 100",
+        "",
+        "* 5 MHz clock with 0.5 ns edges through 50 ohm, and the power-down pin low",
+        f"vclk clk_source 0 pulse(0 {vdd:g} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {CLOCK / 2 - CLOCK_EDGE:g} {CLOCK:g})",
+        "rclk clk_source clk 50",
+        "vpd pd_source 0 0",
+        "rpd pd_source pd 50",
+        "",
+        "* trim word, set by alter while the run is paused",
+        *(f"vt{bit} t{bit}_source 0 dc 0" for bit in range(BITS)),
+        *(f"rt{bit} t{bit}_source t{bit} 1k" for bit in range(BITS)),
+        *(f"xwt{bit} t{bit} 0 cparasitic c=5f" for bit in range(BITS)),
+        "",
+        "* enables from the controller's side, each through a gate's output resistance",
+        *enable_lines,
+        "",
+        "* analog core",
+        f"xcore {' '.join(nodes)} adc_core",
+        *([f".ic v(xcore.vcmi)={vcmi:.6g}"] if vcmi is not None else []),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def measure_lines(index):
+    """Commands that print Va and Vb of both signs of block index, their common modes and the doubling's decisions."""
+    lines = ["let out = v(xcore.outp) - v(xcore.outn)", "let common = (v(xcore.outp) + v(xcore.outn)) / 2",
+             f"meas tran vcmi_first find v(xcore.vcmi) at={pause_time(index):.6g}",
+             f"meas tran vcmi_last find v(xcore.vcmi) at={clock_end(index, SIGNS[-1][0], 'double') - READ_BEFORE:.6g}"]
+    for sign_name, _ in SIGNS:
+        sample = clock_end(index, sign_name, "sample") - READ_BEFORE
+        double = clock_end(index, sign_name, "double")
+        lines += [
+            f"meas tran va_{sign_name} find out at={sample:.6g}",
+            f"meas tran vb_{sign_name} find out at={double - READ_BEFORE:.6g}",
+            f"meas tran common_a_{sign_name} find common at={sample:.6g}",
+            f"meas tran common_b_{sign_name} find common at={double - READ_BEFORE:.6g}",
+            f"meas tran dh_{sign_name} find v(cmph) at={double - DECISION_BEFORE:.6g}",
+            f"meas tran dl_{sign_name} find v(cmpl) at={double - DECISION_BEFORE:.6g}",
+        ]
+    return lines
+
+
+def ratio(found, high):
+    """Doubling ratio of one block from the outputs of both signs, checked for digit 0 and a settled common mode."""
+    for sign_name, _ in SIGNS:
+        # digit 0 is CMPH low and CMPL high
+        for name, wanted in ((f"dh_{sign_name}", False), (f"dl_{sign_name}", True)):
+            volts = readout.one(found, name)
+            if abs(volts - high / 2) < 0.3 * high:
+                raise readout.ReadError(f"{name} is {volts:.3g} V, neither 0 nor 1")
+            if (volts > high / 2) != wanted:
+                raise readout.ReadError(f"the {sign_name} doubling decided a digit other than 0 ({name} {volts:.3g} V), "
+                                        f"so reference charge entered it")
+        for name in (f"common_a_{sign_name}", f"common_b_{sign_name}"):
+            common = readout.one(found, name)
+            if abs(common - VCM) > COMMON_LIMIT:
+                raise readout.ReadError(f"the output common mode is {common:.3f} V at {name}, more than "
+                                        f"{COMMON_LIMIT * 1e3:.0f} mV from VCM, so the OTA has not settled")
+    before = readout.one(found, "va_pos") - readout.one(found, "va_neg")
+    after = readout.one(found, "vb_pos") - readout.one(found, "vb_neg")
+    if abs(before) < VA_MIN:
+        raise readout.ReadError(f"the integrated steps differ by {before * 1e3:.1f} mV, so the input never reached Cf")
     value = after / before
     if not 1.8 < value < 2.2:
         raise readout.ReadError(f"the doubling ratio {value:.5g} is far outside the trim range")
     return value
 
 
-def pwl(name, node, initial, steps, complement=False):
-    """A source that starts at initial and follows (time, level) steps with 1 ns edges, through 1 kohm."""
-    text = []
-    for inverse in (False, True) if complement else (False,):
-        level = 1 - initial if inverse else initial
-        points = [f"0 {{{level}*vdd}}"]
-        for time, value in steps:
-            value = 1 - value if inverse else value
-            if value != level:
-                points += [f"{time:.6g} {{{level}*vdd}}", f"{time + EDGE:.6g} {{{value}*vdd}}"]
-                level = value
-        suffix = "b" if inverse else ""
-        text.append(f"v{name}{suffix} {node}{suffix}_source 0 pwl({' '.join(points)})")
-        text.append(f"r{name}{suffix} {node}{suffix}_source {node}{suffix} 1k")
-    return text
+def settled_ratio(block, word, report=print):
+    """The ratio of the first block over which VCMI moved by less than VCMI_SETTLED.
 
-
-def block(index, settle=SETTLE_CLOCKS):
-    """Clocks of one word's measurement: integrate, double and read, for each input sign."""
-    base = settle + BLOCK_CLOCKS * index
-    return {"pos": (base, base + 1, base + 2), "neg": (base + 3, base + 4, base + 5)}
-
-
-def pause_time(index, settle=SETTLE_CLOCKS):
-    """Where the run stops before word index: inside the reset half of the clock before its block."""
-    return (settle + BLOCK_CLOCKS * index - 1) * CLOCK + PAUSE
-
-
-def deck(header, netlist, blocks, settle=SETTLE_CLOCKS):
-    """The integrator alone (ota, bias, capnet), with its switch lines driven from the bench."""
-    reset, sample, cx_sample, cx_top, inputs = [], [], [], [], []
-    for index in range(blocks):
-        clocks = block(index, settle)
-        for sign, polarity in (("pos", 1), ("neg", -1)):
-            integrate, double, read = (clock * CLOCK for clock in clocks[sign])
-            reset += [(integrate + EDGE, 0), (read + RESET, 1)]
-            sample += [(integrate + P1_RISE, 1), (integrate + P1_FALL, 0)]
-            cx_sample += [(double + P1_RISE, 1), (double + P1_FALL, 0)]
-            cx_top += [(double + P2_RISE, 1), (double + P2_FALL, 0)]
-            inputs.append((integrate + EDGE, double + EDGE, polarity))
-
-    def input_source(node, polarity):
-        points = ["0 0.6"]
-        for on, off, sign in inputs:
-            level = 0.6 + polarity * sign * VIN / 2
-            points += [f"{on:.6g} 0.6", f"{on + EDGE:.6g} {level:g}", f"{off:.6g} {level:g}", f"{off + EDGE:.6g} 0.6"]
-        return [f"v{node} {node}_source 0 pwl({' '.join(points)})", f"r{node} {node}_source {node} 500"]
-
-    def phase(name, high, rise, fall):
-        low = f"{{vdd}} 0" if high else f"0 {{vdd}}"
-        return f"v{name} {name}_source 0 pulse({low} {rise:g} 1n 1n {fall - rise - EDGE:g} {CLOCK:g})"
-
-    lines = [
-        "* cyclic doubling ratio of the integrator",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "* The ratio moved by 1.4e-5 between reltol 1e-3 and 1e-4, so the tighter one is set here.",
-        f".option reltol={RELTOL:g}",
-        "",
-        "* supplies and references",
-        "vsupply vdd_source 0 {vdd}",
-        "rsupply vdd_source vdd 1",
-        "vrefp vrefp_source 0 0.85",
-        "vrefn vrefn_source 0 0.35",
-        "vcm vcm_source 0 0.6",
-        "rrefp vrefp_source vrefp 20",
-        "rrefn vrefn_source vrefn 20",
-        "rcm vcm_source vcm 20",
-        "vpd pd_source 0 0",
-        "rpd pd_source pd 1k",
-        "",
-        "* amplifier power-down for the first clock",
-        "* The operating point leaves the CMFB node wherever leakage puts it. The OTA's power-down",
-        "* clamps hold it and both outputs at VCM instead, so the CMFB capacitors start near their",
-        "* working charge while the bias runs.",
-        *pwl("pdamp", "pd_amp", 1, [(PD_RELEASE, 0)]),
-        "",
-        "* phases, with the gaps of clkgen",
-        phase("p1", False, P1_RISE, P1_FALL),
-        phase("p1b", True, P1_RISE, P1_FALL),
-        phase("p1e", False, P1_RISE, P1E_FALL),
-        phase("p2", False, P2_RISE, P2_FALL),
-        phase("p2b", True, P2_RISE, P2_FALL),
-        *(f"r{name} {name}_source {name} 200" for name in PHASES),
-        *(f"xwire{name} {name} 0 cparasitic c=30f" for name in PHASES),
-        "",
-        "* switch lines",
-        *pwl("rst", "cfrst", 1, reset, complement=True),
-        *pwl("smp", "smp", 0, sample, complement=True),
-        *pwl("xsmp", "xsmp", 0, cx_sample, complement=True),
-        *pwl("xtop", "xtop", 0, cx_top),
-        "",
-        "* static lines: Cf straight, input straight, d = 0",
-        *(f"v{line} {line} 0 {{vdd}}" for line in ("cfas", "cfbs", "cfbxb", "inxb", "dzero", "dposb", "dnegb")),
-        *(f"v{line} {line} 0 0" for line in ("cfax", "cfbsb", "cfbx", "inx", "dzerob", "dpos", "dneg")),
-        "",
-        "* trim word, set by alter while the run is paused",
-        *(f"vt{bit} t{bit}_source 0 dc 0" for bit in range(BITS)),
-        *(f"rt{bit} t{bit}_source t{bit} 1k" for bit in range(BITS)),
-        "",
-        "* input",
-        *input_source("vinp", 1),
-        *input_source("vinn", -1),
-        "",
-        "* integrator",
-        "xbias pd vbp vbpc vbn vbnc vcmi vdd 0 bias",
-        "xamp sn sp outp outn vcm vbp vbpc vbn vbnc p1 p1b p2 p2b pd_amp 0 vdd 0 ota",
-        "xnet vinp vinn vrefp vrefn vcm vcmi sp sn outp outn vsp vsn t0 t1 t2 t3 t4 p1e p2",
-        "+ inx inxb smp smpb dpos dposb dneg dnegb dzero dzerob xsmp xsmpb xtop cfas cfax cfbs cfbsb",
-        "+ cfbx cfbxb cfrst cfrstb vdd 0 capnet",
-        "",
-        "* comparator stand-ins",
-        "* Two comparators load each output and each input line with about 100 fF.",
-        "xloadp outp 0 cap_cmim w=8u l=8u",
-        "xloadn outn 0 cap_cmim w=8u l=8u",
-        "xloadsp vsp vcm cap_cmim w=8u l=8u",
-        "xloadsn vsn vcm cap_cmim w=8u l=8u",
-        "xwirep outp 0 cparasitic c=15f",
-        "xwiren outn 0 cparasitic c=15f",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def measure_lines(index, settle=SETTLE_CLOCKS):
-    """Commands that print the outputs before and after the doublings of word index, and their common mode."""
-    clocks = block(index, settle)
-    lines = ["let out = v(outp) - v(outn)", "let common = (v(outp) + v(outn)) / 2"]
-    for sign in ("pos", "neg"):
-        _, double, read = clocks[sign]
-        lines += [
-            f"meas tran out_before_{sign} find out at={double * CLOCK + READ:.6g}",
-            f"meas tran out_after_{sign} find out at={read * CLOCK + READ:.6g}",
-        ]
-    lines.append(f"meas tran out_common find common at={clocks['neg'][2] * CLOCK + READ:.6g}")
-    return lines
+    block() runs the next block and gives (ratio, VCMI at its start, VCMI at its end)."""
+    for _ in range(SETTLE_BLOCKS):
+        value, first, last = block()
+        moved = last - first
+        if abs(moved) < VCMI_SETTLED:
+            return value
+        report(f"word {word:2d}: ratio {value:.6f} while VCMI moved {moved * 1e3:+.2f} mV, block repeated")
+    raise readout.ReadError(f"VCMI still moved {moved * 1e3:+.2f} mV over block {SETTLE_BLOCKS}, so the core never settled")
 
 
 class Session:
-    """One ngspice process on one header, paused between words, so every word sees the same die."""
+    """One ngspice process on one header, paused between blocks, so every word sees the same die."""
 
-    def __init__(self, header, netlist, folder, name, vdd, words):
+    def __init__(self, header, netlist, folder, name, vdd, blocks, vcmi=None, core=transient.ROOT / "circuits/adc_core.spice"):
         self.folder = Path(folder)
         self.path = self.folder / f"{name}.sp"
-        self.path.write_text(deck(header, netlist, words))
+        text, self.stop = deck(header, netlist, core, vdd, blocks, vcmi)
+        self.path.write_text(text)
         self.log = open(self.folder / f"{name}.log", "w")
         self.vdd = vdd
-        self.words = words
+        self.blocks = blocks
         self.index = 0
+        self.settled = False
         self.process = subprocess.Popen(
             ["ngspice", "-p", self.path.name], cwd=self.folder, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -291,32 +280,30 @@ class Session:
             raise SimulationError(f"ngspice failed on {self.path.name}: {found[0].strip()}; see {self.log.name}")
         return text
 
-    def ratio(self, word):
-        """Doubling ratio with the trim word set during the reset before the next block."""
-        if self.index >= self.words:
-            raise SimulationError(f"{self.path.name} has room for {self.words} words only")
+    def block(self, word):
+        """Ratio of the next block and VCMI's move over it, with the trim word set while the run pauses in its Cf reset."""
+        if self.index >= self.blocks:
+            raise SimulationError(f"{self.path.name} has room for {self.blocks} blocks only")
 
-        # settle the common mode in reset, then pause before the first block
+        # TIE, then a pause before the first block
         if self.index == 0:
-            stop = pause_time(self.words) + CLOCK
-            text = self.command([
-                "save outp outn", f"stop when time = {pause_time(0):.6g}", f"tran 1n {stop:.6g} 0 {STEP:g}",
-                "let common = (v(outp) + v(outn)) / 2",
-                f"meas tran settled_common find common at={(SETTLE_CLOCKS - 1) * CLOCK + READ:.6g}"])
-            self.check_common(readout.one(readout.values(text), "settled_common"), f"after {SETTLE_CLOCKS} reset clocks")
+            self.command(["save xcore.outp xcore.outn xcore.vcmi cmph cmpl", f"stop when time = {pause_time(0):.6g}",
+                          f"tran 1n {self.stop:.6g} 0 {transient.MAX_STEP:g}"])
 
         settings = [f"alter vt{bit} dc = {self.vdd * ((word >> bit) & 1):g}" for bit in range(BITS)]
-        text = self.command(["delete all", *settings, f"stop when time = {pause_time(self.index + 1):.6g}", "resume",
-                             *measure_lines(self.index)])
-        found = readout.values(text)
+        following = [f"stop when time = {pause_time(self.index + 1):.6g}"] if self.index + 1 < self.blocks else []
+        text = self.command(["delete all", *settings, *following, "resume", *measure_lines(self.index)])
         self.index += 1
-        self.check_common(readout.one(found, "out_common"), f"at word {word}")
-        return ratio(found)
+        found = readout.values(text)
+        return ratio(found, self.vdd), readout.one(found, "vcmi_first"), readout.one(found, "vcmi_last")
 
-    def check_common(self, common, when):
-        if abs(common - VCM) > COMMON_LIMIT:
-            raise readout.ReadError(f"the output common mode is {common:.3f} V {when} in {self.path.name}, "
-                                    f"more than {COMMON_LIMIT * 1e3:.0f} mV from VCM, so the OTA has not settled")
+    def ratio(self, word, report=print):
+        """Doubling ratio at word, the first word of the session measured once VCMI has settled."""
+        if self.settled:
+            return self.block(word)[0]
+        value = settled_ratio(lambda: self.block(word), word, report)
+        self.settled = True
+        return value
 
     def close(self, kill=False):
         if self.process.poll() is None:
@@ -329,42 +316,93 @@ class Session:
         self.log.close()
 
 
-def shared_search(typical, netlist, folder, search):
-    """The word pick of this sample at typical, run once for every corner of a sign-off run.
-
-    A sample's typical header is the same at every corner but for its title, so the first run of
-    the sample picks, under a lock, and the runs at the other corners read its result from
-    beside their run folders. Runs whose header, cells, bench or procedure differ never share a pick.
-    Returns the word, the ratios measured, and whether they were read."""
-    text = typical.read_text()
+def run_key(header, netlist):
+    """A key that only runs on the same header (title aside), cells, bench and procedure share."""
+    text = Path(header).read_text()
     body = text.split("\n", 1)[1] if text.startswith("*") else text
-    sources = [Path(path).read_text() for path in (__file__, trim.__file__, model.__file__)]
-    key = hashlib.sha256("\0".join([body, Path(netlist).read_text(), *sources]).encode()).hexdigest()[:20]
-    store = Path(folder).parent / "typical_searches"
+    core = transient.ROOT / "circuits/adc_core.spice"
+    sources = [Path(path).read_text() for path in (__file__, trim.__file__, model.__file__, stage.__file__,
+                                                   transient.__file__, core)]
+    return hashlib.sha256("\0".join([body, Path(netlist).read_text(), *sources]).encode()).hexdigest()[:20]
+
+
+def shared(folder, key, compute):
+    """compute() once for every run that shares key, under a lock beside the run folders: (its JSON text, whether read)."""
+    store = Path(folder).parent / "shared_runs"
     store.mkdir(exist_ok=True)
     result = store / f"{key}.json"
     with open(store / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if result.exists():
-            return (*read_search(result), True)
-        word, ratios = search()
+            return result.read_text(), True
+        text = compute()
         partial = result.with_suffix(".part")
-        partial.write_text(json.dumps({"word": word, "ratios": {str(k): v for k, v in ratios.items()}}))
+        partial.write_text(text)
         partial.replace(result)
-        return word, ratios, False
+        return text, False
 
 
-def read_search(path):
+def shared_search(typical, netlist, folder, search):
+    """The word pick of this sample at typical, run once for every corner of a sign-off run.
+
+    A sample's typical header is the same at every corner but for its title, so the first run of
+    the sample picks and the runs at the other corners read its result.
+    Returns the word, the ratios measured, and whether they were read."""
+    def compute():
+        word, ratios = search()
+        return json.dumps({"word": word, "ratios": {str(k): v for k, v in ratios.items()}})
+    text, read = shared(folder, "search-" + run_key(typical, netlist), compute)
+    return (*parse_search(text), read)
+
+
+def parse_search(text):
     """Word and ratios of a stored search, refusing anything that is not one."""
     try:
-        data = json.loads(Path(path).read_text())
+        data = json.loads(text)
         word = data["word"]
         ratios = {int(k): float(v) for k, v in data["ratios"].items()}
     except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise readout.ReadError(f"{path} is not a stored search: {error}") from None
+        raise readout.ReadError(f"the stored search can't be read: {error}") from None
     if not isinstance(word, int) or word not in ratios or not all(1.8 < v < 2.2 for v in ratios.values()):
-        raise readout.ReadError(f"{path} holds no valid word and ratios")
+        raise readout.ReadError("the stored search holds no valid word and ratios")
     return word, ratios
+
+
+def shared_vcmi(nominal, netlist, folder, settle):
+    """VCMI settled at this corner without mismatch, found once for every sample of a sign-off run."""
+    text, _ = shared(folder, "vcmi-" + run_key(nominal, netlist), lambda: json.dumps({"vcmi": settle()}))
+    return parse_vcmi(text)
+
+
+def parse_vcmi(text):
+    """The VCMI level of a stored settling run, refusing anything that is not one."""
+    try:
+        vcmi = float(json.loads(text)["vcmi"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise readout.ReadError(f"the stored VCMI level can't be read: {error}") from None
+    if not 0.1 < vcmi < 1.0:
+        raise readout.ReadError(f"the stored VCMI level {vcmi:g} V is no input common mode")
+    return vcmi
+
+
+def nominal_header(text):
+    """The same corner without mismatch, and without the seed, so that every sample shares it."""
+    text = re.sub(r"(?im)^(\s*\.lib\s+\S+\s+(?:mos|res|cap|hbt|dio)_[a-z]+)_(?:mismatch|stat)(\s*)$", r"\1\2", text)
+    return re.sub(r"(?im)^(\s*\.option\b.*?)\s+seed\s*=\s*\S+", r"\1", text)
+
+
+def settled_vcmi(block, report=print):
+    """VCMI at the end of the first block whose ratio lies within SETTLED_PCT of the one before.
+
+    block() runs the next block and gives (ratio, VCMI at its start, VCMI at its end)."""
+    previous = None
+    for _ in range(SETTLE_BLOCKS):
+        value, _, last = block()
+        report(f"settling: ratio {value:.6f}, VCMI {last:.4f} V")
+        if previous is not None and abs(value / previous - 1) * 100 < SETTLED_PCT:
+            return last
+        previous = value
+    raise readout.ReadError(f"the ratio still moved after {SETTLE_BLOCKS} blocks, so the core never settled")
 
 
 def main():
@@ -388,9 +426,24 @@ def main():
         # pick the word at typical, once a sample
         print(f"picking the trim word at typical for seed {seed}", flush=True)
 
+        def report(line):
+            print(line, flush=True)
+
+        def settled_level(sample_header, name, supply):
+            nominal = folder / f"{name}_nominal_header.spice"
+            nominal.write_text(nominal_header(sample_header.read_text()))
+
+            def settle():
+                with Session(nominal, netlist, folder, f"{name}_nominal", supply, SETTLE_BLOCKS) as session:
+                    return settled_vcmi(lambda: session.block(trim.nominal_word()), report)
+            level = shared_vcmi(nominal, netlist, folder, settle)
+            report(f"{name}: VCMI held at its settled {level:.4f} V through the operating point")
+            return level
+
         def search():
-            with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS) as session:
-                return typical_pick(session.ratio, report=lambda line: print(line, flush=True))
+            level = settled_level(typical, "typical", TYPICAL_VDD)
+            with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS + SETTLE_BLOCKS, level) as session:
+                return typical_pick(lambda word: session.ratio(word, report), report)
         before = resource.getrusage(resource.RUSAGE_SELF).ru_utime
         word, ratios, shared = shared_search(typical, netlist, folder, search)
         if shared:
@@ -408,8 +461,9 @@ def main():
             ratio_corner = ratio_typical
         else:
             print(f"measuring word {word} at {corner}", flush=True)
-            with Session(header, netlist, folder, "corner", vdd, 1) as session:
-                ratio_corner = session.ratio(word)
+            level = settled_level(header, "corner", vdd)
+            with Session(header, netlist, folder, "corner", vdd, 1 + SETTLE_BLOCKS, level) as session:
+                ratio_corner = session.ratio(word, report)
             print(f"{corner}: word {word:2d}, ratio {ratio_corner:.6f}", flush=True)
     except (SimulationError, readout.ReadError, trim.TrimError, OSError, ValueError) as error:
         print(f"cyclic_ratio: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 """Cyclic doubling-ratio bench: header, word pick, ratio reading and deck."""
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -67,163 +68,234 @@ def test_header_without_temperature_fails():
         cyclic_ratio.typical_header(text)
 
 
-# Word pick on the model
+# Word pick at typical
 
 def binary(offset, weights=(0.002, 0.004, 0.008, 0.016, 0.032)):
     """Ratio of each word of a binary trim: offset at word 0 plus the weights of its bits."""
     return lambda word: offset + sum(weight for bit, weight in enumerate(weights) if word >> bit & 1)
 
 
-def test_model_words_are_mid_code_and_each_bit_flipped():
-    assert cyclic_ratio.MODEL_WORDS == (16, 17, 18, 20, 24, 0)
-    assert cyclic_ratio.WORDS == 7
-
-
-def test_ratio_model_rebuilds_every_word():
-    # bit 4 3 % long, as a mismatch draw could leave it
-    ratio_of = binary(1.9702, (0.002, 0.004, 0.008, 0.016, 0.03296))
-    model = cyclic_ratio.ratio_model({word: ratio_of(word) for word in cyclic_ratio.MODEL_WORDS})
-    for word in range(32):
-        assert model(word) == pytest.approx(ratio_of(word), abs=1e-12)
-
-
-def test_ratio_model_without_a_bit_fails():
-    ratios = {word: binary(1.97)(word) for word in cyclic_ratio.MODEL_WORDS}
-    del ratios[20]
-    with pytest.raises(readout.ReadError, match="word 20"):
-        cyclic_ratio.ratio_model(ratios)
-
-
-def test_ratio_model_with_a_bit_the_wrong_way_fails():
-    ratios = {word: binary(1.97)(word) for word in cyclic_ratio.MODEL_WORDS}
-    ratios[0] = ratios[16] + 0.001
-    with pytest.raises(readout.ReadError, match="bit 4 lowers"):
-        cyclic_ratio.ratio_model(ratios)
-    with pytest.raises(readout.ReadError, match="not a 5-bit"):
-        cyclic_ratio.ratio_model({word: binary(1.97)(word) for word in cyclic_ratio.MODEL_WORDS})(32)
-
-
-def test_typical_pick_measures_the_model_words_then_the_picked_one():
-    # R(19) = 1.9998, 0.01 % below 2, and R(20) = 2.0018
-    ratio_of = binary(1.9618)
+def counted(ratio_of):
     calls = []
 
     def measured(word):
         calls.append(word)
         return ratio_of(word)
-    print("picking the word on the model of a sample 0.6 % low at mid-code")
+    return measured, calls
+
+
+def test_typical_pick_measures_each_visited_word_once():
+    # R(19) = 1.9998, 0.01 % below 2, and R(20) = 2.0018
+    measured, calls = counted(binary(1.9618))
+    print("picking the word of a sample 0.3 % low at mid-code")
     word, ratios = cyclic_ratio.typical_pick(measured)
     assert word == 19
-    assert calls == [16, 17, 18, 20, 24, 0, 19]
-    assert ratios[19] == pytest.approx(1.9998)
+    assert calls[0] == 16 and 19 in calls
+    assert len(calls) == len(set(calls)) <= cyclic_ratio.WORDS
+    assert ratios == {tried: pytest.approx(binary(1.9618)(tried)) for tried in calls}
 
 
-def test_typical_pick_of_a_model_word_runs_no_more():
+def test_typical_pick_with_a_long_bit_follows_the_measured_ratios():
+    # bit 4 3 % long, as a mismatch draw could leave it: R(15) = 1.99826 and R(16) = 2.00126
+    ratio_of = binary(1.9683, (0.002, 0.004, 0.008, 0.016, 0.03296))
+    measured, calls = counted(ratio_of)
+    word, _ = cyclic_ratio.typical_pick(measured)
+    assert word == min(calls, key=lambda tried: abs(ratio_of(tried) - 2))
+    assert word == 16
+
+
+def test_typical_pick_of_mid_code_stays_there():
     # R(16) = 2.0002 and the trim step is 0.1 %
-    calls = []
-
-    def measured(word):
-        calls.append(word)
-        return binary(1.9682)(word)
-    print("picking the word on the model of a sample 0.01 % high at mid-code")
+    measured, calls = counted(binary(1.9682))
+    print("picking the word of a sample 0.01 % high at mid-code")
     word, _ = cyclic_ratio.typical_pick(measured)
     assert word == 16
-    assert calls == list(cyclic_ratio.MODEL_WORDS)
+    assert calls[0] == 16 and len(calls) <= 2
 
 
 def test_typical_pick_beyond_the_range_fails():
-    print("picking the word on the model of a sample 2 % low at word 31")
+    print("picking the word of a sample 2 % low at word 31")
     with pytest.raises(trim.TrimError, match="outside 0 to 31"):
         cyclic_ratio.typical_pick(binary(1.898))
 
 
 # Ratio reading
 
-def printed(before_pos, after_pos, before_neg, after_neg):
-    return readout.values(
-        f"out_before_pos      =  {before_pos:.7e}\nout_after_pos       =  {after_pos:.7e}\n"
-        f"out_before_neg      =  {before_neg:.7e}\nout_after_neg       =  {after_neg:.7e}\n")
+def printed(ratio=2.0008, offset_a=0.003, offset_b=0.005, high=1.2, dh=0.0, dl=None, common=0.6):
+    """Values of one block whose doubling takes Va to ratio * Va + offset_b, for both signs."""
+    va = {"pos": -0.040 + offset_a, "neg": 0.040 + offset_a}
+    lines = []
+    for sign in ("pos", "neg"):
+        lines += [f"va_{sign} = {va[sign]:.9e}", f"vb_{sign} = {ratio * va[sign] + offset_b:.9e}",
+                  f"common_a_{sign} = {common}", f"common_b_{sign} = {common}",
+                  f"dh_{sign} = {dh}", f"dl_{sign} = {high if dl is None else dl}"]
+    return readout.values("\n".join(lines) + "\n")
 
 
-def test_ratio_known_answer():
-    # an offset of 4 mV on both signs cancels
-    found = printed(0.104, 2.0008 * 0.1 + 0.004, -0.096, -2.0008 * 0.1 + 0.004)
-    assert cyclic_ratio.ratio(found) == pytest.approx(2.0008, abs=1e-6)
+def test_ratio_known_answer_cancels_offsets():
+    assert cyclic_ratio.ratio(printed(), 1.2) == pytest.approx(2.0008, abs=1e-7)
+    assert cyclic_ratio.ratio(printed(1.9975, offset_a=-0.002, offset_b=-0.004), 1.2) == pytest.approx(1.9975, abs=1e-7)
 
 
-def test_ratio_catches_a_factor_of_two():
-    with pytest.raises(readout.ReadError, match="far outside"):
-        cyclic_ratio.ratio(printed(0.1, 0.1, -0.1, -0.1))
-    with pytest.raises(readout.ReadError, match="far outside"):
-        cyclic_ratio.ratio(printed(0.1, 0.4, -0.1, -0.4))
-
-
-def test_ratio_catches_swapped_signs():
-    with pytest.raises(readout.ReadError):
-        cyclic_ratio.ratio(printed(0.1, -0.2, -0.1, 0.2))
+def test_ratio_catches_a_factor_of_two_and_a_swapped_sign():
+    for wrong in (1.0, 4.0, -2.0):
+        with pytest.raises(readout.ReadError, match="far outside"):
+            cyclic_ratio.ratio(printed(wrong), 1.2)
 
 
 def test_ratio_without_an_integrated_step_fails():
+    found = printed()
+    found["va_pos"] = [0.001]
+    found["va_neg"] = [0.002]
     with pytest.raises(readout.ReadError, match="never reached Cf"):
-        cyclic_ratio.ratio(printed(0.001, 0.002, 0.0005, 0.001))
+        cyclic_ratio.ratio(found, 1.2)
+
+
+def test_ratio_fails_on_a_digit_other_than_zero():
+    with pytest.raises(readout.ReadError, match="digit other than 0"):
+        cyclic_ratio.ratio(printed(dh=1.2), 1.2)
+    with pytest.raises(readout.ReadError, match="digit other than 0"):
+        cyclic_ratio.ratio(printed(dl=0.0), 1.2)
+    with pytest.raises(readout.ReadError, match="neither 0 nor 1"):
+        cyclic_ratio.ratio(printed(dh=0.55), 1.2)
+
+
+def test_ratio_fails_on_an_unsettled_common_mode():
+    with pytest.raises(readout.ReadError, match="common mode"):
+        cyclic_ratio.ratio(printed(common=0.54), 1.2)
 
 
 def test_ratio_with_a_missing_value_fails():
-    found = printed(0.1, 0.2, -0.1, -0.2)
-    del found["out_after_neg"]
-    with pytest.raises(readout.ReadError, match="out_after_neg"):
-        cyclic_ratio.ratio(found)
+    found = printed()
+    del found["vb_neg"]
+    with pytest.raises(readout.ReadError, match="vb_neg"):
+        cyclic_ratio.ratio(found, 1.2)
 
 
 # Deck
 
-def pwl_times(deck):
-    for match in re.finditer(r"(?m)^(v\w+) \S+ 0 pwl\(([^)]*)\)", deck):
-        yield match[1], [float(time) for time in match[2].split()[::2]]
+CORE = Path(__file__).resolve().parents[1] / "circuits/adc_core.spice"
 
 
-def test_deck_sources_step_forward_in_time():
-    deck = cyclic_ratio.deck("header.spice", "cells.spice", cyclic_ratio.WORDS)
-    sources = dict(pwl_times(deck))
-    assert {"vrst", "vrstb", "vsmp", "vsmpb", "vxsmp", "vxsmpb", "vxtop", "vvinp", "vvinn"} <= set(sources)
-    for name, times in sources.items():
-        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
-
-
-def test_deck_reads_each_block_before_it_pauses():
-    for index in range(cyclic_ratio.WORDS):
-        reads = [float(value) for value in re.findall(r"at=(\S+)", "\n".join(cyclic_ratio.measure_lines(index)))]
-        assert cyclic_ratio.pause_time(index) < min(reads) < max(reads) < cyclic_ratio.pause_time(index + 1)
-
-
-def levels(deck, name):
-    match = re.search(rf"(?m)^v{name} \S+ 0 pwl\(([^)]*)\)", deck)
-    values = match[1].replace("{", "").replace("*vdd}", "").split()
-    return list(zip((float(time) for time in values[::2]), (float(level) for level in values[1::2])))
+def sources(text):
+    """{source name: [(time, level)]} of the deck's PWL sources."""
+    return {match[1]: list(zip(*[iter(float(value) for value in match[2].split())] * 2))
+            for match in re.finditer(r"(?m)^(v\w+) \S+ 0 pwl\(([^)]*)\)", text)}
 
 
 def level_at(points, time):
-    return [level for point_time, level in points if point_time <= time][-1]
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= time <= end:
+            return low + (high - low) * (time - start) / (end - start)
+    return points[-1][1]
 
 
-def test_cf_is_out_of_reset_from_each_transfer_to_its_read():
-    deck = cyclic_ratio.deck("header.spice", "cells.spice", cyclic_ratio.WORDS)
-    reset = levels(deck, "rst")
-    clock = cyclic_ratio.CLOCK
+def test_deck_sources_step_forward_in_time():
+    text, stop = cyclic_ratio.deck("header.spice", "cells.spice", CORE, 1.2, cyclic_ratio.WORDS)
+    found = sources(text)
+    assert {f"ven{name}" for name in ("rstf", "integ", "xcf", "dbl", "ref", "tern", "rf", "tie")} | {"vinp", "vinn"} <= set(found)
+    for name, points in found.items():
+        assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:])), name
+    assert stop == cyclic_ratio.pause_time(cyclic_ratio.WORDS)
+
+
+def test_deck_reads_each_block_between_its_pauses():
     for index in range(cyclic_ratio.WORDS):
-        for integrate, double, read in cyclic_ratio.block(index).values():
-            for time in (integrate * clock + cyclic_ratio.P1_RISE, integrate * clock + cyclic_ratio.P2_RISE,
-                         double * clock + cyclic_ratio.READ, read * clock + cyclic_ratio.READ):
-                assert level_at(reset, time) == 0, (index, time)
-            # reset in the transfer half of the read clock, where the run pauses
-            assert level_at(reset, read * clock + cyclic_ratio.PAUSE) == 1
+        reads = [float(value) for value in re.findall(r"at=(\S+)", "\n".join(cyclic_ratio.measure_lines(index)))]
+        assert len(reads) == 14
+        assert cyclic_ratio.pause_time(index) <= min(reads) < max(reads) < cyclic_ratio.pause_time(index + 1)
 
 
-def test_blocks_follow_each_other_clock_by_clock():
-    for index in range(cyclic_ratio.WORDS):
-        clocks = [*cyclic_ratio.block(index)["pos"], *cyclic_ratio.block(index)["neg"]]
-        assert clocks == list(range(clocks[0], clocks[0] + cyclic_ratio.BLOCK_CLOCKS))
-        assert cyclic_ratio.block(index + 1)["pos"][0] == clocks[-1] + 1
+def test_enables_and_input_at_each_read_and_pause():
+    text, _ = cyclic_ratio.deck("header.spice", "cells.spice", CORE, 1.2, 3)
+    found = sources(text)
+    high = {"rstf", "integ", "xcf", "dbl", "ref", "tern", "rf", "tie", "swap", "ff"}
+
+    def enables_at(time):
+        return {name for name in high if level_at(found[f"ven{name}"], time) > 0.6}
+    for index in range(3):
+        # Cf sits in reset while the word changes
+        assert enables_at(cyclic_ratio.pause_time(index)) == {"rstf", "rf"}
+        for sign_name, sign in cyclic_ratio.SIGNS:
+            sample = cyclic_ratio.clock_end(index, sign_name, "sample")
+            double = cyclic_ratio.clock_end(index, sign_name, "double")
+            assert double == pytest.approx(sample + cyclic_ratio.CLOCK)
+            assert enables_at(sample - cyclic_ratio.READ_BEFORE) == {"integ", "xcf"}
+            assert enables_at(double - cyclic_ratio.READ_BEFORE) == {"xcf", "dbl", "ref", "tern", "rf"}
+            assert enables_at(sample - 1.5 * cyclic_ratio.CLOCK) == {"rstf", "rf"}
+            # the input is sampled in the first half of the sampling clock
+            sample -= 0.5 * cyclic_ratio.CLOCK
+            difference = level_at(found["vinp"], sample) - level_at(found["vinn"], sample)
+            assert difference == pytest.approx(sign * cyclic_ratio.VIN)
+
+
+def moves(*blocks):
+    """Blocks of (ratio, VCMI move) as the session gives them: (ratio, VCMI at the start, VCMI at the end)."""
+    return iter([(value, 0.34, 0.34 + moved) for value, moved in blocks])
+
+
+def test_settled_ratio_repeats_the_block_until_vcmi_stays():
+    blocks = moves((1.9979, 6e-3), (1.9988, 2.6e-3), (1.99919, 0.4e-3), (1.5, 0.0))
+    lines = []
+    assert cyclic_ratio.settled_ratio(lambda: next(blocks), 16, lines.append) == 1.99919
+    assert len(lines) == 2 and "repeated" in lines[0]
+
+
+def test_settled_ratio_takes_the_first_block_when_vcmi_is_still():
+    blocks = moves((1.99851, -0.2e-3), (1.5, 0.0))
+    assert cyclic_ratio.settled_ratio(lambda: next(blocks), 17, print) == 1.99851
+    # a falling VCMI counts as much as a rising one
+    blocks = moves((1.9979, -3e-3), (1.9985, 0.1e-3))
+    assert cyclic_ratio.settled_ratio(lambda: next(blocks), 17, print) == 1.9985
+
+
+def test_settled_ratio_of_a_core_that_never_settles_fails():
+    calls = []
+
+    def block():
+        calls.append(1)
+        return 1.999, 0.34, 0.343
+    with pytest.raises(readout.ReadError, match="never settled"):
+        cyclic_ratio.settled_ratio(block, 16, print)
+    assert len(calls) == cyclic_ratio.SETTLE_BLOCKS
+
+
+def test_settled_vcmi_waits_for_two_ratios_that_agree():
+    # the ratios of the ss_cold run without mismatch, block by block
+    blocks = iter([(1.997923, 0.296, 0.332), (1.998811, 0.332, 0.341), (1.999101, 0.341, 0.3438),
+                   (1.999190, 0.3438, 0.3447), (1.999207, 0.3447, 0.3449)])
+    assert cyclic_ratio.settled_vcmi(lambda: next(blocks), print) == 0.3449
+    blocks = iter([(1.998515, 0.30, 0.32), (1.998508, 0.32, 0.325), (1.5, 0, 0)])
+    assert cyclic_ratio.settled_vcmi(lambda: next(blocks), print) == 0.325
+
+
+def test_settled_vcmi_of_a_drifting_core_fails():
+    values = iter(1.99 + 0.001 * step for step in range(20))
+    with pytest.raises(readout.ReadError, match="never settled"):
+        cyclic_ratio.settled_vcmi(lambda: (next(values), 0.3, 0.31), print)
+
+
+def test_nominal_header_drops_mismatch_and_seed():
+    text = header("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs", "dio_ss", -40, 1.08, seed=9)
+    nominal = cyclic_ratio.nominal_header(text)
+    assert sections(nominal) == ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"]
+    assert "seed" not in nominal and ".option reltol=1e-3 chgtol=1e-15" in nominal
+    other = header("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs", "dio_ss", -40, 1.08, seed=23)
+    # the run key leaves out the title line
+    assert cyclic_ratio.nominal_header(other).split("\n", 1)[1] == nominal.split("\n", 1)[1]
+
+
+def test_deck_holds_vcmi_only_when_asked():
+    text, _ = cyclic_ratio.deck("header.spice", "cells.spice", CORE, 1.08, 1, 0.3449)
+    assert re.findall(r"(?m)^\.ic .*$", text) == [".ic v(xcore.vcmi)=0.3449"]
+    assert ".ic" not in cyclic_ratio.deck("header.spice", "cells.spice", CORE, 1.08, 1)[0]
+
+
+def test_deck_with_an_unknown_core_port_fails(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt adc_core VINP VINN SPARE\n.ends\n")
+    with pytest.raises(readout.ReadError, match="SPARE"):
+        cyclic_ratio.deck("header.spice", "cells.spice", core, 1.2, 1)
 
 
 def shared_setup(tmp_path, corner_title, mos="mos_tt_mismatch"):
@@ -276,8 +348,26 @@ def test_failed_search_leaves_nothing_to_share(tmp_path):
 
 @pytest.mark.parametrize("text", ["", "{}", '{"word": 16, "ratios": {"17": 2.0}}', '{"word": 16, "ratios": {"16": 4.0}}',
                                   '{"word": "16", "ratios": {"16": 2.0}}', "[1, 2]"])
-def test_garbled_stored_search_fails(tmp_path, text):
-    path = tmp_path / "search.json"
-    path.write_text(text)
+def test_garbled_stored_search_fails(text):
     with pytest.raises(readout.ReadError):
-        cyclic_ratio.read_search(path)
+        cyclic_ratio.parse_search(text)
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"vcmi": "x"}', '{"vcmi": 1.5}', '{"vcmi": -0.3}', "[0.34]"])
+def test_garbled_stored_vcmi_fails(text):
+    with pytest.raises(readout.ReadError):
+        cyclic_ratio.parse_vcmi(text)
+
+
+def test_vcmi_is_settled_once_for_every_sample(tmp_path):
+    calls = []
+
+    def settle():
+        calls.append(1)
+        return 0.3449
+    for corner, seed in (("ss_cold", 7), ("ss_cold", 8)):
+        typical, netlist, folder = shared_setup(tmp_path, corner)
+        nominal = folder / "nominal.spice"
+        nominal.write_text(cyclic_ratio.nominal_header(typical.read_text().replace("seed=7", f"seed={seed}")))
+        assert cyclic_ratio.shared_vcmi(nominal, netlist, folder, settle) == 0.3449
+    assert len(calls) == 1

@@ -1,4 +1,4 @@
-"""Doubling-ratio cross-check between the stage bench and the short runs."""
+"""Doubling-ratio cross-check of the stage bench against cyclic_ratio."""
 
 import pytest
 
@@ -36,7 +36,7 @@ def test_record_needs_a_run(tmp_path):
 
 
 def test_record_rows_and_a_stopped_run(tmp_path):
-    write_log(tmp_path, "tt", "ratio_stage = 1.9990\nratio_short = 1.9994\ndifference_pct = 0.02001\n")
+    write_log(tmp_path, "tt", "ratio_stage = 1.9990\nratio_cyclic = 1.9994\ndifference_pct = 0.02001\n")
     write_log(tmp_path, "ss_cold", "ngspice stage_pos.sp ...\nratio_check: ngspice failed on stage_pos.sp\n")
     text = ratio_check.record(tmp_path, "a test run")
     assert "| tt | 1.999000 | 1.999400 | 0.0200 | no |" in text
@@ -44,9 +44,9 @@ def test_record_rows_and_a_stopped_run(tmp_path):
 
 
 def test_record_command_exits_non_zero_on_a_miss(tmp_path):
-    write_log(tmp_path, "tt", "ratio_stage = 1.9990\nratio_short = 1.9990\ndifference_pct = 0.0\n")
+    write_log(tmp_path, "tt", "ratio_stage = 1.9990\nratio_cyclic = 1.9990\ndifference_pct = 0.0\n")
     out = tmp_path / "record.md"
     assert ratio_check.main(["--record", str(out), "runs", str(tmp_path)]) == 0
-    write_log(tmp_path, "ss_cold", "ratio_stage = 1.9990\nratio_short = 1.9999\ndifference_pct = 0.045\n")
+    write_log(tmp_path, "ss_cold", "ratio_stage = 1.9990\nratio_cyclic = 1.9999\ndifference_pct = 0.045\n")
     assert ratio_check.main(["--record", str(out), "runs", str(tmp_path)]) == 1
     assert "| ss_cold | 1.999000 | 1.999900 | 0.0450 | no |" in out.read_text()
