@@ -40,10 +40,6 @@ vp1 p1s 0 PULSE(0 {vdd} 4n 1n 1n 91n {tclk})
 rp1 p1s p1 100
 vp1b p1bs 0 PULSE({vdd} 0 4n 1n 1n 91n {tclk})
 rp1b p1bs p1b 100
-vp2 p2s 0 PULSE(0 {vdd} 104n 1n 1n 91n {tclk})
-rp2 p2s p2 100
-vp2b p2bs 0 PULSE({vdd} 0 104n 1n 1n 91n {tclk})
-rp2b p2bs p2b 100
 vp2e p2es 0 PULSE(0 {vdd} 104n 1n 1n 89n {tclk})
 rp2e p2es p2e 100
 vp2eb p2ebs 0 PULSE({vdd} 0 104n 1n 1n 89n {tclk})
@@ -60,7 +56,7 @@ rjrf jrfs jrf 100
 vjff jffs 0 PULSE(0 {vdd} {2*tseg+6n} 1n 1n 88n {tclk})
 rjff jffs jff 100
 
-x1 outp outn vip vin refp refn vcm p1 p1b p2 p2b p2e p2eb stb jff jrf q qb vdd vss comparator
+x1 outp outn vip vin refp refn vcm p1 p1b p2e p2eb stb jff jrf q qb vdd vss comparator
 
 * Load Q and QB with 20 fF, a stand-in for the swdrv gates and the bridge
 xlq q vss cap_cmim w=3.63u l=3.63u

@@ -87,8 +87,8 @@ xcap vinp vinn vrefp vrefn vcm vcmi sp sn outp outn vsp vsn t0 t1 t2 t3 t4 p1e p
 + cfbx cfbxb cfrst cfrstb vddl 0 capnet
 
 * load with both comparators tracking the outputs
-xcmph outp outn vsp vsn vrefp vrefn vcm p1 p1b p2 p2b p2e p2eb stb jff jrf cmph qhb vddl 0 comparator
-xcmpl outp outn vsp vsn vrefn vrefp vcm p1 p1b p2 p2b p2e p2eb stb jff jrf cmpl qlb vddl 0 comparator
+xcmph outp outn vsp vsn vrefp vrefn vcm p1 p1b p2e p2eb stb jff jrf cmph qhb vddl 0 comparator
+xcmpl outp outn vsp vsn vrefn vrefp vcm p1 p1b p2e p2eb stb jff jrf cmpl qlb vddl 0 comparator
 
 * add the core wiring between the blocks
 xwoutp outp 0 cparasitic c=15f

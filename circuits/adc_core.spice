@@ -12,8 +12,8 @@ xcap VINP VINN VREFP VREFN VCM VCMI SP SN OUTP OUTN VSP VSN T0 T1 T2 T3 T4 P1E P
 
 * Comparators
 * CMPL has its reference pins swapped, so it decides at -Vrc/4 where CMPH decides at +Vrc/4
-xcmph OUTP OUTN VSP VSN VREFP VREFN VCM P1 P1B P2 P2B P2E P2EB STB JFF JRF CMPH QHB VDDA VSS comparator
-xcmpl OUTP OUTN VSP VSN VREFN VREFP VCM P1 P1B P2 P2B P2E P2EB STB JFF JRF CMPL QLB VDDA VSS comparator
+xcmph OUTP OUTN VSP VSN VREFP VREFN VCM P1 P1B P2E P2EB STB JFF JRF CMPH QHB VDDA VSS comparator
+xcmpl OUTP OUTN VSP VSN VREFN VREFP VCM P1 P1B P2E P2EB STB JFF JRF CMPL QLB VDDA VSS comparator
 
 * Phases and switch drive
 xclk CLK PD VBN P1 P1B P1E P1EB P2 P2B P2E P2EB STB VDDD VSS clkgen

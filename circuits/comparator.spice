@@ -1,5 +1,5 @@
 * Sampled StrongARM comparator
-.subckt comparator OUTP OUTN VIP VIN REFP REFN VCM P1 P1B P2 P2B P2E P2EB STB JFF JRF Q QB VDD VSS
+.subckt comparator OUTP OUTN VIP VIN REFP REFN VCM P1 P1B P2E P2EB STB JFF JRF Q QB VDD VSS
 
 * Invert the mode levels
 xm1 jffb JFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -9,10 +9,13 @@ xm4 jrfb JRF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Sample OUTP on the positive input node
 * A positive OUT lowers inp when the plate returns to VCM, so the inn side wins and sets Q.
+* The plate follows OUTP from the end of P1 to the start of the next, and P2E sets the sample.
+* The gates open only after P2 has parted the integrator's top plates from the summing nodes,
+* because their channel charge, which depends on OUTP, would otherwise stay on Cf.
 xcsp inp samplep cap_cmim w=8.1u l=8.1u  ; 100 fF
 xpsp samplep VSS cparasitic c=5f  ; bottom plate and wire
-xm5 samplep P2 OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; both devices are near threshold at 0.6 V and 1.08 V
-xm6 samplep P2B OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xm5 samplep P1B OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; near threshold at 0.6 V and 1.08 V
+xm6 samplep P1 OUTP VDD sg13_lv_pmos w=12u l=0.13u ng=1  ; carries mid-rail at ss_cold; 4 um moved the doubling ratio 0.08 %
 xm7 samplep P1 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm8 samplep P1B VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xm9 inp P2E VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; resets the previous decision's kickback within P2E at ss_cold
@@ -22,8 +25,8 @@ xpip inp VSS cparasitic c=2f
 * Sample OUTN on the negative input node
 xcsn inn samplen cap_cmim w=8.1u l=8.1u
 xpsn samplen VSS cparasitic c=5f
-xm11 samplen P2 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xm12 samplen P2B OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xm11 samplen P1B OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xm12 samplen P1 OUTN VDD sg13_lv_pmos w=12u l=0.13u ng=1
 xm13 samplen P1 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm14 samplen P1B VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xm15 inn P2E VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
