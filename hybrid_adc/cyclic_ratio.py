@@ -28,13 +28,12 @@ VA_MIN = 0.04
 WORDS = 6
 # Reltol 3e-4 read the ratio within 0.003 % of 1e-4 and 1e-3 read it 0.018 % high at ss_cold
 RELTOL = 3e-4
-# VCMI climbs for microseconds after the start, at ss_cold by about 50 mV with the ratio 0.06 %
-# below its settled value in the first block. Every session starts with VCMI held at its settled
-# level, which a run without mismatch finds once a corner by repeating blocks until the ratio
-# holds within SETTLED_PCT, and a session repeats its first block while VCMI still moves.
+# VCMI climbs for microseconds after the start, at ss_cold by about 50 mV, and there the ratio of
+# the first block reads 0.06 % below its settled value. A run without mismatch counts once a
+# corner the blocks after which the ratio holds within SETTLED_PCT, and every session of that
+# corner repeats its first word for that many blocks.
 SETTLED_PCT = 0.003
 SETTLE_BLOCKS = 6
-VCMI_SETTLED = 2e-3
 COMMON_LIMIT = 0.05
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
 LIB_LINE = re.compile(r"(?im)^(\s*\.lib\s+\S+\s+)(mos|res|cap|hbt|dio)_([a-z]+)(_mismatch|_stat)?(\s*)$")
@@ -115,10 +114,8 @@ def pause_time(index):
     return block_start(index) + PAUSE
 
 
-def deck(header, netlist, core, vdd, blocks, vcmi=None):
-    """The analog core with CLK, the enables and the input from bench sources, the trim word set by alter.
-
-    vcmi, where given, holds VCMI through the operating point."""
+def deck(header, netlist, core, vdd, blocks):
+    """The analog core with CLK, the enables and the input from bench sources, the trim word set by alter."""
     clocks = schedule(blocks)
     times = [number * CLOCK for number in range(len(clocks))]
     nodes = stage.core_nodes(stage.core_ports(Path(core).read_text()))
@@ -176,7 +173,6 @@ def deck(header, netlist, core, vdd, blocks, vcmi=None):
         "",
         "* analog core",
         f"xcore {' '.join(nodes)} adc_core",
-        *([f".ic v(xcore.vcmi)={vcmi:.6g}"] if vcmi is not None else []),
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
@@ -184,9 +180,7 @@ def deck(header, netlist, core, vdd, blocks, vcmi=None):
 
 def measure_lines(index):
     """Commands that print Va and Vb of both signs of block index, their common modes and the doubling's decisions."""
-    lines = ["let out = v(xcore.outp) - v(xcore.outn)", "let common = (v(xcore.outp) + v(xcore.outn)) / 2",
-             f"meas tran vcmi_first find v(xcore.vcmi) at={pause_time(index):.6g}",
-             f"meas tran vcmi_last find v(xcore.vcmi) at={clock_end(index, SIGNS[-1][0], 'double') - READ_BEFORE:.6g}"]
+    lines = ["let out = v(xcore.outp) - v(xcore.outn)", "let common = (v(xcore.outp) + v(xcore.outn)) / 2"]
     for sign_name, _ in SIGNS:
         sample = clock_end(index, sign_name, "sample") - READ_BEFORE
         double = clock_end(index, sign_name, "double")
@@ -227,32 +221,19 @@ def ratio(found, high):
     return value
 
 
-def settled_ratio(block, word, report=print):
-    """The ratio of the first block over which VCMI moved by less than VCMI_SETTLED.
-
-    block() runs the next block and gives (ratio, VCMI at its start, VCMI at its end)."""
-    for _ in range(SETTLE_BLOCKS):
-        value, first, last = block()
-        moved = last - first
-        if abs(moved) < VCMI_SETTLED:
-            return value
-        report(f"word {word:2d}: ratio {value:.6f} while VCMI moved {moved * 1e3:+.2f} mV, block repeated")
-    raise readout.ReadError(f"VCMI still moved {moved * 1e3:+.2f} mV over block {SETTLE_BLOCKS}, so the core never settled")
-
-
 class Session:
     """One ngspice process on one header, paused between blocks, so every word sees the same die."""
 
-    def __init__(self, header, netlist, folder, name, vdd, blocks, vcmi=None, core=transient.ROOT / "circuits/adc_core.spice"):
+    def __init__(self, header, netlist, folder, name, vdd, blocks, lead=0, core=transient.ROOT / "circuits/adc_core.spice"):
         self.folder = Path(folder)
         self.path = self.folder / f"{name}.sp"
-        text, self.stop = deck(header, netlist, core, vdd, blocks, vcmi)
+        text, self.stop = deck(header, netlist, core, vdd, blocks)
         self.path.write_text(text)
         self.log = open(self.folder / f"{name}.log", "w")
         self.vdd = vdd
         self.blocks = blocks
         self.index = 0
-        self.settled = False
+        self.lead = lead
         self.process = subprocess.Popen(
             ["ngspice", "-p", self.path.name], cwd=self.folder, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -281,29 +262,27 @@ class Session:
         return text
 
     def block(self, word):
-        """Ratio of the next block and VCMI's move over it, with the trim word set while the run pauses in its Cf reset."""
+        """Ratio of the next block, with the trim word set while the run pauses in its Cf reset."""
         if self.index >= self.blocks:
             raise SimulationError(f"{self.path.name} has room for {self.blocks} blocks only")
 
         # TIE, then a pause before the first block
         if self.index == 0:
-            self.command(["save xcore.outp xcore.outn xcore.vcmi cmph cmpl", f"stop when time = {pause_time(0):.6g}",
+            self.command(["save xcore.outp xcore.outn cmph cmpl", f"stop when time = {pause_time(0):.6g}",
                           f"tran 1n {self.stop:.6g} 0 {transient.MAX_STEP:g}"])
 
         settings = [f"alter vt{bit} dc = {self.vdd * ((word >> bit) & 1):g}" for bit in range(BITS)]
         following = [f"stop when time = {pause_time(self.index + 1):.6g}"] if self.index + 1 < self.blocks else []
         text = self.command(["delete all", *settings, *following, "resume", *measure_lines(self.index)])
         self.index += 1
-        found = readout.values(text)
-        return ratio(found, self.vdd), readout.one(found, "vcmi_first"), readout.one(found, "vcmi_last")
+        return ratio(readout.values(text), self.vdd)
 
     def ratio(self, word, report=print):
-        """Doubling ratio at word, the first word of the session measured once VCMI has settled."""
-        if self.settled:
-            return self.block(word)[0]
-        value = settled_ratio(lambda: self.block(word), word, report)
-        self.settled = True
-        return value
+        """Doubling ratio at word, the first word of the session read after the corner's settling blocks."""
+        for _ in range(self.lead):
+            report(f"word {word:2d}: ratio {self.block(word):.6f} while the core settles")
+        self.lead = 0
+        return self.block(word)
 
     def close(self, kill=False):
         if self.process.poll() is None:
@@ -368,41 +347,38 @@ def parse_search(text):
     return word, ratios
 
 
-def shared_vcmi(nominal, netlist, folder, settle):
-    """VCMI settled at this corner without mismatch, found once for every sample of a sign-off run."""
-    text, _ = shared(folder, "vcmi-" + run_key(nominal, netlist), lambda: json.dumps({"vcmi": settle()}))
-    return parse_vcmi(text)
-
-
-def parse_vcmi(text):
-    """The VCMI level of a stored settling run, refusing anything that is not one."""
-    try:
-        vcmi = float(json.loads(text)["vcmi"])
-    except (ValueError, KeyError, TypeError) as error:
-        raise readout.ReadError(f"the stored VCMI level can't be read: {error}") from None
-    if not 0.1 < vcmi < 1.0:
-        raise readout.ReadError(f"the stored VCMI level {vcmi:g} V is no input common mode")
-    return vcmi
-
-
 def nominal_header(text):
     """The same corner without mismatch, and without the seed, so that every sample shares it."""
     text = re.sub(r"(?im)^(\s*\.lib\s+\S+\s+(?:mos|res|cap|hbt|dio)_[a-z]+)_(?:mismatch|stat)(\s*)$", r"\1\2", text)
     return re.sub(r"(?im)^(\s*\.option\b.*?)\s+seed\s*=\s*\S+", r"\1", text)
 
 
-def settled_vcmi(block, report=print):
-    """VCMI at the end of the first block whose ratio lies within SETTLED_PCT of the one before.
-
-    block() runs the next block and gives (ratio, VCMI at its start, VCMI at its end)."""
-    previous = None
-    for _ in range(SETTLE_BLOCKS):
-        value, _, last = block()
-        report(f"settling: ratio {value:.6f}, VCMI {last:.4f} V")
-        if previous is not None and abs(value / previous - 1) * 100 < SETTLED_PCT:
-            return last
-        previous = value
+def settling_blocks(block, report=print):
+    """How many blocks a session spends settling: the index of the first block whose ratio the next repeats within SETTLED_PCT."""
+    values = []
+    while len(values) < SETTLE_BLOCKS:
+        values.append(block())
+        report(f"settling: block {len(values)}, ratio {values[-1]:.6f}")
+        if len(values) > 1 and abs(values[-1] / values[-2] - 1) * 100 < SETTLED_PCT:
+            return len(values) - 2
     raise readout.ReadError(f"the ratio still moved after {SETTLE_BLOCKS} blocks, so the core never settled")
+
+
+def shared_settling(nominal, netlist, folder, settle):
+    """The settling blocks of this corner without mismatch, counted once for every sample of a sign-off run."""
+    text, _ = shared(folder, "settling-" + run_key(nominal, netlist), lambda: json.dumps({"blocks": settle()}))
+    return parse_settling(text)
+
+
+def parse_settling(text):
+    """The block count of a stored settling run, refusing anything that is not one."""
+    try:
+        blocks = json.loads(text)["blocks"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise readout.ReadError(f"the stored settling run can't be read: {error}") from None
+    if isinstance(blocks, bool) or not isinstance(blocks, int) or not 0 <= blocks < SETTLE_BLOCKS - 1:
+        raise readout.ReadError(f"the stored settling run holds no block count: {blocks!r}")
+    return blocks
 
 
 def main():
@@ -429,20 +405,21 @@ def main():
         def report(line):
             print(line, flush=True)
 
-        def settled_level(sample_header, name, supply):
+        def settling(sample_header, name, supply):
             nominal = folder / f"{name}_nominal_header.spice"
             nominal.write_text(nominal_header(sample_header.read_text()))
 
             def settle():
+                word = trim.nominal_word()
                 with Session(nominal, netlist, folder, f"{name}_nominal", supply, SETTLE_BLOCKS) as session:
-                    return settled_vcmi(lambda: session.block(trim.nominal_word()), report)
-            level = shared_vcmi(nominal, netlist, folder, settle)
-            report(f"{name}: VCMI held at its settled {level:.4f} V through the operating point")
-            return level
+                    return settling_blocks(lambda: session.block(word), report)
+            lead = shared_settling(nominal, netlist, folder, settle)
+            report(f"{name}: the first word is read after {lead} settling blocks, as counted without mismatch")
+            return lead
 
         def search():
-            level = settled_level(typical, "typical", TYPICAL_VDD)
-            with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS + SETTLE_BLOCKS, level) as session:
+            lead = settling(typical, "typical", TYPICAL_VDD)
+            with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS + lead, lead) as session:
                 return typical_pick(lambda word: session.ratio(word, report), report)
         before = resource.getrusage(resource.RUSAGE_SELF).ru_utime
         word, ratios, shared = shared_search(typical, netlist, folder, search)
@@ -461,8 +438,8 @@ def main():
             ratio_corner = ratio_typical
         else:
             print(f"measuring word {word} at {corner}", flush=True)
-            level = settled_level(header, "corner", vdd)
-            with Session(header, netlist, folder, "corner", vdd, 1 + SETTLE_BLOCKS, level) as session:
+            lead = settling(header, "corner", vdd)
+            with Session(header, netlist, folder, "corner", vdd, 1 + lead, lead) as session:
                 ratio_corner = session.ratio(word, report)
             print(f"{corner}: word {word:2d}, ratio {ratio_corner:.6f}", flush=True)
     except (SimulationError, readout.ReadError, trim.TrimError, OSError, ValueError) as error:

@@ -202,8 +202,8 @@ def test_deck_sources_step_forward_in_time():
 def test_deck_reads_each_block_between_its_pauses():
     for index in range(cyclic_ratio.WORDS):
         reads = [float(value) for value in re.findall(r"at=(\S+)", "\n".join(cyclic_ratio.measure_lines(index)))]
-        assert len(reads) == 14
-        assert cyclic_ratio.pause_time(index) <= min(reads) < max(reads) < cyclic_ratio.pause_time(index + 1)
+        assert len(reads) == 12
+        assert cyclic_ratio.pause_time(index) < min(reads) < max(reads) < cyclic_ratio.pause_time(index + 1)
 
 
 def test_enables_and_input_at_each_read_and_pause():
@@ -229,50 +229,20 @@ def test_enables_and_input_at_each_read_and_pause():
             assert difference == pytest.approx(sign * cyclic_ratio.VIN)
 
 
-def moves(*blocks):
-    """Blocks of (ratio, VCMI move) as the session gives them: (ratio, VCMI at the start, VCMI at the end)."""
-    return iter([(value, 0.34, 0.34 + moved) for value, moved in blocks])
-
-
-def test_settled_ratio_repeats_the_block_until_vcmi_stays():
-    blocks = moves((1.9979, 6e-3), (1.9988, 2.6e-3), (1.99919, 0.4e-3), (1.5, 0.0))
-    lines = []
-    assert cyclic_ratio.settled_ratio(lambda: next(blocks), 16, lines.append) == 1.99919
-    assert len(lines) == 2 and "repeated" in lines[0]
-
-
-def test_settled_ratio_takes_the_first_block_when_vcmi_is_still():
-    blocks = moves((1.99851, -0.2e-3), (1.5, 0.0))
-    assert cyclic_ratio.settled_ratio(lambda: next(blocks), 17, print) == 1.99851
-    # a falling VCMI counts as much as a rising one
-    blocks = moves((1.9979, -3e-3), (1.9985, 0.1e-3))
-    assert cyclic_ratio.settled_ratio(lambda: next(blocks), 17, print) == 1.9985
-
-
-def test_settled_ratio_of_a_core_that_never_settles_fails():
-    calls = []
-
-    def block():
-        calls.append(1)
-        return 1.999, 0.34, 0.343
-    with pytest.raises(readout.ReadError, match="never settled"):
-        cyclic_ratio.settled_ratio(block, 16, print)
-    assert len(calls) == cyclic_ratio.SETTLE_BLOCKS
-
-
-def test_settled_vcmi_waits_for_two_ratios_that_agree():
+def test_settling_counts_the_blocks_before_the_ratio_holds():
     # the ratios of the ss_cold run without mismatch, block by block
-    blocks = iter([(1.997923, 0.296, 0.332), (1.998811, 0.332, 0.341), (1.999101, 0.341, 0.3438),
-                   (1.999190, 0.3438, 0.3447), (1.999207, 0.3447, 0.3449)])
-    assert cyclic_ratio.settled_vcmi(lambda: next(blocks), print) == 0.3449
-    blocks = iter([(1.998515, 0.30, 0.32), (1.998508, 0.32, 0.325), (1.5, 0, 0)])
-    assert cyclic_ratio.settled_vcmi(lambda: next(blocks), print) == 0.325
+    values = iter([1.997923, 1.998811, 1.999101, 1.999190, 1.999207, 1.5])
+    lines = []
+    assert cyclic_ratio.settling_blocks(lambda: next(values), lines.append) == 3
+    assert len(lines) == 5
+    values = iter([1.998515, 1.998508, 1.5])
+    assert cyclic_ratio.settling_blocks(lambda: next(values), print) == 0
 
 
-def test_settled_vcmi_of_a_drifting_core_fails():
+def test_settling_of_a_drifting_core_fails():
     values = iter(1.99 + 0.001 * step for step in range(20))
     with pytest.raises(readout.ReadError, match="never settled"):
-        cyclic_ratio.settled_vcmi(lambda: (next(values), 0.3, 0.31), print)
+        cyclic_ratio.settling_blocks(lambda: next(values), print)
 
 
 def test_nominal_header_drops_mismatch_and_seed():
@@ -283,12 +253,6 @@ def test_nominal_header_drops_mismatch_and_seed():
     other = header("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs", "dio_ss", -40, 1.08, seed=23)
     # the run key leaves out the title line
     assert cyclic_ratio.nominal_header(other).split("\n", 1)[1] == nominal.split("\n", 1)[1]
-
-
-def test_deck_holds_vcmi_only_when_asked():
-    text, _ = cyclic_ratio.deck("header.spice", "cells.spice", CORE, 1.08, 1, 0.3449)
-    assert re.findall(r"(?m)^\.ic .*$", text) == [".ic v(xcore.vcmi)=0.3449"]
-    assert ".ic" not in cyclic_ratio.deck("header.spice", "cells.spice", CORE, 1.08, 1)[0]
 
 
 def test_deck_with_an_unknown_core_port_fails(tmp_path):
@@ -353,21 +317,22 @@ def test_garbled_stored_search_fails(text):
         cyclic_ratio.parse_search(text)
 
 
-@pytest.mark.parametrize("text", ["", "{}", '{"vcmi": "x"}', '{"vcmi": 1.5}', '{"vcmi": -0.3}', "[0.34]"])
-def test_garbled_stored_vcmi_fails(text):
+@pytest.mark.parametrize("text", ["", "{}", '{"blocks": "2"}', '{"blocks": 2.5}', '{"blocks": -1}', '{"blocks": 9}',
+                                  '{"blocks": true}', "[3]"])
+def test_garbled_stored_settling_fails(text):
     with pytest.raises(readout.ReadError):
-        cyclic_ratio.parse_vcmi(text)
+        cyclic_ratio.parse_settling(text)
 
 
-def test_vcmi_is_settled_once_for_every_sample(tmp_path):
+def test_settling_is_counted_once_for_every_sample(tmp_path):
     calls = []
 
     def settle():
         calls.append(1)
-        return 0.3449
-    for corner, seed in (("ss_cold", 7), ("ss_cold", 8)):
-        typical, netlist, folder = shared_setup(tmp_path, corner)
+        return 3
+    for seed in (7, 8):
+        typical, netlist, folder = shared_setup(tmp_path, "ss_cold")
         nominal = folder / "nominal.spice"
         nominal.write_text(cyclic_ratio.nominal_header(typical.read_text().replace("seed=7", f"seed={seed}")))
-        assert cyclic_ratio.shared_vcmi(nominal, netlist, folder, settle) == 0.3449
+        assert cyclic_ratio.shared_settling(nominal, netlist, folder, settle) == 3
     assert len(calls) == 1
