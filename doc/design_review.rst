@@ -32,7 +32,7 @@ until it exists. The rows R2.1 to R2.3 come from the second review.
      - The production trim procedure reads codes around a transition of the over-range digit.
      - hybrid_adc/trim.py reads codes around the over-range transition at Vin = 33/256 Vref.
        tests/test_trim.py nulls injected doubling errors of +/-0.5 % and +/-1.2 %, and the
-       cyclic_ratio bench holds the word that it picks on the model of each sample.
+       cyclic_ratio bench holds the word that the procedure picks at typical on each sample.
    * - 3
      - A trim word picked at tt and held at a 60 dB corner leaves 0.15 % of doubling error.
      - serious
@@ -43,9 +43,10 @@ until it exists. The rows R2.1 to R2.3 come from the second review.
      - A trim search on transistor codes needs about 28 conversions a sample, thousands of
        CPU-minutes for 30 samples.
      - serious
-     - The doubling ratio comes from short runs of the integrator alone.
-     - cyclic_ratio bench, with its measured run time in the README. The transient
-       charge-transfer cross-check is pending.
+     - The doubling ratio comes from short runs of the analog core, one to four blocks of six
+       clocks a word, and the procedure visits two or three words at typical.
+     - cyclic_ratio bench, with its measured run time in the README, and ``make ratio-check``
+       against the stage bench.
    * - 5
      - DOUT was loaded in the next conversion, so a single START raised DRDY on stale
        contents and a conversion stopped by PD still reported.
@@ -188,8 +189,8 @@ reran some of them. Its findings are kept here in the same form.
      - comparator_dc strobes 13 ns after P1 and falls 13 ns after it, as clkgen does at tt.
        The power-down bench sums the magnitudes of the reference, VCM and input pin currents.
        The start-up window opens at the end of the supply ramp. The stage bench measures the
-       doubling ratio with clkgen, swdrv and both comparators in place, and ``make
-       ratio-check`` compares it with cyclic_ratio's short runs at tt and ss_cold.
+       doubling ratio with clkgen, swdrv and both comparators in place, as cyclic_ratio now
+       does, and ``make ratio-check`` compares the two at tt and ss_cold.
      - comparator_dc, powerdown and startup; doc/ratio_check.md (missed at both corners, see
        finding 26).
    * - 16
@@ -335,11 +336,12 @@ same form.
      - moderate
      - The stage bench measures the doubling ratio with d not zero at the converter's swings,
        with clkgen, swdrv and both comparators, and ``make ratio-check`` compares it with
-       cyclic_ratio's short runs. They differ by 0.044 % at tt and 0.336 % at ss_cold, where
-       the full-scale transfers do not settle. At tt the short-run deck was moved towards the
-       stage bench one difference at a time: only clkgen's phases with the real comparators on
-       them move the ratio far, to 0.027 % from the stage bench's fit, at six times the CPU
-       time, so cyclic_ratio still measures its own way (doc/failures/ratio-check-stage.md).
+       cyclic_ratio's short runs of the time. They differed by 0.044 % at tt and 0.336 % at
+       ss_cold, where the comparators' sampling of the OTA outputs, which the short runs left
+       out, moved the ratio. At tt the short-run deck was moved towards the stage bench one
+       difference at a time: only clkgen's phases with the real comparators on them moved the
+       ratio far, to 0.027 % from the stage bench's fit. cyclic_ratio now runs through the
+       analog core (finding 29, doc/failures/ratio-check-stage.md).
      - doc/ratio_check.md (``make ratio-check`` on 680cf06, missed at both corners).
    * - 27
      - The folded cascode's noise factor is 2.15 to 2.78 over corners, so the OTA takes about
@@ -365,3 +367,9 @@ same form.
        start errors of 2.46 and 1.10 ns and header drops of 14.8 and 32.6 mV at ss_cold and
        ff_hot (CI run P).
      - startup bench at every corner; pd_release rows at ss_cold and ff_hot in CI.
+   * - 29
+     - Comparator sampling gates opened with capnet's top plates on P2 and moved the doubling
+       ratio 0.25 % from tt to ss_cold.
+     - serious
+     - Gates open at P1 rise; PMOS 12 um.
+     - cyclic_ratio through the analog core.

@@ -100,9 +100,10 @@ resolves a tenth of a trim step at 60 uV rms of noise. The procedure predicts th
 the step at word 16, then from the slope measured between two words, and keeps the nearer of
 the two neighbouring words where the step changes sign. On the model it nulls injected
 doubling errors of +/-0.5 % and +/-1.2 % to within 0.001 % (tests/test_trim.py). The
-cyclic_ratio bench runs the same procedure on the model of each mismatch sample, built from
-the short-run doubling ratios of that sample at typical, and holds the word at the row's
-corner.
+cyclic_ratio bench runs the same procedure for each mismatch sample at typical, on the
+conversion equations with the doubling ratio that the sample's analog core (clkgen, swdrv and
+both comparators on the OTA outputs) gives at each word that the procedure visits, and holds
+the word at the row's corner.
 
 ## Controller
 

@@ -6,7 +6,7 @@ the bias, both comparators, swdrv, and clkgen driven from the CLK pin. The ten e
 controller's power-down logic passes to swdrv come from bench sources, each through 1 kohm and
 5 fF with 1 ns edges that begin 0.5 ns after the CLK edge, so swdrv latches them as it latches
 the controller's. The comparators decide every digit, and swdrv applies it. The trim pins hold
-the committed nominal word 16, the word that every macro bench and the model use at every
+the committed nominal word (circuits/trim_word.spice), which every macro bench and the model use at every
 corner. The transient uses the macro's settings (Gear, 0.5 ns longest step) with reltol 1e-4.
 
 You run it at one corner with

@@ -18,9 +18,13 @@ ss_cold, which made the charge and its timing corner-dependent.
 
 ## Runs
 
-Hand runs of the cyclic_ratio deck with one word block (word 16, no mismatch), each with a scratch
-cell netlist, on the uncommitted bench of this change on top of de90986, one ngspice process a
-run, reltol 1e-4 unless named.
+Hand runs of the cyclic_ratio deck of this change, each of one block at word 16 without
+mismatch, read in the first block after TIE, with a scratch cell netlist for each variant, one
+ngspice process a run, reltol 1e-4 unless named. These runs had an idle clock after TIE and a
+crossing clock of its own before the doubling. With the crossing merged into the sampling clock
+the kept gates read within 0.0005 % of them at tt, ss_hot and ff_hot, and 0.012 % lower at
+ss_cold, where the first block has not settled (below), and the gates as drawn before read
+1.997384 at tt and 2.002210 at ss_cold.
 
 | Comparator sampling gates | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -39,14 +43,19 @@ corner, and the latch that also delays their closing to P2 gave the same ratios,
 edge does not matter. What was left at ss_cold scaled with the conduction of the gate at
 mid-rail, where the PMOS carries the current at 1.08 V. At 2.5 MHz the ratio at ss_cold still
 rose (2.002199 with the 4 um PMOS, 2.000777 with the 16 um one, reltol 1e-3), so slow settling
-is not the cause. Reltol 1e-3 read 0.018 % higher than 1e-4 at ss_cold, so the bench keeps 1e-4.
+is not the cause. Reltol 1e-3 read 0.018 % higher than 1e-4 at ss_cold, and 3e-4 within 0.003 %.
+
+The first block is not the settled ratio at ss_cold. VCMI climbs from 0.296 V at the start to
+0.344 V after 4 us there, and five blocks in a row at word 16 with the kept gates (crossing merged) read 1.997923,
+1.998811, 1.999101, 1.999190 and 1.999207, while tt, ss_hot and ff_hot held within 0.0004 %
+from their first block (1.998515, 1.998686 and 1.998626). Settled, the ratio at ss_cold lies
+0.035 % above tt.
 
 ## Fix
 
 The sampling gates follow the outputs from the end of P1 to the start of the next (gates on P1B
 and P1), and the PMOS is 12 um. The comparator keeps its P2E sample instant, so its decision and
-thresholds are unchanged, and it no longer needs P2 and P2B. The spread of the ratio from tt is
--0.017 % at ss_cold, +0.009 % at ss_hot and +0.006 % at ff_hot. The wider PMOS adds junction and
+thresholds are unchanged, and it no longer needs P2 and P2B. The wider PMOS adds junction and
 channel capacitance on the outputs: the OTA's unity-gain bandwidth in ota_ac moved from 79.0 to
 77.4 MHz at tt, 62.5 to 61.0 MHz at ss_hot and 78.8 to 77.5 MHz at ff_hot (`signoff sim ...
 ota_ac` at each corner). The nominal trim word moved from 16 to 17 (`make trim-word`).

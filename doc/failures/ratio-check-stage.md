@@ -95,3 +95,11 @@ cost of a bench that already took 119.3 CPU-minutes in CI run N, and it would st
 the check compares the stage bench's fitted ratio or its doublings alone with the short runs.
 `make ratio-check` was not run, because nothing it measures changed and each corner runs three
 ngspice processes at once.
+
+## The cause at ss_cold
+
+The difference at ss_cold did not come from unsettled transfers. It came from the comparators'
+sampling of the OTA outputs, which the stage bench had and the short runs had not, and it grew
+with a slower clock: hand runs of the present cyclic_ratio deck with the comparators as drawn
+then, word 16 without mismatch, read 2.002050 at 5 MHz and 2.003732 at 2.5 MHz in the first
+block at ss_cold (doc/failures/comparator-output-sampling.md).
