@@ -144,18 +144,19 @@ half times the aim of 240 CPU-minutes and just over the 60-minute aim of wall ti
 run Q about 1.3 times the CPU aim within the wall-time aim.
 
 Records of runs outside CI are in doc/. doc/sweep-reference.md holds `make sweep` on commit
-a6b9916, whose analog circuits are those of this release: 16 DC inputs at tt and 4 at each other
+a6b9916, whose comparators still sampled the outputs on P2 and whose trim word was 16, and it has
+not been run since they changed: 16 DC inputs at tt and 4 at each other
 corner, each a whole conversion in its own ngspice job at the settings of the macro transients.
 All 28 runs ended, every code within 1 LSB of floor(2048 + 2048 x), and a conversion at tt took
 1054 to 1198 CPU seconds while 7 to 15 ngspice runs shared the 8 cores. The same sweep with
 xtrtol = 7 stopped two of its first eight runs on "timestep too small" and was stopped by hand,
 so no solver setting was changed (doc/failures/sim-conversion-cpu-time.md). doc/crossed.md
-holds the block benches at the crossed corners (`make crossed`, with the extracted OTA): 74 of
-75 figures are met, and the OTA's unity-gain bandwidth misses at the fast process with wcs
-passives (62.87 MHz), as it does at ss_hot. doc/ratio_check.md compares the stage bench's
-doubling ratio with cyclic_ratio's short runs (`make ratio-check`, missed at tt and ss_cold on
-commit 680cf06, and on 0cf6426 with the present OTA by 0.051 and 0.227 %), and
-doc/failures/ratio-check-stage.md separates the difference at tt.
+holds the block benches at the crossed corners (`make crossed`, with the extracted OTA, run before
+the comparators' sampling gates changed): 74 of 75 figures are met, and the OTA's unity-gain
+bandwidth misses at the fast process with wcs passives (62.87 MHz), as it does at ss_hot. doc/ratio_check.md compares the stage bench's
+doubling ratio with cyclic_ratio's (`make ratio-check` on 47cea8c): they agree within 0.013 % at
+tt and lie 0.075 % apart at ss_cold, against 0.02 %. doc/failures/ratio-check-stage.md holds the
+earlier runs against cyclic_ratio's short runs of the integrator alone.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.
@@ -170,7 +171,7 @@ at the end of every run.
 | RST_N | in | asynchronous reset, active low |
 | PD | in | power-down, active high: bias, OTA, clock phases and the controller's supply off |
 | START | in | a conversion begins at the first rising CLK edge with START high; conversions follow back to back while it stays high |
-| TRIM[4:0] | in | cyclic doubling-ratio trim, 0.1 % a step, code 16 nominal |
+| TRIM[4:0] | in | cyclic doubling-ratio trim, 0.1 % a step, code 16 mid-range, code 17 for the nominal design |
 | DOUT[11:0] | out | offset-binary code |
 | DRDY | out | high for one clock when DOUT holds a new code |
 | VDDA, VDDD, VSS | supply | 1.2 V analog, 1.2 V logic, ground |

@@ -89,7 +89,7 @@ edge after the release.
 TRIM[4:0] adds 2.4 fF to 38.4 fF to Cx in binary steps, so that one step moves the doubling
 ratio 1 + Cx/Cf by 0.1 % and the range is +/-1.6 % around word 16. The word is picked once,
 at typical, by the production trim procedure below and held at every supply and temperature.
-The nominal design's word is 16 (circuits/trim_word.spice, written by `make trim-word`).
+The nominal design's word is 17 (circuits/trim_word.spice, written by `make trim-word`).
 
 The procedure (hybrid_adc/trim.py) converts inputs around a transition of the over-range digit
 d0 (Vin = 33/256 Vref, where d0 steps at N = 8). A doubling error gamma moves the codes on the
@@ -211,8 +211,9 @@ from the OTA, and at ff_hot into 34.8 and 27.4 uV.
 ## Typical performance curves
 
 The curves are drawn by `make plots` (the `datasheet` bench at tt, hybrid_adc/datasheet.py)
-and each names its run in its footer. Those below come from commit fae4290, whose circuits and
-trim word are those of this release.
+and each names its run in its footer. Those below come from commit fae4290, before the
+comparators' sampling gates changed and when the nominal trim word was 16, and they have not
+been drawn again since.
 
 ![Output spectrum of the model at tt](plots/spectrum_tt.png)
 
