@@ -191,8 +191,8 @@ reran some of them. Its findings are kept here in the same form.
        The start-up window opens at the end of the supply ramp. The stage bench measures the
        doubling ratio with clkgen, swdrv and both comparators in place, as cyclic_ratio now
        does, and ``make ratio-check`` compares the two at tt and ss_cold.
-     - comparator_dc, powerdown and startup; doc/ratio_check.md (missed at both corners, see
-       finding 26).
+     - comparator_dc, powerdown and startup; doc/ratio_check.md (met at tt, missed at ss_cold,
+       see finding 26).
    * - 16
      - One conversion cost 16 CPU-minutes at tt against a budget of 10 (16.9 in CI run J).
      - serious
@@ -342,7 +342,7 @@ same form.
        difference at a time: only clkgen's phases with the real comparators on them moved the
        ratio far, to 0.027 % from the stage bench's fit. cyclic_ratio now runs through the
        analog core (finding 29, doc/failures/ratio-check-stage.md).
-     - doc/ratio_check.md (``make ratio-check`` on 680cf06, missed at both corners).
+     - doc/ratio_check.md (``make ratio-check`` on 47cea8c, met at tt, missed at ss_cold).
    * - 27
      - The folded cascode's noise factor is 2.15 to 2.78 over corners, so the OTA takes about
        35 uV of the 60 uV noise row.
