@@ -31,7 +31,8 @@ RELTOL = 3e-4
 # VCMI climbs for microseconds after the start, at ss_cold by about 50 mV, and there the ratio of
 # the first block reads 0.06 % below its settled value. A run without mismatch counts once a
 # corner the blocks after which the ratio holds within SETTLED_PCT, and every session of that
-# corner repeats its first word for that many blocks.
+# corner repeats its first word for that many blocks. The corner's other runs go on with their
+# blocks while the count is made.
 SETTLED_PCT = 0.003
 SETTLE_BLOCKS = 6
 COMMON_LIMIT = 0.05
@@ -278,11 +279,13 @@ class Session:
         return ratio(readout.values(text), self.vdd)
 
     def ratio(self, word, report=print):
-        """Doubling ratio at word, the first word of the session read after the corner's settling blocks."""
-        for _ in range(self.lead):
-            report(f"word {word:2d}: ratio {self.block(word):.6f} while the core settles")
-        self.lead = 0
-        return self.block(word)
+        """Doubling ratio at word, the first word of the session read after the corner's settling blocks.
+
+        lead is the count of those blocks, or a Settling that another run may still be counting."""
+        lead, self.lead = self.lead, 0
+        if isinstance(lead, int):
+            lead = Counted(lead)
+        return settled_ratio(lambda: self.block(word), lead, lambda line: report(f"word {word:2d}: {line}"))
 
     def close(self, kill=False):
         if self.process.poll() is None:
@@ -305,13 +308,18 @@ def run_key(header, netlist):
     return hashlib.sha256("\0".join([body, Path(netlist).read_text(), *sources]).encode()).hexdigest()[:20]
 
 
-def shared(folder, key, compute):
-    """compute() once for every run that shares key, under a lock beside the run folders: (its JSON text, whether read)."""
+def shared(folder, key, compute, wait=True):
+    """compute() once for every run that shares key, under a lock beside the run folders: (its JSON text, whether read).
+
+    With wait false, a run that finds another one computing it gets (None, False) at once."""
     store = Path(folder).parent / "shared_runs"
     store.mkdir(exist_ok=True)
     result = store / f"{key}.json"
     with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+        except BlockingIOError:
+            return None, False
         if result.exists():
             return result.read_text(), True
         text = compute()
@@ -353,21 +361,89 @@ def nominal_header(text):
     return re.sub(r"(?im)^(\s*\.option\b.*?)\s+seed\s*=\s*\S+", r"\1", text)
 
 
+def attempt(block):
+    """block()'s ratio, or the ReadError that its reading raised."""
+    try:
+        return block()
+    except readout.ReadError as error:
+        return error
+
+
+def shown(value):
+    """A block's ratio or why it has none, for the log."""
+    return f"ratio {value:.6f}" if isinstance(value, float) else f"no ratio: {value}"
+
+
 def settling_blocks(block, report=print):
-    """How many blocks a session spends settling: the index of the first block whose ratio the next repeats within SETTLED_PCT."""
+    """How many blocks a session spends settling: the index of the first block whose ratio the next repeats within SETTLED_PCT.
+
+    A block that reads no ratio, as one whose common mode is still rising, is not settled."""
     values = []
     while len(values) < SETTLE_BLOCKS:
-        values.append(block())
-        report(f"settling: block {len(values)}, ratio {values[-1]:.6f}")
-        if len(values) > 1 and abs(values[-1] / values[-2] - 1) * 100 < SETTLED_PCT:
+        values.append(attempt(block))
+        report(f"settling: block {len(values)}, {shown(values[-1])}")
+        pair = values[-2:]
+        if len(pair) == 2 and all(isinstance(value, float) for value in pair) and abs(pair[1] / pair[0] - 1) * 100 < SETTLED_PCT:
             return len(values) - 2
     raise readout.ReadError(f"the ratio still moved after {SETTLE_BLOCKS} blocks, so the core never settled")
 
 
-def shared_settling(nominal, netlist, folder, settle):
+class Settling:
     """The settling blocks of this corner without mismatch, counted once for every sample of a sign-off run."""
-    text, _ = shared(folder, "settling-" + run_key(nominal, netlist), lambda: json.dumps({"blocks": settle()}))
-    return parse_settling(text)
+
+    def __init__(self, nominal, netlist, folder, settle):
+        self.folder = folder
+        self.key = "settling-" + run_key(nominal, netlist)
+        self.compute = lambda: json.dumps({"blocks": settle()})
+
+    def known(self):
+        """The count, counting it here if no other run is, or None while another run counts it."""
+        text, _ = shared(self.folder, self.key, self.compute, wait=False)
+        return None if text is None else parse_settling(text)
+
+    def wait(self):
+        """The count, once it has been counted here or by another run."""
+        return parse_settling(shared(self.folder, self.key, self.compute)[0])
+
+
+class Counted:
+    """A settling count that is already known."""
+
+    def __init__(self, blocks):
+        self.blocks = blocks
+
+    def known(self):
+        return self.blocks
+
+    def wait(self):
+        return self.blocks
+
+
+def settled_ratio(block, settling, report=print):
+    """The ratio of the block that follows the corner's settling blocks.
+
+    While another run still counts them, the session goes on with blocks of the same word instead
+    of waiting. A block's ratio doesn't depend on whether more blocks follow it, so the figure is
+    the same however many blocks were run before the count was known. Only that block must read a
+    ratio; the settling blocks may not, as while the common mode still rises."""
+    values = []
+    lead = settling.known()
+    while lead is None or len(values) <= lead:
+        # the longest count that parse_settling takes needs one block more than it
+        if lead is None and len(values) == SETTLE_BLOCKS - 1:
+            lead = settling.wait()
+            continue
+        values.append(attempt(block))
+        if lead is None:
+            lead = settling.known()
+    report(f"read after {lead} settling blocks, as counted without mismatch")
+    for number, value in enumerate(values):
+        if number != lead:
+            report(f"{shown(value)} in block {number + 1}, "
+                   f"{'while the core settles' if number < lead else 'run before the settling count was known'}")
+    if not isinstance(values[lead], float):
+        raise values[lead]
+    return values[lead]
 
 
 def parse_settling(text):
@@ -413,12 +489,13 @@ def main():
                 word = trim.nominal_word()
                 with Session(nominal, netlist, folder, f"{name}_nominal", supply, SETTLE_BLOCKS) as session:
                     return settling_blocks(lambda: session.block(word), report)
-            lead = shared_settling(nominal, netlist, folder, settle)
-            report(f"{name}: the first word is read after {lead} settling blocks, as counted without mismatch")
-            return lead
+            return Settling(nominal, netlist, folder, settle)
 
+        # The search waits for the settling count, because the words after the first are read
+        # after as many blocks as the first word took
         def search():
-            lead = settling(typical, "typical", TYPICAL_VDD)
+            lead = settling(typical, "typical", TYPICAL_VDD).wait()
+            report(f"typical: the first word is read after {lead} settling blocks, as counted without mismatch")
             with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS + lead, lead) as session:
                 return typical_pick(lambda word: session.ratio(word, report), report)
         before = resource.getrusage(resource.RUSAGE_SELF).ru_utime
@@ -438,8 +515,9 @@ def main():
             ratio_corner = ratio_typical
         else:
             print(f"measuring word {word} at {corner}", flush=True)
+            # the corner's runs count its settling blocks once, and the others go on meanwhile
             lead = settling(header, "corner", vdd)
-            with Session(header, netlist, folder, "corner", vdd, 1 + lead, lead) as session:
+            with Session(header, netlist, folder, "corner", vdd, SETTLE_BLOCKS - 1, lead) as session:
                 ratio_corner = session.ratio(word, report)
             print(f"{corner}: word {word:2d}, ratio {ratio_corner:.6f}", flush=True)
     except (SimulationError, readout.ReadError, trim.TrimError, OSError, ValueError) as error:

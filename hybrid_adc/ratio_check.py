@@ -16,7 +16,7 @@ def cyclic_ratio_of(run):
     ratios = []
 
     def block():
-        ratios.append(session.block(WORD))
+        ratios.append(cyclic_ratio.attempt(lambda: session.block(WORD)))
         return ratios[-1]
     with cyclic_ratio.Session(run["header"], run["netlist"], run["folder"], "cyclic_ratio", run["vdd"],
                               cyclic_ratio.SETTLE_BLOCKS) as session:

@@ -1,5 +1,6 @@
 """Cyclic doubling-ratio bench: header, word pick, ratio reading and deck."""
 
+import fcntl
 import re
 from pathlib import Path
 
@@ -334,5 +335,96 @@ def test_settling_is_counted_once_for_every_sample(tmp_path):
         typical, netlist, folder = shared_setup(tmp_path, "ss_cold")
         nominal = folder / "nominal.spice"
         nominal.write_text(cyclic_ratio.nominal_header(typical.read_text().replace("seed=7", f"seed={seed}")))
-        assert cyclic_ratio.shared_settling(nominal, netlist, folder, settle) == 3
+        assert cyclic_ratio.Settling(nominal, netlist, folder, settle).wait() == 3
     assert len(calls) == 1
+
+
+def test_a_run_that_finds_the_count_being_made_goes_on(tmp_path):
+    typical, netlist, folder = shared_setup(tmp_path, "ss_cold")
+    nominal = folder / "nominal.spice"
+    nominal.write_text(cyclic_ratio.nominal_header(typical.read_text()))
+    settling = cyclic_ratio.Settling(nominal, netlist, folder, lambda: 2)
+    # another run holds the lock while it counts
+    store = folder.parent / "shared_runs"
+    store.mkdir()
+    with open(store / f"{settling.key}.lock", "w") as other:
+        fcntl.flock(other, fcntl.LOCK_EX)
+        assert settling.known() is None
+    assert settling.known() == 2
+    assert settling.wait() == 2
+
+
+class Counting:
+    """A settling count that another run makes: unknown for the first asks, then known."""
+
+    def __init__(self, lead, unknown):
+        self.lead, self.unknown, self.waited = lead, unknown, False
+
+    def known(self):
+        self.unknown -= 1
+        return None if self.unknown >= 0 else self.lead
+
+    def wait(self):
+        self.waited = True
+        return self.lead
+
+
+@pytest.mark.parametrize("unknown", [0, 1, 3, 4, 5])
+def test_settled_ratio_is_the_block_after_the_settling_blocks(unknown):
+    # unequal ratios, so that a block too early or too late is caught
+    values = [1.9991, 2.0003, 2.0009, 2.0012, 2.0014, 2.0015]
+    blocks = iter(values)
+    taken = []
+
+    def block():
+        taken.append(next(blocks))
+        return taken[-1]
+    lines = []
+    assert cyclic_ratio.settled_ratio(block, Counting(3, unknown), lines.append) == 2.0012
+    # four blocks are enough; while the count is unknown, the run goes on, up to five
+    assert len(taken) == (5 if unknown >= 5 else 4)
+    assert "read after 3 settling blocks" in lines[0]
+
+
+def test_settled_ratio_waits_after_the_longest_count():
+    blocks = iter([1.99, 1.995, 1.998, 1.999, 1.9995, 2.2])
+    counting = Counting(0, 99)
+    assert cyclic_ratio.settled_ratio(lambda: next(blocks), counting, print) == 1.99
+    assert counting.waited
+
+
+def test_settled_ratio_of_a_garbled_count_fails(tmp_path):
+    typical, netlist, folder = shared_setup(tmp_path, "ff_hot")
+    nominal = folder / "nominal.spice"
+    nominal.write_text(cyclic_ratio.nominal_header(typical.read_text()))
+    settling = cyclic_ratio.Settling(nominal, netlist, folder, lambda: 2)
+    store = folder.parent / "shared_runs"
+    store.mkdir()
+    (store / f"{settling.key}.json").write_text('{"blocks": "x"}')
+    with pytest.raises(readout.ReadError):
+        cyclic_ratio.settled_ratio(lambda: 2.0, settling, print)
+
+
+def unsettled():
+    raise readout.ReadError("the output common mode is 0.544 V at common_a_pos")
+
+
+def test_settling_counts_a_block_without_a_ratio_as_unsettled():
+    blocks = iter([unsettled, lambda: 1.999723, lambda: 2.000760, lambda: 2.001118, lambda: 2.001221, lambda: 2.001270])
+    lines = []
+    assert cyclic_ratio.settling_blocks(lambda: next(blocks)(), lines.append) == 4
+    assert "no ratio: the output common mode" in lines[0]
+
+
+def test_settled_ratio_takes_a_settling_block_without_a_ratio():
+    blocks = iter([unsettled, lambda: 1.999207, lambda: 1.999663, lambda: 1.999751])
+    lines = []
+    assert cyclic_ratio.settled_ratio(lambda: next(blocks)(), cyclic_ratio.Counted(3), lines.append) == 1.999751
+    assert any("no ratio" in line and "block 1" in line for line in lines)
+
+
+@pytest.mark.parametrize("unknown", [0, 5])
+def test_settled_ratio_fails_when_its_own_block_reads_no_ratio(unknown):
+    blocks = iter([lambda: 1.998, lambda: 1.999, unsettled, lambda: 1.9995, lambda: 1.9996])
+    with pytest.raises(readout.ReadError, match="common mode"):
+        cyclic_ratio.settled_ratio(lambda: next(blocks)(), Counting(2, unknown), print)

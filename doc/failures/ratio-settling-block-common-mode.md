@@ -1,0 +1,19 @@
+# cyclic_ratio: a settling block stopped a sample at ss_cold
+
+`signoff sim signoff/hybrid_adc.toml cyclic_ratio --corner ss_cold --samples 3`, run on the
+bench of 6ecb742 with its corner runs changed to go on while the settling count is made, ended
+without a figure for sample 1. Its first block at ss_cold read the output common mode at
+0.544 V at the first read (0.6 us after the start), 56 mV from VCM against the bench's 50 mV,
+and 0.578 V by the end of the block. That block is the first of the three settling blocks that
+the count without mismatch puts before the block whose ratio is the figure.
+
+Cause: the check of the common mode guards the figure against an amplifier that has not
+settled, and the bench applied it to every block, the settling blocks too, which are there
+because the core has not settled yet. The committed bench of 6ecb742 ran the same check in its
+settling blocks.
+
+Fix: a settling block that reads no ratio is logged with its reason and counts as unsettled in
+the count without mismatch. Only the block that gives the figure must read a ratio, and a
+failure there still fails the run. The same command on the fixed bench gave sample 1 no ratio
+in block 1, 2.000318 and 2.000353 in blocks 2 and 3, and the figure 2.000356 at word 17 in
+block 4 (0.018 %).
