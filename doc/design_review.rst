@@ -43,8 +43,9 @@ until it exists. The rows R2.1 to R2.3 come from the second review.
      - A trim search on transistor codes needs about 28 conversions a sample, thousands of
        CPU-minutes for 30 samples.
      - serious
-     - The doubling ratio comes from short runs of the analog core, one to four blocks of six
-       clocks a word, and the procedure visits two or three words at typical.
+     - The doubling ratio comes from short runs of the analog core, blocks of six clocks a
+       word after the settling blocks that a run without mismatch counts at each corner, and
+       the procedure visits two or three words at typical.
      - cyclic_ratio bench, with its measured run time in the README, and ``make ratio-check``
        against the stage bench.
    * - 5

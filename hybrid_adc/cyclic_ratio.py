@@ -420,30 +420,31 @@ class Counted:
 
 
 def settled_ratio(block, settling, report=print):
-    """The ratio of the block that follows the corner's settling blocks.
+    """The ratio of the first block after the corner's settling blocks that reads one.
 
     While another run still counts them, the session goes on with blocks of the same word instead
     of waiting. A block's ratio doesn't depend on whether more blocks follow it, so the figure is
-    the same however many blocks were run before the count was known. Only that block must read a
-    ratio; the settling blocks may not, as while the common mode still rises."""
+    the same however many blocks were run before the count was known. A block that reads no
+    ratio, as while a sample's common mode still rises after the count that the run without
+    mismatch made, is followed by the next, up to one block more than the longest count."""
     values = []
     lead = settling.known()
-    while lead is None or len(values) <= lead:
-        # the longest count that parse_settling takes needs one block more than it
-        if lead is None and len(values) == SETTLE_BLOCKS - 1:
+    while lead is None or not any(isinstance(value, float) for value in values[lead:]):
+        if len(values) == SETTLE_BLOCKS - 1:
+            if lead is not None:
+                raise values[-1]
             lead = settling.wait()
             continue
         values.append(attempt(block))
         if lead is None:
             lead = settling.known()
-    report(f"read after {lead} settling blocks, as counted without mismatch")
+    figure = next(number for number in range(lead, len(values)) if isinstance(values[number], float))
+    report(f"read after {lead} settling blocks, as counted without mismatch, in block {figure + 1}")
     for number, value in enumerate(values):
-        if number != lead:
+        if number != figure:
             report(f"{shown(value)} in block {number + 1}, "
-                   f"{'while the core settles' if number < lead else 'run before the settling count was known'}")
-    if not isinstance(values[lead], float):
-        raise values[lead]
-    return values[lead]
+                   f"{'while the core settles' if number < figure else 'run before the settling count was known'}")
+    return values[figure]
 
 
 def parse_settling(text):
@@ -496,7 +497,7 @@ def main():
         def search():
             lead = settling(typical, "typical", TYPICAL_VDD).wait()
             report(f"typical: the first word is read after {lead} settling blocks, as counted without mismatch")
-            with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS + lead, lead) as session:
+            with Session(typical, netlist, folder, "typical", TYPICAL_VDD, WORDS + SETTLE_BLOCKS - 2, lead) as session:
                 return typical_pick(lambda word: session.ratio(word, report), report)
         before = resource.getrusage(resource.RUSAGE_SELF).ru_utime
         word, ratios, shared = shared_search(typical, netlist, folder, search)

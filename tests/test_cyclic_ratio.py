@@ -424,7 +424,14 @@ def test_settled_ratio_takes_a_settling_block_without_a_ratio():
 
 
 @pytest.mark.parametrize("unknown", [0, 5])
-def test_settled_ratio_fails_when_its_own_block_reads_no_ratio(unknown):
+def test_settled_ratio_goes_on_past_a_block_without_a_ratio(unknown):
     blocks = iter([lambda: 1.998, lambda: 1.999, unsettled, lambda: 1.9995, lambda: 1.9996])
+    lines = []
+    assert cyclic_ratio.settled_ratio(lambda: next(blocks)(), Counting(2, unknown), lines.append) == 1.9995
+    assert "in block 4" in lines[0]
+
+
+def test_settled_ratio_fails_when_no_block_after_the_count_reads_a_ratio():
+    blocks = iter([lambda: 1.998, lambda: 1.999, unsettled, unsettled, unsettled, lambda: 1.9996])
     with pytest.raises(readout.ReadError, match="common mode"):
-        cyclic_ratio.settled_ratio(lambda: next(blocks)(), Counting(2, unknown), print)
+        cyclic_ratio.settled_ratio(lambda: next(blocks)(), Counting(2, 0), print)

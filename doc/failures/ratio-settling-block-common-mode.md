@@ -13,7 +13,15 @@ because the core has not settled yet. The committed bench of 6ecb742 ran the sam
 settling blocks.
 
 Fix: a settling block that reads no ratio is logged with its reason and counts as unsettled in
-the count without mismatch. Only the block that gives the figure must read a ratio, and a
-failure there still fails the run. The same command on the fixed bench gave sample 1 no ratio
-in block 1, 2.000318 and 2.000353 in blocks 2 and 3, and the figure 2.000356 at word 17 in
-block 4 (0.018 %).
+the count without mismatch. The same command on the fixed bench gave sample 1 no ratio in
+block 1, 2.000318 and 2.000353 in blocks 2 and 3, and the figure 2.000356 at word 17 in block 4
+(0.018 %).
+
+The whole CI run on ee21a6f then stopped sample 1 at ss_hot, where the count without mismatch
+is 0 and the block that gave the figure read the common mode at 0.542 V. A hand run of that
+sample read no ratio in block 1 and 2.000408 in block 2. The figure is now the first block from
+the count on that reads a ratio, up to one block more than the longest count, and a run with
+none fails. At ff_hot the same sample reads no ratio in blocks 1 to 3 of a hand run: its
+output common mode holds at about 0.543 V, 57 mV below VCM, so it is not settling but an
+offset of the common-mode loop on that sample, and the bench keeps refusing it
+(doc/failures/cyclic-ratio-ss-cold.md).
