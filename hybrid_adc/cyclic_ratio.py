@@ -426,16 +426,23 @@ def settled_ratio(block, settling, report=print):
     of waiting. A block's ratio doesn't depend on whether more blocks follow it, so the figure is
     the same however many blocks were run before the count was known. A block that reads no
     ratio, as while a sample's common mode still rises after the count that the run without
-    mismatch made, is followed by the next, up to one block more than the longest count."""
-    values = []
+    mismatch made, is followed by the next, up to one block more than the longest count. If
+    ngspice stops in a block that was run only while the count was unknown, the figure stands
+    where an earlier block gives it, as it would had that block never started, and the stop is
+    logged; otherwise the run fails."""
+    values, stopped = [], None
     lead = settling.known()
     while lead is None or not any(isinstance(value, float) for value in values[lead:]):
-        if len(values) == SETTLE_BLOCKS - 1:
-            if lead is not None:
-                raise values[-1]
-            lead = settling.wait()
-            continue
-        values.append(attempt(block))
+        if stopped or len(values) == SETTLE_BLOCKS - 1:
+            if lead is None:
+                lead = settling.wait()
+                continue
+            raise stopped or values[-1]
+        try:
+            values.append(attempt(block))
+        except SimulationError as error:
+            # the session has ended; the blocks before it stand as they are
+            stopped = error
         if lead is None:
             lead = settling.known()
     figure = next(number for number in range(lead, len(values)) if isinstance(values[number], float))
@@ -444,6 +451,8 @@ def settled_ratio(block, settling, report=print):
         if number != figure:
             report(f"{shown(value)} in block {number + 1}, "
                    f"{'while the core settles' if number < figure else 'run before the settling count was known'}")
+    if stopped:
+        report(f"ngspice stopped in block {len(values) + 1}, run before the settling count was known: {stopped}")
     return values[figure]
 
 

@@ -435,3 +435,29 @@ def test_settled_ratio_fails_when_no_block_after_the_count_reads_a_ratio():
     blocks = iter([lambda: 1.998, lambda: 1.999, unsettled, unsettled, unsettled, lambda: 1.9996])
     with pytest.raises(readout.ReadError, match="common mode"):
         cyclic_ratio.settled_ratio(lambda: next(blocks)(), Counting(2, 0), print)
+
+
+def stopped():
+    raise cyclic_ratio.SimulationError("ngspice failed on corner.sp: Timestep too small")
+
+
+@pytest.mark.parametrize("unknown", [1, 2, 5])
+def test_a_stop_after_the_figure_leaves_the_figure(unknown):
+    blocks = iter([lambda: 2.00061, stopped, lambda: 2.2])
+    lines = []
+    assert cyclic_ratio.settled_ratio(lambda: next(blocks)(), Counting(0, unknown), lines.append) == 2.00061
+    # with the count known after the first block, the second never runs
+    assert ("ngspice stopped in block 2" in lines[-1]) == (unknown > 1)
+
+
+@pytest.mark.parametrize("unknown", [0, 1, 5])
+def test_a_stop_before_the_figure_fails(unknown):
+    blocks = iter([lambda: 1.999, stopped, lambda: 2.0])
+    with pytest.raises(cyclic_ratio.SimulationError, match="Timestep"):
+        cyclic_ratio.settled_ratio(lambda: next(blocks)(), Counting(1, unknown), print)
+
+
+def test_a_stop_after_blocks_without_a_ratio_fails():
+    blocks = iter([unsettled, stopped, lambda: 2.0])
+    with pytest.raises(cyclic_ratio.SimulationError, match="Timestep"):
+        cyclic_ratio.settled_ratio(lambda: next(blocks)(), Counting(0, 3), print)
