@@ -9,6 +9,12 @@
 .param vin=0.2 pd0=1 tpd=1 tclk=1 trst=0.1u tstart=1 tstop=2
 .include circuits/trim_word.spice
 
+* Each comparator holds its last decision in a NOR latch, which the operating point can leave
+* at its balanced point, both outputs near mid-rail, where the buffers and gates on them conduct
+* (62 uA at ff_hot); noise takes a real latch off that point at once. The operating point starts
+* both decisions at 1; with both at 0 a hand run read the same 1.86 uA at ff_hot.
+.ic v(cmph)=1 v(xmacro.xcore.qhb)=0 v(cmpl)=1 v(xmacro.xcore.qlb)=0
+
 .control
 save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch vinp#branch vinn#branch vddc
 
