@@ -161,7 +161,7 @@ reran some of them. Its findings are kept here in the same form.
        inversion, and the tail is widened for bandwidth (doc/failures/ota-headroom-gain.md).
        The gain over +/-0.4 V is 75.6 / 67.0 / 70.0 / 74.1 dB on the extracted OTA.
      - ota_ac at every corner on the extracted OTA (CI run K) and ota_dc in signoff/ota.toml;
-       cyclic_ratio at four corners, every sample met (worst 0.088 % at ss_cold, CI run K).
+       cyclic_ratio at four corners (missed at ss_cold, finding 29).
    * - 13
      - Power-down current is 5.41 uA at ff_hot, 4.2 uA of it from the kit-cell controller.
      - serious
@@ -197,10 +197,10 @@ reran some of them. Its findings are kept here in the same form.
    * - 16
      - One conversion cost 16 CPU-minutes at tt against a budget of 10 (16.9 in CI run J).
      - serious
-     - Not met: 12.8 CPU-minutes in CI run P and 21.3 in CI run O with the power-down logic as
-       levels (finding 24). No solver
-       lever survived the sweep trial (doc/failures/sim-conversion-cpu-time.md). The drawn
-       OTA's fingers are folded back into one device each before the macro benches simulate it.
+     - Not met: 9.9 CPU-minutes in CI run R, 12.8 in CI run P and 21.3 in CI run O with the
+       power-down logic as levels (finding 24). No solver lever survived the sweep trial
+       (doc/failures/sim-conversion-cpu-time.md). The drawn OTA's fingers are folded back into
+       one device each before the macro benches simulate it.
      - The README records the CPU time of one conversion and the CI wall time.
 
 Review of the changed plan
@@ -369,8 +369,8 @@ same form.
        ff_hot (CI run P).
      - startup bench at every corner; pd_release rows at ss_cold and ff_hot in CI.
    * - 29
-     - Comparator sampling gates opened with capnet's top plates on P2 and moved the doubling
+     - Comparator sampling gates opened on P2 with capnet's top plates, moving the doubling
        ratio 0.25 % from tt to ss_cold.
      - serious
-     - Gates open at P1 rise; PMOS 12 um.
-     - cyclic_ratio through the analog core.
+     - Gates open at P1 rise, PMOS 12 um; ss_cold still misses on one sample.
+     - cyclic_ratio, CI run R.

@@ -67,96 +67,90 @@ landing. Figures give tt / ss_cold / ss_hot / ff_hot where a row binds at every 
 
 | Row of the specification | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| SNDR at 1 kHz after trim | >= 68 dB (stretch 71 dB) | 72.21 / 72.25 / 72.01 / 72.07 dB, stretch met | model, block parameters from the extracted OTA and the schematic blocks | CI run P |
-| input-referred rms noise | <= 60 uV | 40.29 / 39.73 / 43.31 / 44.25 uV, an estimate from kT/C and .noise | model, same | CI run P |
-| conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run P |
-| supply current while converting (tt) | <= 500 uA | 196.3 uA: core 187.0 uA, routed controller and power-down logic 9.3 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run P |
-| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | at most 1 LSB: transistors 96, 1184, 2912, 4000 at first-stage transitions and 56, 1400, 2696, 4040 at transitions of the over-range digit, each the ideal code; the model with the tt block parameters gives 97, 1184, 2911, 3999, 57, 1400, 2695, 4039 | extracted OTA | CI run P |
-| wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073) | extracted OTA | CI run P |
-| settled code error, 0.2504 V | <= 4 LSB | 0 LSB at every corner (ideal code 3073) | extracted OTA | CI run P |
-| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run P |
-| OTA gain over +/-0.3 V | printed | 76.7 / 73.5 / 72.8 / 74.4 dB | extracted | CI run P |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.0 / 159.4 / 62.5 / 78.8 MHz, missed at ss_hot | extracted | CI run P |
-| OTA phase margin | >= 60 deg | 88.1 / 110.0 / 87.2 / 74.7 deg | extracted | CI run P |
-| CMFB loop phase margin | >= 60 deg | 88.2 / 88.1 / 90.0 / 91.0 deg | extracted | CI run P |
-| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run P |
-| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | DRC clean, LVS match, SIGNOFF PASS | extracted | CI run P |
-| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run P |
-| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA (analog 0.78, logic 0.75, reference, VCM and input pins 0.34 as magnitudes) | schematic, routed controller | CI run P |
-| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, routed controller | CI run P |
-| first START after release and TIE, error of its edges (own row) | <= 5 ns | 2.46 ns at ss_cold, 1.10 ns at ff_hot; the header drops 14.8 and 32.6 mV on average with 562 and 1264 uA of inrush | same | CI run P |
-| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run P |
-| cyclic-ratio error after trim, 30 samples | <= 0.1 % | worst 0.051 / 0.088 / 0.060 / 0.070 %, every sample met, the word picked by the production trim procedure (16 or 17) | extracted OTA | CI run P |
-| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 34.0 / 1596 / 8.9 / 11.3 ppm, missed at ss_cold | extracted OTA | CI run P |
-| controller testbench against the model | 0 failures | 0 in 150 records, 141 codes checked | RTL in Icarus | CI run P |
-| controller outputs unknown after reset and in power-down | 0 | 0 | RTL in Icarus | CI run P |
-| routed controller, setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | setup 0.583 ns, hold 0.114 ns | stock OpenROAD flow | CI run P |
-| routed controller, routing and DRC violations | 0 | 0 (the kit's 15 whole-chip density items are printed apart, see the datasheet) | stock OpenROAD flow | CI run P |
-| planted faults | caught | 4 of 4: bias_kick_net (startup), cx_unit_length (sndr; 64.26 dB with gamma +4.95 % in `signoff sim ... model --corner tt` on a patched copy of e4a6814), ctrl_count_direction (logic_bench), ota_top_via (OTA LVS) | | CI run P |
+| SNDR at 1 kHz after trim | >= 68 dB (stretch 71 dB) | 72.12 / 72.30 / 72.11 / 72.04 dB, stretch met | model, block parameters from the extracted OTA and the schematic blocks | CI run R |
+| input-referred rms noise | <= 60 uV | 40.00 / 38.83 / 42.99 / 44.01 uV, an estimate from kT/C and .noise | model, same | CI run R |
+| conversion code error, DC input (tt) | <= 4 LSB | 0 LSB at -0.49 V (code 40) | extracted OTA | CI run R |
+| supply current while converting (tt) | <= 500 uA | 196.6 uA: core 187.3 uA, routed controller and power-down logic 9.3 uA (kit-cell run weighted to one conversion) | extracted OTA | CI run R |
+| model against transistors, DC inputs at residue transitions (tt) | <= 2 LSB | at most 1 LSB: transistors 96, 1184, 2912, 4000 at first-stage transitions and 56, 1400, 2696, 4040 at transitions of the over-range digit, each the ideal code; the model with the tt block parameters gives 97, 1184, 2911, 3999, 57, 1400, 2695, 4039 | extracted OTA | CI run R |
+| wake-up against settled, 0.2504 V | <= 2 LSB | 0 LSB at every corner (woken and settled code 3073, 3074 at ss_cold) | extracted OTA | CI run R |
+| settled code error, 0.2504 V | <= 4 LSB | 0 / 1 / 0 / 0 LSB (ideal code 3073) | extracted OTA | CI run R |
+| OTA DC gain over +/-0.4 V | >= 60 dB | 75.6 / 67.1 / 70.0 / 74.1 dB | extracted | CI run R |
+| OTA gain over +/-0.3 V | printed | 76.6 / 73.5 / 72.7 / 74.3 dB | extracted | CI run R |
+| OTA unity-gain bandwidth | >= 70 MHz | 77.3 / 138.4 / 61.0 / 77.5 MHz, missed at ss_hot | extracted | CI run R |
+| OTA phase margin | >= 60 deg | 87.9 / 107.8 / 86.7 / 74.9 deg | extracted | CI run R |
+| CMFB loop phase margin | >= 60 deg | 88.2 / 87.3 / 90.0 / 91.1 deg | extracted | CI run R |
+| OTA supply current | budget 250 uA | 153.1 / 103.2 / 153.0 / 226.5 uA | extracted | CI run R |
+| drawn OTA alone, gain over +/-0.4 V (signoff/ota.toml) | >= 60 dB | DRC clean, LVS match, SIGNOFF PASS | extracted | CI run R |
+| bias start-up, zero state and PD release | <= 5 us | 0.73 / 1.69 / 0.62 / 0.33 us | extracted OTA | CI run R |
+| power-down current, clock stopped (ff_hot) | <= 5 uA | 1.86 uA (analog 0.78, logic 0.75, reference, VCM and input pins 0.34 as magnitudes), with both comparators' held decisions set for the operating point | schematic, routed controller | `signoff sim ... powerdown --corner ff_hot` on 0ee9432 |
+| controller outputs more than 10% from a rail through PD release (own row) | 0 | 0 at ss_cold and at ff_hot | schematic, routed controller | CI run R |
+| first START after release and TIE, error of its edges (own row) | <= 5 ns | 2.46 ns at ss_cold, 1.10 ns at ff_hot; the header drops 14.8 and 32.6 mV on average with 562 and 1264 uA of inrush | same | CI run R |
+| output common mode within 5 mV of VCM after PD release | printed | back inside the band 1.31 / 1.32 us after release at tt and ss_cold, 3.0 and 2.1 mV from VCM; at ss_hot and ff_hot its mean stays 4.5 and 8.2 mV from VCM, outside the band | extracted OTA | CI run R |
+| cyclic-ratio error after trim, 30 samples | <= 0.1 % | fails at ss_cold: worst 0.051 / 0.113 / 0.066 / 0.058 %, sample 28 over the limit at ss_cold; at ff_hot samples 1, 2 and 24 read no ratio, their output common mode 54 to 66 mV from VCM against the bench's 50 mV; the word picked by the production trim procedure (16 or 17) | cyclic_ratio bench: analog core with clkgen, swdrv and both comparators, extracted OTA | CI run R |
+| integrator settling after a 0.495 V transfer step (own row) | <= 120 ppm | 31.7 / 2019 / 11.1 / 16.0 ppm, missed at ss_cold | extracted OTA | CI run R |
+| controller testbench against the model | 0 failures | 0 in 150 records, 141 codes checked | RTL in Icarus | CI run R |
+| controller outputs unknown after reset and in power-down | 0 | 0 | RTL in Icarus | CI run R |
+| routed controller, setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | setup 0.583 ns, hold 0.114 ns | stock OpenROAD flow | CI run R |
+| routed controller, routing and DRC violations | 0 | 0 (the kit's 15 whole-chip density items are printed apart, see the datasheet) | stock OpenROAD flow | CI run R |
+| planted faults | caught | 4 of 4: bias_kick_net (startup), cx_unit_length (sndr; 64.26 dB with gamma +4.95 % in `signoff sim ... model --corner tt` on a patched copy of e4a6814), ctrl_count_direction (logic_bench), ota_top_via (OTA LVS) | | CI run R |
 
 The model bench's block runs, their parameters at every corner and the noise estimate are
 described in doc/datasheet.md, with the datasheet's curves. The stage bench prints the
 transfer parameters that the model takes, and doc/stage.md describes how each is measured.
 
-CI run P is a whole `.ci/run` on a clean clone of commit 81d30c1, with an empty HOME, started
-at 21:40 on an otherwise idle machine with 8 cores. It ended with exit status 0 after about
-3870 s (65 minutes, of which the sign-off took 3615 s): SIGNOFF OPEN for hybrid_adc, with the
-two failing rows (ota_ugbw at ss_hot and stage_settling at ss_cold) in signoff/pending, every
-planted fault caught, and SIGNOFF PASS for the drawn OTA. Its ngspice runs took 355.3
-CPU-minutes, and the script with everything it ran 370 CPU-minutes. The commits after 81d30c1
-change documents and three shared functions, run whole again in CI run Q.
+CI run R is a whole `.ci/run` on a clean clone of commit e19dbe9, with an empty HOME, started
+at 19:14 on an otherwise idle machine with 8 cores. It ended after 4468 s (74 minutes, of which
+the sign-off took 4238 s) with exit status 1: SIGNOFF FAIL for hybrid_adc, because the
+power-down row read 63.5 uA at ff_hot, every other failing row (ota_ugbw at ss_hot,
+stage_settling at ss_cold and cyclic_ratio) open in signoff/pending, every planted fault caught,
+and SIGNOFF PASS for the drawn OTA. The power-down bench had started both comparators' held
+decisions at their balanced point; commit 0ee9432 sets them for the operating point and reads
+1.86 uA (doc/failures/powerdown-comparator-latch.md). The commits after e19dbe9 change that
+bench and documents only. Its ngspice runs took 443.7 CPU-minutes, and the script with
+everything it ran 456.9 CPU-minutes.
 
-CI run Q repeated the whole `.ci/run` in a fresh clone of commit 4ed9bc0 in an empty folder,
-with an empty HOME, started at 23:00 on the otherwise idle machine, after the commits that made
-the logic benches, the model bench and the datasheet share one transition sweep, one Icarus
-compile step and one parameter-and-noise function. It ended with exit status 0 after 3328 s (55
-minutes, of which the sign-off took 3083 s), with the same verdicts and every figure of the
-table equal to CI run P's. Its ngspice runs took 302.8 CPU-minutes, the script with everything
-it ran 316.6 CPU-minutes, and one conversion at tt 630 CPU-seconds (10.5 CPU-minutes). The
-commits after 4ed9bc0 change documents and pending reasons only.
-
-CPU time of the ngspice runs of CI run P by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
+CPU time of the ngspice runs of CI run R by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
 
 | Bench | ngspice runs | CPU-minutes |
 |---|---|---|
-| wakeup (a woken and a settled conversion at each corner) | 8 | 106.2 |
-| agreement (eight conversions, one a case, and one set of block runs) | 12 | 99.2 |
-| pd_release (ss_cold and ff_hot) | 2 | 39.1 |
-| cyclic_ratio (30 samples at each corner, one typical pick a sample) | 120 | 29.6 |
-| model (block runs at each corner) | 16 | 21.7 |
-| the planted Cx fault (the model bench at each corner) | 16 | 21.2 |
-| conversion (one conversion and the controller's current run) | 2 | 15.0 |
-| stage (two runs at each corner) | 8 | 13.9 |
-| startup, the planted start-up fault, powerdown, ota_ac, ota_dc | 17 | 9.5 |
-| total | 201 | 355.3 |
+| cyclic_ratio (30 samples at each corner through the analog core, one typical pick a sample, four settling counts) | 124 | 183.1 |
+| wakeup (a woken and a settled conversion at each corner) | 8 | 82.7 |
+| agreement (eight conversions, one a case, and one set of block runs) | 12 | 77.7 |
+| pd_release (ss_cold and ff_hot) | 2 | 31.9 |
+| the planted Cx fault (the model bench at each corner) | 16 | 19.2 |
+| model (block runs at each corner) | 16 | 17.9 |
+| conversion (one conversion and the controller's current run) | 2 | 11.8 |
+| stage (two runs at each corner) | 8 | 11.3 |
+| startup, the planted start-up fault, powerdown, ota_ac, ota_dc | 17 | 8.0 |
+| total | 205 | 443.7 |
 
-The long transients took less CPU time each than in CI run O (490.3 CPU-minutes), because
-fewer runs shared the cores at a time. The sign-off starts its jobs in the order of its rows, so
-pd_release, the last of them, began about 32 minutes in, and its two runs of about 20 minutes
-each set the end of the run together with the planted faults.
+The cyclic_ratio bench runs the analog core with clkgen, swdrv and both comparators, and it
+took 183.1 CPU-minutes against 29.6 in CI run P, when it ran the integrator alone with stand-ins
+for the comparators. The sign-off starts its jobs in the order of its rows, so pd_release, the
+last of them, began about 45 minutes in, and its two runs set the end of the run.
 
 One transistor-level conversion of -0.49 V at tt (16.35 us simulated, 454 MOSFETs with the
-folded extracted OTA, the controller and the power-down logic in d_cosim) took 767 CPU-seconds
-(12.8 CPU-minutes) in CI run P, against the budget of 8 CPU-minutes, and 1275 CPU-seconds in CI
-run O, when more runs shared the cores. xtrtol = 7 was not kept because it stopped sweep runs
-(doc/failures/sim-conversion-cpu-time.md). In CI run P the sign-off thus took about one and a
-half times the aim of 240 CPU-minutes and just over the 60-minute aim of wall time, and in CI
-run Q about 1.3 times the CPU aim within the wall-time aim.
+folded extracted OTA, the controller and the power-down logic in d_cosim) took 593 CPU-seconds
+(9.9 CPU-minutes) in CI run R, against the budget of 8 CPU-minutes. xtrtol = 7 was not kept
+because it stopped sweep runs (doc/failures/sim-conversion-cpu-time.md). In CI run R the
+sign-off thus took about 1.8 times the aim of 240 CPU-minutes and 71 minutes against the
+60-minute aim of wall time.
 
 Records of runs outside CI are in doc/. doc/sweep-reference.md holds `make sweep` on commit
-a6b9916, whose comparators still sampled the outputs on P2 and whose trim word was 16, and it has
-not been run since they changed: 16 DC inputs at tt and 4 at each other
-corner, each a whole conversion in its own ngspice job at the settings of the macro transients.
-All 28 runs ended, every code within 1 LSB of floor(2048 + 2048 x), and a conversion at tt took
-1054 to 1198 CPU seconds while 7 to 15 ngspice runs shared the 8 cores. The same sweep with
-xtrtol = 7 stopped two of its first eight runs on "timestep too small" and was stopped by hand,
-so no solver setting was changed (doc/failures/sim-conversion-cpu-time.md). doc/crossed.md
-holds the block benches at the crossed corners (`make crossed`, with the extracted OTA, run before
-the comparators' sampling gates changed): 74 of 75 figures are met, and the OTA's unity-gain
-bandwidth misses at the fast process with wcs passives (62.87 MHz), as it does at ss_hot. doc/ratio_check.md compares the stage bench's
-doubling ratio with cyclic_ratio's (`make ratio-check` on 47cea8c): they agree within 0.013 % at
-tt and lie 0.075 % apart at ss_cold, against 0.02 %. doc/failures/ratio-check-stage.md holds the
-earlier runs against cyclic_ratio's short runs of the integrator alone.
+a6b9916, whose comparators still sampled the outputs on P2 and whose trim word was 16, and it
+has not been run since they changed: 16 DC inputs at tt and 4 at each other corner, each a whole
+conversion in its own ngspice job at the settings of the macro transients. All 28 runs ended,
+every code within 1 LSB of floor(2048 + 2048 x), and a conversion at tt took 1054 to 1198 CPU
+seconds while 7 to 15 ngspice runs shared the 8 cores. The same sweep with xtrtol = 7 stopped
+two of its first eight runs on "timestep too small" and was stopped by hand, so no solver
+setting was changed (doc/failures/sim-conversion-cpu-time.md). doc/crossed.md holds the block
+benches at the crossed corners (`make crossed`, with the extracted OTA, run before the
+comparators' sampling gates changed): 74 of 75 figures are met, and the OTA's unity-gain
+bandwidth misses at the fast process with wcs passives (62.87 MHz), as it does at ss_hot.
+doc/ratio_check.md compares the stage bench's doubling ratio with cyclic_ratio's (`make
+ratio-check` on 47cea8c): they agree within 0.013 % at tt and lie 0.075 % apart at ss_cold,
+against 0.02 %. doc/failures/ratio-check-stage.md holds the earlier runs against cyclic_ratio's
+short runs of the integrator alone.
 
 Rows that are not met yet are listed, with their reasons, in signoff/pending, which CI prints
 at the end of every run.

@@ -173,40 +173,44 @@ first order, and gamma does not enter, because the over-range cycle does not dou
 
 ## Electrical characteristics
 
-Every figure below comes from CI run P, a whole `.ci/run` on a clean clone of commit 81d30c1
-(the README describes the run). The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C), with the worst-case passives at the slow
-corners and the best-case ones at the fast corner. A dash marks a corner that the row does not
-bind. Model figures come from the conversion equations with parameters from block runs at the
-same corner on the extracted OTA and the schematic blocks.
+Every figure below comes from CI run R, a whole `.ci/run` on a clean clone of commit e19dbe9
+(the README describes the run), except the power-down current, which comes from `signoff sim
+signoff/hybrid_adc.toml powerdown --corner ff_hot` on 0ee9432, after the bench's fix for the
+comparators' held decisions. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
+(1.08 V, 105 C) and ff_hot (1.32 V, 105 C), with the worst-case passives at the slow corners and
+the best-case ones at the fast corner. A dash marks a corner that the row does not bind. Model
+figures come from the conversion equations with parameters from block runs at the same corner on
+the extracted OTA and the schematic blocks.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| SNDR at 1 kHz, -0.5 dBFS, after trim | >= 68 dB | 72.21 | 72.25 | 72.01 | 72.07 | model |
-| input-referred noise (estimate) | <= 60 uV rms | 40.29 | 39.73 | 43.31 | 44.25 | model, kT/C and .noise |
+| SNDR at 1 kHz, -0.5 dBFS, after trim | >= 68 dB | 72.12 | 72.30 | 72.11 | 72.04 | model |
+| input-referred noise (estimate) | <= 60 uV rms | 40.00 | 38.83 | 42.99 | 44.01 | model, kT/C and .noise |
 | code error, DC input of -0.49 V | <= 4 LSB | 0 | - | - | - | transistors, extracted OTA |
-| code error of a settled conversion, 0.2504 V | <= 4 LSB | 0 | 0 | 0 | 0 | transistors, extracted OTA |
+| code error of a settled conversion, 0.2504 V | <= 4 LSB | 0 | 1 | 0 | 0 | transistors, extracted OTA |
 | conversion 5 us after PD release against settled | <= 2 LSB | 0 | 0 | 0 | 0 | transistors, extracted OTA |
 | model against transistors, 8 DC inputs at residue transitions | <= 2 LSB | 1 | - | - | - | transistors and model |
-| supply current while converting | <= 500 uA | 196.3 | - | - | - | transistors, routed controller |
+| supply current while converting | <= 500 uA | 196.6 | - | - | - | transistors, routed controller |
 | power-down current, clock stopped | <= 5 uA | - | - | - | 1.86 | transistors, routed controller |
 | bias start-up, zero state and PD release | <= 5 us | 0.73 | 1.69 | 0.62 | 0.33 | transistors, extracted OTA |
 | first START after release, error of its edges | <= 5 ns | - | 2.46 | - | 1.10 | transistors, routed controller |
 | controller outputs undefined through PD release | 0 | - | 0 | - | 0 | transistors, routed controller |
 | OTA DC gain over 0.8 Vppd | >= 60 dB | 75.6 | 67.1 | 70.0 | 74.1 | extracted |
-| OTA unity-gain bandwidth | >= 70 MHz | 79.0 | 159.4 | 62.5 (missed) | 78.8 | extracted |
-| OTA phase margin | >= 60 deg | 88.1 | 110.0 | 87.2 | 74.7 | extracted |
-| CMFB loop phase margin | >= 60 deg | 88.2 | 88.1 | 90.0 | 91.0 | extracted |
-| cyclic doubling-ratio error after trim, worst of 30 samples | <= 0.1 % | 0.051 | 0.088 | 0.060 | 0.070 | schematic capnet, extracted OTA |
-| integrator settling after a 0.495 V step | <= 120 ppm | 34.0 | 1596 (missed) | 8.9 | 11.3 | transistors, extracted OTA |
+| OTA unity-gain bandwidth | >= 70 MHz | 77.3 | 138.4 | 61.0 (missed) | 77.5 | extracted |
+| OTA phase margin | >= 60 deg | 87.9 | 107.8 | 86.7 | 74.9 | extracted |
+| CMFB loop phase margin | >= 60 deg | 88.2 | 87.3 | 90.0 | 91.1 | extracted |
+| cyclic doubling-ratio error after trim, worst of 30 samples | <= 0.1 % | 0.051 | 0.113 (missed) | 0.066 | 0.058 (27 samples) | cyclic_ratio bench: analog core with both comparators, extracted OTA |
+| integrator settling after a 0.495 V step | <= 120 ppm | 31.7 | 2019 (missed) | 11.1 | 16.0 | transistors, extracted OTA |
 | controller setup and hold slack, 5 % derate | >= 0 ns | 0.583 and 0.114 | - | - | - | stock OpenROAD flow, slow and fast Liberty |
 | controller routing and DRC violations | 0 | 0 | - | - | - | stock OpenROAD flow |
 | controller testbench failures, unknown outputs after reset | 0 | 0 and 0 | - | - | - | RTL in Icarus |
 
-The settling row and the start-up and power-down release rows are the project's own. The
-rows that miss (OTA bandwidth at ss_hot and settling at ss_cold) stay open in signoff/pending
-with their recorded attempts. The model's noise splits at tt into 29.4 uV of kT/C and 27.6 uV
-from the OTA, and at ff_hot into 34.8 and 27.4 uV.
+The settling row and the start-up and power-down release rows are the project's own. The rows
+that miss (OTA bandwidth at ss_hot, settling at ss_cold and the cyclic-ratio error at ss_cold,
+where one sample of 30 exceeds 0.1 %) stay open in signoff/pending with their recorded attempts.
+At ff_hot three of the 30 samples read no cyclic ratio, because their output common mode sits 54
+to 66 mV from VCM, outside the 50 mV that the bench accepts. The model's noise splits at tt into 29.4 uV of kT/C and 27.1 uV from
+the OTA, and at ff_hot into 34.8 and 27.0 uV.
 
 ## Typical performance curves
 
@@ -242,7 +246,8 @@ gave a worst DNL of 0.031 LSB and a worst INL of 0.021 LSB. Elsewhere the DNL st
 The loop gain of the extracted OTA at tt in the cyclic transfer state, with capnet as feedback
 and both comparators as load, from the ota_ac testbench, which combines a voltage and a current
 injection. The loop crosses 0 dB at 26.5 MHz with 88.1 degrees of phase margin, and the loaded
-open-loop gain reaches unity at 79.0 MHz, the figure of the OTA unity-gain bandwidth row.
+open-loop gain reaches unity at 79.0 MHz, the figure of the OTA unity-gain bandwidth row on
+that commit.
 
 ![Integrator output through one conversion at tt](plots/conversion_tt.png)
 

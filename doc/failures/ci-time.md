@@ -10,6 +10,9 @@ The table lists what was tried, each with the whole CI run that measured it wher
 | xtrtol = 7 in the long transients | no | stopped two of the first eight sweep runs (doc/failures/sim-conversion-cpu-time.md) |
 | cyclic_ratio's word search at typical run once a sample for all four corners | yes | CI run O (20cb650): about 4400 s, 490.3 CPU-minutes, the same words and ratios |
 | The agreement bench's eight cases share one set of the model's block runs at tt, run beside the first case's conversion | yes | CI run P (81d30c1): about 3870 s, sign-off 3615 s, 355.3 CPU-minutes, with the model, logic and flow benches and two more planted faults added |
+| cyclic_ratio through the analog core with clkgen, swdrv and both comparators; a corner's runs go on with their blocks while the first of them counts the settling blocks, in place of waiting on its lock | yes | CI run R (e19dbe9): 4468 s, sign-off 4238 s, 456.9 CPU-minutes, cyclic_ratio 183.1 of them |
+| Reltol 1e-3 for the settling blocks, set by `option` while the run pauses | no | the setting did not reach the paused run (hand runs at tt: the measured block read as at 1e-3 throughout) |
+| trtol = 20 in cyclic_ratio | no | 28 % less CPU a block at tt, but the ratio moved by 0.010 % at ss_cold after four blocks (hand runs without mismatch) |
 
 In CI run O the long transients (wake-up, agreement and conversion) took 365 of the 490
 CPU-minutes, 19 to 25 CPU-minutes a conversion. The sign-off starts its jobs in the order of its
@@ -30,3 +33,9 @@ with the figures of CI run P.
 CI run Q (4ed9bc0, the same benches) ended in 3328 s with a sign-off of 3083 s, inside the
 60-minute aim, and took 302.8 CPU-minutes of ngspice and 316.6 in all, one conversion at tt
 10.5 CPU-minutes. The CPU time is still over 240, so ci_time stays open.
+
+CI run R (e19dbe9) ran cyclic_ratio through the analog core, 4 to 6 blocks of 1.2 us for each
+sample and corner after a typical pick of two or three words, and its 124 ngspice runs took
+183.1 CPU-minutes against 29.6 in CI run P. The whole run took 4468 s and 456.9 CPU-minutes,
+inside the 120 minutes that a landing allows but over the 60-minute and 240-CPU-minute aims,
+so ci_time stays open with the figures of CI run R.

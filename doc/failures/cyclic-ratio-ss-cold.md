@@ -14,10 +14,17 @@ the tt and ss_cold samples because the row had failed and sample 1 had stopped a
 
 Every other sample at ss_cold met the row, from 0.012 to 0.085 %. At ss_hot, sample 1 read the
 common mode at 0.542 V in its first block and stopped, which the bench now passes over
-(doc/failures/ratio-settling-block-common-mode.md). In hand runs at ff_hot the same sample's
-output common mode holds at about 0.543 V, 57 mV below VCM and outside the bench's 50 mV, in
-every block, so that sample reads no ratio there; the offset of the common-mode loop on that
-sample was not looked into.
+(doc/failures/ratio-settling-block-common-mode.md).
+
+A second whole run, on c3e70be, stopped by hand in its long transients after the cyclic_ratio
+row had ended, read the same ss_cold figures and at ss_hot a worst of 0.066 % (sample 23). At
+ff_hot three samples read no ratio, because their output common mode stays outside the
+bench's 50 mV from VCM: sample 1 at about 0.542 V in every block, sample 2 at 0.652 to 0.666 V
+in its first block, after which ngspice stopped in block 2 on a too-small time step at VREFP,
+and sample 24 at 0.654 to 0.670 V in every block.
+The other 27 samples at ff_hot met the row, worst 0.058 % (sample 23). The offset of the
+common-mode loop on those samples was not looked into. CI run R, the whole run on e19dbe9, read the same
+figure for every sample at every corner and the same three samples without a ratio.
 
 ## Cause
 
