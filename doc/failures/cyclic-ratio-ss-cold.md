@@ -23,8 +23,9 @@ bench's 50 mV from VCM: sample 1 at about 0.542 V in every block, sample 2 at 0.
 in its first block, after which ngspice stopped in block 2 on a too-small time step at VREFP,
 and sample 24 at 0.654 to 0.670 V in every block.
 The other 27 samples at ff_hot met the row, worst 0.058 % (sample 23). The offset of the
-common-mode loop on those samples was not looked into. CI run R, the whole run on e19dbe9, read the same
-figure for every sample at every corner and the same three samples without a ratio.
+common-mode loop on those samples was not looked into. CI run R, the whole run on e19dbe9,
+read the same figure for every sample at every corner and the same three samples without a
+ratio.
 
 ## Cause
 
@@ -32,9 +33,9 @@ A trim step of 0.1 % leaves up to 0.05 % at typical, and the ratio of every samp
 typical to ss_cold with its word held: by 0.034 % on average over the 30 samples, from -0.017
 to +0.066 % (sample 28). Where both have the same sign, the row's 0.1 % is exceeded. The rise
 is not settling: in hand runs of the bench's deck without mismatch at ss_cold, word 17, with
-VCMI held by an ideal source in place of its decoupling capacitor, the ratio holds from the
-first block, 2.001368 at 0.296 V and 2.001024 at 0.344 V (the level where VCMI settles), against
-2.000529 at tt. The level of VCMI moves the ratio by -0.017 % over those 48 mV, and the rest
+VCMI held by an ideal source in place of its decoupling capacitor, the ratio moves by less than
+0.005 % from the first block to the second, which reads 2.001368 at 0.296 V and 2.001024 at
+0.344 V (the level where VCMI settles), against 2.000529 at tt. The level of VCMI moves the ratio by -0.017 % over those 48 mV, and the rest
 of the rise stays with VCMI fixed. Which device carries it was not found.
 
 ## Attempts
