@@ -339,14 +339,19 @@ def test_settling_is_counted_once_for_every_sample(tmp_path):
     assert len(calls) == 1
 
 
-def test_a_run_that_finds_the_count_being_made_goes_on(tmp_path):
-    typical, netlist, folder = shared_setup(tmp_path, "ss_cold")
+def nominal_settling(tmp_path, corner_title):
+    """A Settling of this corner that counts 2 blocks, and the folder of its shared runs."""
+    typical, netlist, folder = shared_setup(tmp_path, corner_title)
     nominal = folder / "nominal.spice"
     nominal.write_text(cyclic_ratio.nominal_header(typical.read_text()))
-    settling = cyclic_ratio.Settling(nominal, netlist, folder, lambda: 2)
-    # another run holds the lock while it counts
     store = folder.parent / "shared_runs"
     store.mkdir()
+    return cyclic_ratio.Settling(nominal, netlist, folder, lambda: 2), store
+
+
+def test_a_run_that_finds_the_count_being_made_goes_on(tmp_path):
+    settling, store = nominal_settling(tmp_path, "ss_cold")
+    # another run holds the lock while it counts
     with open(store / f"{settling.key}.lock", "w") as other:
         fcntl.flock(other, fcntl.LOCK_EX)
         assert settling.known() is None
@@ -394,12 +399,7 @@ def test_settled_ratio_waits_after_the_longest_count():
 
 
 def test_settled_ratio_of_a_garbled_count_fails(tmp_path):
-    typical, netlist, folder = shared_setup(tmp_path, "ff_hot")
-    nominal = folder / "nominal.spice"
-    nominal.write_text(cyclic_ratio.nominal_header(typical.read_text()))
-    settling = cyclic_ratio.Settling(nominal, netlist, folder, lambda: 2)
-    store = folder.parent / "shared_runs"
-    store.mkdir()
+    settling, store = nominal_settling(tmp_path, "ff_hot")
     (store / f"{settling.key}.json").write_text('{"blocks": "x"}')
     with pytest.raises(readout.ReadError):
         cyclic_ratio.settled_ratio(lambda: 2.0, settling, print)
