@@ -106,8 +106,8 @@ stage_settling at ss_cold and cyclic_ratio) open in signoff/pending, every plant
 and SIGNOFF PASS for the drawn OTA. The power-down bench had started both comparators' held
 decisions at their balanced point; commit 0ee9432 sets them for the operating point and reads
 1.86 uA (doc/failures/powerdown-comparator-latch.md). The commits after e19dbe9 change that
-bench and documents only. Its ngspice runs took 443.7 CPU-minutes, and the script with
-everything it ran 456.9 CPU-minutes.
+bench, one test helper and documents only. Its ngspice runs took 443.7 CPU-minutes, and the
+script with everything it ran 456.9 CPU-minutes.
 
 CPU time of the ngspice runs of CI run R by bench, polled every 2 s by hybrid_adc/cpu_watch.py:
 
